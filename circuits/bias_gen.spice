@@ -1,0 +1,55 @@
+* Bias generator
+
+.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN
+
+* enable and range inverters
+XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRGP RGB RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XRGN RGB RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* bias pair on level VS; IBG carries VG and IBR carries VR
+XMG IBG IBG VS VSS sg13_lv_nmos w=130u l=10u ng=130    ; array unit finger: Iv = 15 nA puts a node at VS
+XMR IBR IBR VS VSS sg13_lv_nmos w=130u l=10u ng=130    ; matches XMG, so VR - VG = n UT ln(IBR/IBG)
+
+* reference copy of IBG
+XGC VPB IBG VS VSS sg13_lv_nmos w=13u l=10u ng=13      ; 50 nA
+XPB VPB VPB VDD VDD sg13_lv_pmos w=2u l=2u             ; PMOS reference line, 50 nA a unit
+
+* level VS
+XS VS VS VSS VSS sg13_lv_nmos w=0.3u l=2u              ; diode: about 0.46 V at 1.05 uA, inside the headroom window at every corner
+
+* level VSN, flipped follower
+XN3 VRN VRN VSS VSS sg13_lv_nmos w=0.5u l=4u           ; narrow: its VGS at 50 nA sets VSN about 0.12 V up
+XN3B VRN VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XN1 XN VRN VSN VSS sg13_lv_nmos w=16u l=2u ng=2
+XN1B XN VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XN2 VSN XN VSS VSS sg13_lv_nmos w=2u l=1u              ; sinks every mirror of the row, up to 20 uA; weak, so XN1 stays saturated at light load
+
+* follower floor, 2 nA in each pixel
+XFD VFN VFN VSS VSS sg13_lv_nmos w=10u l=4u ng=2
+XFB VFN VPB VDD VDD sg13_lv_pmos w=0.8u l=2u           ; 20 nA
+
+* NMOS cascode gate: a narrow replica of the pixel cascode at 150 nA
+XCN VCN VCN VSN VSS sg13_lv_nmos w=0.3u l=0.5u         ; same L, so the step over VSN tracks the threshold
+XCNB1 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XCNB2 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XCNB3 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
+
+* PMOS cascode gate: a narrow replica of the pixel cascode at 150 nA
+XCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XCPB VCP IBG VS VSS sg13_lv_nmos w=39u l=10u ng=39     ; 150 nA
+
+* range switch: VRW follows VR in the wide range
+XRWN IBR RANGE VRW VSS sg13_lv_nmos w=2u l=0.13u
+XRWP IBR RGB VRW VDD sg13_lv_pmos w=2u l=0.13u
+XRWD VRW RGB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* power-down
+XOFG IBG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XOFR IBR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XOFW VRW ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XOFF VFN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XOFC VCN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XOFP VCP EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends

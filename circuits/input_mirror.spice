@@ -1,0 +1,37 @@
+* Input mirror
+
+* Twelve 0.13 um segments in series keep the short-channel threshold over
+* 1.56 um of length, so the leakage at VGS = 0 stays low.
+.subckt input_stack D G S B
+XM1 D G n1 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM2 n1 G n2 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM4 n3 G n4 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM5 n4 G n5 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM6 n5 G n6 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM7 n6 G n7 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM8 n7 G n8 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM9 n8 G n9 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM10 n9 G n10 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM11 n10 G n11 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM12 n11 G S B sg13_lv_nmos w=24u l=0.13u ng=4
+.ends
+
+.subckt input_mirror IN FG N OUT VCN VFN VSN VDD VSS
+
+* follower from the photodiode node to the gate line
+XMF VDD FG G VSS sg13_lv_nmos w=2u l=2u               ; gate FG joins IN at the top level; long channel, low threshold: IN stays below 0.9 V at 300 nA
+
+* gate-line sinks
+XK G G VSN VSS input_stack                             ; diode copy of a: follower current tracks the input with no positive feedback
+XFL G VFN VSS VSS sg13_lv_nmos w=1u l=4u               ; floor to VSS, so G can fall below VSN at zero input
+
+* mirror devices, sources on the raised level VSN
+XAC IN VCN na VSS sg13_lv_nmos w=4u l=0.5u             ; cascode a, matches the drains of a, b and c
+XA na G VSN VSS input_stack                            ; diode a, 37 um2
+XB nb G VSN VSS input_stack                            ; copy b, sinks IPHn from the diffusor node
+XBC N VCN nb VSS sg13_lv_nmos w=4u l=0.5u              ; cascode b
+XC nc G VSN VSS input_stack                            ; copy c, sinks IPHn from OUTn
+XCC OUT VCN nc VSS sg13_lv_nmos w=4u l=0.5u            ; cascode c
+
+.ends

@@ -1,0 +1,41 @@
+"""Shared steps of the bench post scripts."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .ladder import NODES
+from .rawfile import RawFileError, read_raw, vector
+
+
+def run_dir():
+    """The folder of the current bench run."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set: run this script through signoff")
+    return Path(folder)
+
+
+def pin_outputs(plot):
+    """OUTn of one plot, positive when the pin sinks current from the 0.6 V load."""
+    return np.array([-vector(plot, f"i(vload{n})")[-1].real for n in range(1, NODES + 1)])
+
+
+def load_runs(raw_path, count):
+    """Outputs of each operating point written to raw_path, in order."""
+    plots = read_raw(raw_path)
+    if len(plots) != count:
+        raise RawFileError(f"{raw_path} holds {len(plots)} plots, expected {count}")
+    return [pin_outputs(plot) for plot in plots]
+
+
+def impulse_inputs(node, amplitude):
+    inputs = np.zeros(NODES)
+    inputs[node - 1] = amplitude
+    return inputs
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
