@@ -20,11 +20,11 @@ XPB VPB VPB VDD VDD sg13_lv_pmos w=2u l=2u             ; PMOS reference line, 50
 XS VS VS VSS VSS sg13_lv_nmos w=0.3u l=2u              ; diode: about 0.46 V at 1.05 uA, inside the headroom window at every corner
 
 * level VSN, flipped follower
-XN3 VRN VRN VSS VSS sg13_lv_nmos w=0.5u l=4u           ; narrow: its VGS at 50 nA sets VSN about 0.12 V up
+XN3 VRN VRN VSS VSS sg13_lv_nmos w=0.3u l=6u           ; narrow: its VGS at 50 nA sets VSN about 0.15 V up
 XN3B VRN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XN1 XN VRN VSN VSS sg13_lv_nmos w=16u l=2u ng=2
 XN1B XN VPB VDD VDD sg13_lv_pmos w=2u l=2u
-XN2 VSN XN VSS VSS sg13_lv_nmos w=2u l=1u              ; sinks every mirror of the row, up to 20 uA; weak, so XN1 stays saturated at light load
+XN2 VSN XN VSS VSS sg13_lv_nmos w=2u l=2u              ; sinks every mirror of the row, up to 20 uA; weak, so XN1 stays saturated at light load
 
 * follower floor, 2 nA in each pixel
 XFD VFN VFN VSS VSS sg13_lv_nmos w=10u l=4u ng=2

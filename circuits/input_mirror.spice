@@ -17,13 +17,22 @@ XM11 n10 G n11 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM12 n11 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
+* Follower sink: four of the same segments, so three times the current of
+* the twelve-segment stack at the same gate drive, on a third of its area.
+.subckt follower_sink D G S B
+XM1 D G n1 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM2 n1 G n2 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
+.ends
+
 .subckt input_mirror IN FG N OUT VCN VFN VSN VDD VSS
 
 * follower from the photodiode node to the gate line
-XMF VDD FG G VSS sg13_lv_nmos w=2u l=2u               ; gate FG joins IN at the top level; long channel, low threshold: IN stays below 0.9 V at 300 nA
+XMF VDD FG G VSS sg13_lv_nmos w=6u l=2u               ; gate FG joins IN at the top level; wide, so it stays near weak inversion at 3 x 300 nA and IN stays low
 
 * gate-line sinks
-XK G G VSN VSS input_stack                             ; diode copy of a: follower current tracks the input with no positive feedback
+XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback
 XFL G VFN VSS VSS sg13_lv_nmos w=1u l=4u               ; floor to VSS, so G can fall below VSN at zero input
 
 * mirror devices, sources on the raised level VSN

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Input range bench."""
+
+from surround.bench import report, run_dir
+from surround.static import (check_currents, check_ranges, flatness_pct,
+                             impulse_space_constant, load_points)
+
+AMPLITUDES = [1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 300e-9]
+MAIN = 7
+RUNS = 1 + len(AMPLITUDES)
+RANGES = ("narrow", "wide")
+
+# Read both sweeps
+points = load_points(run_dir() / "range.raw", len(RANGES) * RUNS)
+check_ranges(points, [False] * RUNS + [True] * RUNS)
+sweeps = {label: points[index * RUNS:(index + 1) * RUNS] for index, label in enumerate(RANGES)}
+for sweep in sweeps.values():
+    check_currents([point.photocurrent for point in sweep], [0.0] + AMPLITUDES)
+
+
+def fit_sweep(label, first, last):
+    zero, pulses = sweeps[label][0], sweeps[label][1:]
+    found = []
+    for amplitude, pulse in zip(AMPLITUDES[first:last], pulses[first:last]):
+        lam = impulse_space_constant(zero.outputs, pulse.outputs, amplitude)
+        print(f"{label} {amplitude * 1e9:g} nA: lambda {lam:.4f} nodes", flush=True)
+        found.append(lam)
+    return found
+
+
+# Report 1 to 100 nA first, so a failed 300 nA fit leaves those figures standing
+lambdas = {label: fit_sweep(label, 0, MAIN) for label in RANGES}
+for label in RANGES:
+    report(f"flat_{label}_pct", flatness_pct(AMPLITUDES[:MAIN], lambdas[label]))
+
+# Add 300 nA for the stretch rows
+for label in RANGES:
+    lambdas[label] += fit_sweep(label, MAIN, len(AMPLITUDES))
+    report(f"flat_{label}_300n_pct", flatness_pct(AMPLITUDES, lambdas[label]))

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Run one bench of the row at one corner into its own folder under runs/."""
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/surround_row.toml"
+RANGES = {"narrow": 0, "wide": 1}
+INPUTS = {"impulse": 0, "edge": 1, "uniform": 2, "step": 3}
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", default="narrow")
+    parser.add_argument("--input", default="impulse")
+    parser.add_argument("--node", default="1")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+
+    # check every choice before anything runs
+    problems = []
+    if args.range not in RANGES:
+        problems.append(f"RANGE={args.range} is not one of {', '.join(RANGES)}")
+    if args.input not in INPUTS:
+        problems.append(f"INPUT={args.input} is not one of {', '.join(INPUTS)}")
+    if not args.node.isdigit() or not 1 <= int(args.node) <= 16:
+        problems.append(f"NODE={args.node} is not a node from 1 to 16")
+    if args.corner not in CORNERS:
+        problems.append(f"CORNER={args.corner} is not one of {', '.join(CORNERS)}")
+    if problems:
+        sys.exit("make bench: " + "; ".join(problems))
+    return args
+
+
+def main():
+    args = arguments()
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    folder = ROOT / "runs" / f"{stamp}-{args.range}-{args.input}-n{args.node}-{args.corner}"
+    suffix = 1
+    while folder.exists():
+        folder = folder.with_name(f"{folder.name.split('.')[0]}.{suffix}")
+        suffix += 1
+    folder.mkdir(parents=True)
+
+    # the step input is a transient of its own
+    bench = "explore_step" if args.input == "step" else "explore"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--out", str(folder / "signoff"),
+               "--at", f"wide={RANGES[args.range]}", "--at", f"node={args.node}"]
+    if bench == "explore":
+        command += ["--at", f"input={INPUTS[args.input]}"]
+    print("running " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT)
+    (folder / "command.txt").write_text(" ".join(command) + "\n")
+    print(f"run folder {folder.relative_to(ROOT)}")
+    sys.exit(result.returncode)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,142 @@
+"""Static bench measurements."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .bench import impulse_inputs, pin_outputs
+from .fit import fit_space_constant, tracking_error
+from .ladder import NODES
+from .rawfile import RawFileError, read_raw, vector
+
+NOMINAL_ALPHA = {"narrow": 2.25, "wide": 16.0}
+REFERENCE_AMPLITUDE = 10e-9
+
+
+class MeasurementError(ValueError):
+    """A bench result that cannot give its figure."""
+
+
+@dataclass
+class OperatingPoint:
+    outputs: np.ndarray     # OUTn, positive when the pin sinks current from the load
+    photocurrent: float     # sum of the 16 inputs, from the meter VMPD
+    wide: bool              # RANGE pin above half of VDD
+    meters: dict = field(default_factory=dict)  # other saved vectors, by raw-file name
+
+
+def load_points(raw_path, count, meters=()):
+    """Every operating point written to raw_path, in order, with the named vectors."""
+    plots = read_raw(raw_path)
+    if len(plots) != count:
+        raise RawFileError(f"{raw_path} holds {len(plots)} plots, expected {count}")
+    points = []
+    for plot in plots:
+        readings = {name: float(vector(plot, name)[-1].real) for name in meters}
+        wide = vector(plot, "v(range)")[-1].real > 0.5 * vector(plot, "v(vdd)")[-1].real
+        points.append(OperatingPoint(outputs=pin_outputs(plot),
+                                     photocurrent=float(vector(plot, "i(vmpd)")[-1].real),
+                                     wide=bool(wide), meters=readings))
+    return points
+
+
+def check_ranges(points, wide):
+    """Refuse a run whose RANGE pin does not follow the expected sequence."""
+    found = [point.wide for point in points]
+    if found != list(wide):
+        raise MeasurementError(f"ranges run were [{_range_names(found)}], "
+                               f"expected [{_range_names(wide)}]")
+
+
+def check_currents(measured, expected, rel=1e-3):
+    """Refuse metered source currents that differ from the planned ones."""
+    measured, expected = _values(measured, "measured"), _values(expected, "expected")
+    if measured.shape != expected.shape or not np.allclose(measured, expected, rtol=rel, atol=1e-15):
+        raise MeasurementError(f"metered currents {measured.tolist()} differ from "
+                               f"the planned {expected.tolist()}")
+
+
+def impulse_space_constant(zero, pulse, amplitude, node=1):
+    """Space constant of one impulse run, the zero-input run subtracted."""
+    zero, pulse = _profile(zero, "zero run"), _profile(pulse, "impulse run")
+    if not np.isfinite(amplitude) or amplitude <= 0:
+        raise MeasurementError(f"impulse amplitude must be positive, got {amplitude!r}")
+    return fit_space_constant(pulse - zero, impulse_inputs(node, amplitude), node).space_constant
+
+
+def flatness_pct(amplitudes, lambdas, reference=REFERENCE_AMPLITUDE):
+    """Largest |lambda / lambda(reference) - 1| over the amplitudes, in percent."""
+    amplitudes, lambdas = _values(amplitudes, "amplitudes"), _values(lambdas, "lambdas")
+    if amplitudes.shape != lambdas.shape:
+        raise MeasurementError(f"{amplitudes.size} amplitudes against {lambdas.size} lambdas")
+    if np.any(lambdas <= 0):
+        raise MeasurementError("space constants must be positive")
+    at_reference = np.flatnonzero(np.isclose(amplitudes, reference, rtol=1e-3, atol=0))
+    if at_reference.size != 1:
+        raise MeasurementError(f"need exactly one run at {reference:g} A, found {at_reference.size}")
+    return float(100.0 * np.max(np.abs(lambdas / lambdas[at_reference[0]] - 1.0)))
+
+
+def superposition_error_pct(both, first, second):
+    """Largest |both - (first + second)| as a percentage of the peak |both|."""
+    both = _profile(both, "combined response")
+    first, second = _profile(first, "first response"), _profile(second, "second response")
+    peak = np.max(np.abs(both))
+    if peak <= 0:
+        raise MeasurementError("combined response is zero everywhere")
+    return float(100.0 * np.max(np.abs(both - (first + second))) / peak)
+
+
+def sum_error_pct(outputs, total_input):
+    """|sum of the outputs| as a percentage of the total input current."""
+    outputs = _profile(outputs, "outputs")
+    if not np.isfinite(total_input) or total_input <= 0:
+        raise MeasurementError(f"total input must be positive, got {total_input!r}")
+    return float(100.0 * abs(np.sum(outputs)) / total_input)
+
+
+def expected_alpha(ratio, wide):
+    """Lateral gain for a bias ratio IBR/IBG in one range."""
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise MeasurementError(f"bias ratio must be positive, got {ratio!r}")
+    return NOMINAL_ALPHA["wide" if wide else "narrow"] * ratio
+
+
+def worst_tracking_pct(lambdas, alphas):
+    """Largest |lambda / space_constant(alpha) - 1| over the points, in percent."""
+    lambdas, alphas = _values(lambdas, "lambdas"), _values(alphas, "alphas")
+    if lambdas.shape != alphas.shape:
+        raise MeasurementError(f"{lambdas.size} lambdas against {alphas.size} alphas")
+    if np.any(lambdas <= 0) or np.any(alphas <= 0):
+        raise MeasurementError("lambdas and alphas must be positive")
+    return max(tracking_error(lam, alpha) for lam, alpha in zip(lambdas, alphas))
+
+
+def spread_pct(outputs, level):
+    """Sample standard deviation (ddof=1) of the outputs as a percentage of level."""
+    outputs = _profile(outputs, "outputs")
+    if not np.isfinite(level) or level <= 0:
+        raise MeasurementError(f"input level must be positive, got {level!r}")
+    return float(100.0 * np.std(outputs, ddof=1) / level)
+
+
+def _range_names(flags):
+    return " ".join("wide" if flag else "narrow" for flag in flags)
+
+
+def _profile(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (NODES,):
+        raise MeasurementError(f"{what} must have {NODES} values, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what} contains nan or inf")
+    return values
+
+
+def _values(values, what):
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError(f"{what} must be a non-empty list")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what} contains nan or inf")
+    return values

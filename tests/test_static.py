@@ -1,0 +1,295 @@
+"""Static bench measurements on profiles with known answers."""
+
+import numpy as np
+import pytest
+
+from surround import FitError, RawFileError, alpha_for_space_constant, outputs, space_constant
+from surround.static import (MeasurementError, check_currents, check_ranges, expected_alpha,
+                             flatness_pct, impulse_space_constant, load_points, spread_pct,
+                             sum_error_pct, superposition_error_pct, worst_tracking_pct)
+
+
+def impulse(node, amplitude=10e-9):
+    inputs = np.zeros(16)
+    inputs[node - 1] = amplitude
+    return inputs
+
+
+def op_plot(pins, photocurrent, wide, vdd=1.2, **extra):
+    # The load source carries -OUTn, because OUTn is positive when the pin sinks current.
+    plot = {f"i(vload{n})": -value for n, value in enumerate(pins, start=1)}
+    plot.update({"i(vmpd)": photocurrent, "v(range)": vdd if wide else 0.0, "v(vdd)": vdd})
+    plot.update(extra)
+    return plot
+
+
+def write_raw(path, plots):
+    lines = []
+    for plot in plots:
+        lines += ["Title: static test", "Plotname: Operating Point", "Flags: real",
+                  f"No. Variables: {len(plot)}", "No. Points: 1", "Variables:"]
+        lines += [f"\t{index}\t{name}\tcurrent" for index, name in enumerate(plot)]
+        lines += ["Values:", " 0\t" + "\n\t".join(f"{value:.17e}" for value in plot.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Load points from a raw file
+
+def test_points_keep_sign_range_and_meters(tmp_path):
+    pins = np.linspace(-3e-9, 5e-9, 16)
+    raw = write_raw(tmp_path / "two.raw", [
+        op_plot(pins, 0.0, wide=False, **{"i(@ibr[current])": 0.25e-6}),
+        op_plot(2 * pins, 10e-9, wide=True, **{"i(@ibr[current])": 1e-6})])
+    narrow, wide = load_points(raw, 2, ["i(@ibr[current])"])
+    assert np.allclose(narrow.outputs, pins, rtol=1e-12, atol=0)
+    assert np.allclose(wide.outputs, 2 * pins, rtol=1e-12, atol=0)
+    assert (narrow.wide, wide.wide) == (False, True)
+    assert (narrow.photocurrent, wide.photocurrent) == (0.0, 10e-9)
+    assert narrow.meters == {"i(@ibr[current])": 0.25e-6}
+    assert wide.meters == {"i(@ibr[current])": 1e-6}
+
+
+def test_wrong_plot_count_refused(tmp_path):
+    raw = write_raw(tmp_path / "one.raw", [op_plot(np.zeros(16), 0.0, wide=False)])
+    with pytest.raises(RawFileError, match="holds 1 plots, expected 2"):
+        load_points(raw, 2)
+
+
+def test_missing_vectors_refused(tmp_path):
+    plot = op_plot(np.zeros(16), 0.0, wide=False)
+    del plot["i(vload9)"]
+    raw = write_raw(tmp_path / "short.raw", [plot])
+    with pytest.raises(RawFileError, match="vload9"):
+        load_points(raw, 1)
+    raw = write_raw(tmp_path / "meter.raw", [op_plot(np.zeros(16), 0.0, wide=False)])
+    with pytest.raises(RawFileError, match="ibg"):
+        load_points(raw, 1, ["i(@ibg[current])"])
+    with pytest.raises(RawFileError, match="cannot read"):
+        load_points(tmp_path / "absent.raw", 1)
+
+
+def test_garbled_raw_refused(tmp_path):
+    raw = write_raw(tmp_path / "garbled.raw", [op_plot(np.zeros(16), 0.0, wide=False)])
+    raw.write_text(raw.read_text().replace("0.00000000000000000e+00", "junk", 1))
+    with pytest.raises(RawFileError, match="non-numeric"):
+        load_points(raw, 1)
+
+
+# Range and current checks
+
+def test_ranges_in_order_accepted_and_swapped_refused():
+    points = [type("Point", (), {"wide": flag})() for flag in (False, True)]
+    check_ranges(points, [False, True])
+    with pytest.raises(MeasurementError, match="narrow wide"):
+        check_ranges(points, [True, False])
+
+
+def test_currents_within_tolerance_accepted():
+    check_currents([0.0, 1.0000001e-9, 9.9999e-9], [0.0, 1e-9, 10e-9])
+
+
+@pytest.mark.parametrize("measured", [
+    [0.0, 2e-9, 10e-9],       # doubled
+    [0.0, 10e-9, 1e-9],       # swapped
+    [0.0, 1e-9],              # one missing
+    [0.0, np.nan, 10e-9],     # garbled
+])
+def test_currents_off_plan_refused(measured):
+    with pytest.raises(MeasurementError):
+        check_currents(measured, [0.0, 1e-9, 10e-9])
+
+
+# Space constant of one impulse
+
+@pytest.mark.parametrize("alpha", [2.25, 16.0])
+def test_impulse_space_constant_removes_the_zero_run(alpha):
+    offset = np.linspace(-0.4e-9, 0.3e-9, 16)
+    pulse = outputs(impulse(1, 20e-9), alpha) + offset
+    lam = impulse_space_constant(offset, pulse, 20e-9)
+    assert lam == pytest.approx(space_constant(alpha), rel=0.005)
+
+
+def test_impulse_space_constant_needs_the_true_amplitude():
+    pulse = outputs(impulse(1), 2.25)
+    right = impulse_space_constant(np.zeros(16), pulse, 10e-9)
+    wrong = impulse_space_constant(np.zeros(16), pulse, 20e-9)
+    assert right == pytest.approx(space_constant(2.25), rel=0.005)
+    assert abs(wrong / right - 1) > 0.05
+
+
+def test_impulse_space_constant_swapped_runs_refused():
+    pulse = outputs(impulse(1), 2.25)
+    with pytest.raises(FitError):
+        impulse_space_constant(pulse, np.zeros(16), 10e-9)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -10e-9, np.nan])
+def test_impulse_space_constant_bad_amplitude_refused(amplitude):
+    with pytest.raises(MeasurementError, match="amplitude"):
+        impulse_space_constant(np.zeros(16), outputs(impulse(1), 2.25), amplitude)
+
+
+def test_impulse_space_constant_short_profile_refused():
+    with pytest.raises(MeasurementError, match="16 values"):
+        impulse_space_constant(np.zeros(15), np.zeros(15), 10e-9)
+
+
+# Flatness over the input range
+
+def test_flatness_known_answer():
+    assert flatness_pct([1e-9, 10e-9, 100e-9], [1.4, 1.5, 1.6]) == pytest.approx(100 / 15)
+
+
+@pytest.mark.parametrize("lambdas", [[1.2, 1.5, 1.55], [1.55, 1.5, 1.2]])
+def test_flatness_picks_the_worst_in_either_order(lambdas):
+    assert flatness_pct([1e-9, 10e-9, 100e-9], lambdas) == pytest.approx(20.0)
+
+
+def test_flatness_is_relative_to_the_reference():
+    # Against 1 nA instead of 10 nA the answer would be 50 %.
+    assert flatness_pct([1e-9, 10e-9], [2.0, 3.0]) == pytest.approx(100 / 3)
+    assert flatness_pct([1e-9, 10e-9], [2.0, 3.0], reference=1e-9) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("amplitudes, lambdas, message", [
+    ([1e-9, 2e-9], [1.5, 1.5], "exactly one run"),
+    ([10e-9, 10e-9], [1.5, 1.5], "exactly one run"),
+    ([1e-9, 10e-9], [1.5], "against"),
+    ([1e-9, 10e-9], [1.5, np.nan], "nan"),
+    ([1e-9, 10e-9], [-1.5, 1.5], "positive"),
+    ([], [], "non-empty"),
+])
+def test_flatness_bad_input_refused(amplitudes, lambdas, message):
+    with pytest.raises(MeasurementError, match=message):
+        flatness_pct(amplitudes, lambdas)
+
+
+# Superposition
+
+def test_superposition_of_the_linear_ladder_is_exact():
+    first, second = outputs(impulse(7), 2.25), outputs(impulse(10), 2.25)
+    both = outputs(impulse(7) + impulse(10), 2.25)
+    assert superposition_error_pct(both, first, second) < 1e-9
+
+
+@pytest.mark.parametrize("errors", [(0.2e-9, -0.5e-9), (-0.5e-9, 0.2e-9)])
+def test_superposition_picks_the_worst_in_either_order(errors):
+    first, second = outputs(impulse(7), 2.25), outputs(impulse(10), 2.25)
+    both = first + second
+    both[2] += errors[0]
+    both[13] += errors[1]
+    peak = np.max(np.abs(both))
+    assert superposition_error_pct(both, first, second) == pytest.approx(100 * 0.5e-9 / peak)
+
+
+def test_superposition_uses_a_negative_peak():
+    first = np.zeros(16)
+    first[4] = -8e-9
+    both = first.copy()
+    both[0] = 0.4e-9
+    assert superposition_error_pct(both, first, np.zeros(16)) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("broken", [np.zeros(15), np.full(16, np.nan)])
+def test_superposition_bad_profile_refused(broken):
+    with pytest.raises(MeasurementError):
+        superposition_error_pct(np.ones(16), broken, np.zeros(16))
+
+
+def test_superposition_zero_response_refused():
+    with pytest.raises(MeasurementError, match="zero everywhere"):
+        superposition_error_pct(np.zeros(16), np.zeros(16), np.zeros(16))
+
+
+# Edge balance
+
+def test_ladder_edge_sums_to_zero():
+    edge = np.r_[np.full(8, 2e-9), np.full(8, 10e-9)]
+    assert sum_error_pct(outputs(edge, 16.0), 96e-9) < 1e-9
+
+
+@pytest.mark.parametrize("shift", [0.96e-9, -0.96e-9])
+def test_edge_sum_known_error_of_either_sign(shift):
+    edge = np.r_[np.full(8, 2e-9), np.full(8, 10e-9)]
+    pins = outputs(edge, 2.25)
+    pins[8] += shift
+    assert sum_error_pct(pins, 96e-9) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("total", [0.0, -96e-9, np.nan])
+def test_edge_bad_total_refused(total):
+    with pytest.raises(MeasurementError, match="total input"):
+        sum_error_pct(np.zeros(16), total)
+
+
+def test_edge_garbled_outputs_refused():
+    with pytest.raises(MeasurementError, match="16 values"):
+        sum_error_pct(np.zeros(17), 96e-9)
+
+
+# Ratio tracking
+
+def test_expected_alpha_follows_ratio_and_range():
+    assert expected_alpha(2.0, wide=False) == pytest.approx(4.5)
+    assert expected_alpha(0.5, wide=True) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, np.nan])
+def test_expected_alpha_bad_ratio_refused(ratio):
+    with pytest.raises(MeasurementError, match="ratio"):
+        expected_alpha(ratio, wide=False)
+
+
+def test_tracking_exact_points_give_zero():
+    alphas = [1.125, 2.25, 4.5, 8.0, 32.0]
+    lambdas = [space_constant(alpha) for alpha in alphas]
+    assert worst_tracking_pct(lambdas, alphas) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tracking_picks_the_worst_in_either_order(order):
+    alphas = [2.25, 16.0][::order]
+    lambdas = [1.04 * space_constant(2.25), 0.9 * space_constant(16.0)][::order]
+    assert worst_tracking_pct(lambdas, alphas) == pytest.approx(10.0)
+
+
+def test_tracking_against_a_doubled_alpha_fails():
+    lam = space_constant(alpha_for_space_constant(2 * space_constant(2.25)))
+    assert worst_tracking_pct([lam], [2.25]) == pytest.approx(100.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("lambdas, alphas", [
+    ([1.5, 1.6], [2.25]),
+    ([np.nan], [2.25]),
+    ([1.5], [0.0]),
+    ([], []),
+])
+def test_tracking_bad_points_refused(lambdas, alphas):
+    with pytest.raises(MeasurementError):
+        worst_tracking_pct(lambdas, alphas)
+
+
+# Fixed pattern
+
+def test_spread_is_the_sample_deviation():
+    # ddof=1 gives 10 * sqrt(16/15); the population deviation would give exactly 10.
+    pins = np.tile([1e-9, -1e-9], 8)
+    assert spread_pct(pins, 10e-9) == pytest.approx(10 * np.sqrt(16 / 15))
+
+
+def test_spread_ignores_a_common_offset_and_scales_with_level():
+    pins = np.tile([1e-9, -1e-9], 8)
+    assert spread_pct(pins + 3e-9, 10e-9) == pytest.approx(spread_pct(pins, 10e-9))
+    assert spread_pct(pins, 20e-9) == pytest.approx(spread_pct(pins, 10e-9) / 2)
+
+
+@pytest.mark.parametrize("pins, level", [
+    (np.zeros(16), 0.0),
+    (np.zeros(16), np.nan),
+    (np.zeros(8), 10e-9),
+    (np.r_[np.zeros(15), np.inf], 10e-9),
+])
+def test_spread_bad_input_refused(pins, level):
+    with pytest.raises(MeasurementError):
+        spread_pct(pins, level)
