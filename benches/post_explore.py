@@ -27,6 +27,10 @@ else:
     inputs = np.full(NODES, amplitude)
 
 outputs = driven - zero if kind == "impulse" else driven
+
+# the dark current of the bench photodiodes stays in edge and uniform runs
+if kind != "impulse":
+    inputs = inputs + 10e-12
 for index in range(NODES):
     print(f"OUT{index + 1}  {outputs[index] * 1e9:9.4f} nA")
 

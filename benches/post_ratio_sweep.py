@@ -10,6 +10,7 @@ AMPLITUDE = 10e-9
 BIAS = 0.5e-6
 IBG, IBR = "i(@ibg[current])", "i(@ibr[current])"
 RUNS = 2 * len(RATIOS)
+DARK = 16 * 10e-12       # bench photodiode dark current, 10 pA a pixel
 
 # Read a zero run and an impulse at each ratio, in each range
 points = load_points(run_dir() / "ratio_sweep.raw", 2 * RUNS, [IBG, IBR])
@@ -17,7 +18,7 @@ check_ranges(points, [False] * RUNS + [True] * RUNS)
 check_currents([point.meters[IBG] for point in points], [BIAS] * 2 * RUNS)
 check_currents([point.meters[IBR] / point.meters[IBG] for point in points],
                [ratio for ratio in 2 * RATIOS for _ in range(2)])
-check_currents([point.photocurrent for point in points], [0.0, AMPLITUDE] * RUNS)
+check_currents([point.photocurrent for point in points], [DARK, DARK + AMPLITUDE] * RUNS)
 
 # Fit each impulse and set it against the ladder at the expected alpha
 lambdas, alphas = [], []

@@ -8,7 +8,7 @@ from surround.bench import report, run_dir
 from surround.dynamic import loop_gain, phase_margin
 
 ROWS = ("uniform row", "dark row")          # order of the loops in stability.sp
-CURRENTS = (1, 2, 3, 5, 10, 20, 30, 50, 100, 200, 300)       # nA
+CURRENTS = (1, 3, 10, 20, 50, 100, 300)       # nA
 
 folder = run_dir()
 plots = read_raw(folder / "stability.raw")

@@ -26,9 +26,9 @@ XN1 XN VRN VSN VSS sg13_lv_nmos w=16u l=2u ng=2
 XN1B XN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XN2 VSN XN VSS VSS sg13_lv_nmos w=2u l=2u              ; sinks every mirror of the row, up to 20 uA; weak, so XN1 stays saturated at light load
 
-* follower floor, 2 nA in each pixel
-XFD VFN VFN VSS VSS sg13_lv_nmos w=10u l=4u ng=2
-XFB VFN VPB VDD VDD sg13_lv_pmos w=0.8u l=2u           ; 20 nA
+* follower floor, 150 nA in each pixel
+XFD VFN VFN VSS VSS sg13_lv_nmos w=2u l=1u            ; the pixel floor XFL is 1.5 times this diode
+XFB VFN VPB VDD VDD sg13_lv_pmos w=4u l=2u             ; 100 nA
 
 * NMOS cascode gate: a narrow replica of the pixel cascode at 150 nA
 XCN VCN VCN VSN VSS sg13_lv_nmos w=0.3u l=0.5u         ; same L, so the step over VSN tracks the threshold

@@ -33,7 +33,7 @@ XMF VDD FG G VSS sg13_lv_nmos w=6u l=2u               ; gate FG joins IN at the 
 
 * gate-line sinks
 XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback
-XFL G VFN VSS VSS sg13_lv_nmos w=1u l=4u               ; floor to VSS, so G can fall below VSN at zero input
+XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: lets G fall below VSN at zero input, and holds the follower well above the 9 nA it leaks at zero VGS at ff_hot
 
 * mirror devices, sources on the raised level VSN
 XAC IN VCN na VSS sg13_lv_nmos w=4u l=0.5u             ; cascode a, matches the drains of a, b and c

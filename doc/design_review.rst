@@ -50,8 +50,8 @@ The plan of JiaSurroundRow was reviewed before design work by reviewers who had 
    * - S1
      - The output follower's bias, copied through a PMOS on the gate line and an NMOS mirror, is positive feedback and leaves about 17 degrees of margin at mid-range currents, which a check at 1 nA and 300 nA alone would miss.
      - high
-     - Fixed by construction. The output mirror has no follower. The input follower's tracking sink is a diode-connected copy of the mirror diode on its own gate line, which adds conductance (negative feedback), plus a 2 nA floor.
-     - stability row, smallest margin over 1, 3, 10, 30, 100 and 300 nA with the loop broken at the follower gate
+     - The positive-feedback copy was never built: the output mirror has no follower, and the input follower's tracking sink is a diode-connected copy on its own gate line, which adds conductance. The sweep the case asks for did find a low margin of another cause: with a sink equal to the mirror diode the gate-line pole sat below the loop crossover (33.5 degrees at tt, dark row at 300 nA). The sink is now three times the mirror diode, in short devices, the follower is wider, and a 150 nA floor keeps the follower above its own leakage at ff_hot (design notes).
+     - stability row at every corner, smallest margin over 1, 3, 10, 20, 50, 100 and 300 nA on a uniform row and on one lit pixel in a dark row, loop broken at the follower gate
    * - S2
      - The Python model gives zero fixed pattern for a uniform input whatever the alpha sigma, because no lateral current flows, so it cannot reproduce the fixed pattern.
      - medium

@@ -21,3 +21,17 @@ At ff_hot a 1 um wide lv NMOS at VGS = 0 conducts 0.63 nA at L = 0.13 um but 5.2
 ## Flipped followers stuck in triode
 
 The first VS generator was a flipped voltage follower whose sink transistor was wide. The sink needed only about 0.25 V of gate drive, which is less than VS plus a saturation voltage, so the follower device sat at 0.5 mV of VDS and VS was set by the sink alone. VS is now a plain NMOS diode carrying the bias pair current, which lands at 0.38 to 0.51 V over the corners, inside the headroom window at each. The VSN follower had the same fault at ff_hot and its sink was made weaker (2 um by 2 um), so its follower device stays saturated at light load.
+
+## Input follower loop below 45 degrees
+
+The stability bench breaks the active-diode loop at the follower gate and sweeps the input from 1 to 300 nA. With the follower's tracking sink an equal copy of the mirror diode and a 2 um wide follower, the smallest margin at tt was 33.5 degrees (dark row, 300 nA) and about 41 degrees in mid-range. The cause is the gate line: it carries the diode and its two copies, about six times the input node's capacitance, and its pole came below the loop crossover. The sink is now three times the mirror diode's current in short 0.13 um devices (a third of the area), and the follower is 6 um wide so that it stays near weak inversion at three times 300 nA. The smallest margin went to 49.4 degrees at tt and 48.7 degrees at ss_cold; the supply current went from 8.0 to 11.8 uA, against 18 uA.
+
+## Long follower leaking at ff_hot
+
+The 6 um by 2 um input follower of the fix above passed at tt and ss_cold, but the stability bench at ff_hot stopped with a loop gain of 0.61 at 1 Hz on the uniform row at 1 nA. An operating point there showed the cause: the long follower has the lower threshold and conducts about 9 nA at zero VGS at ff_hot, more than the 5 nA its sink drew at 1 nA of input (three times the input plus a 2 nA floor). The photodiode node sat 27 mV below the gate line and diode a ran at 29 mV of VDS, in triode, where the loop has no gain.
+
+A follower of four 6 um by 0.13 um segments, which keeps the short-channel threshold, cured ff_hot but has about 0.2 V more VGS at ss_cold: the photodiode node reached 1.16 V at 300 nA, above the 1.08 V supply, and the stability bench at ss_cold could not find an operating point. Candidates were then compared at both corners (photodiode node at 300 nA at ss_cold against diode a's VDS at 1 nA at ff_hot). The 2 um follower stays, and the follower floor goes from 2 nA to 150 nA per pixel, so the follower always carries well over its own leakage: diode a now has 118 mV of VDS at 1 nA at ff_hot, and the photodiode node stays at 0.97 V at 300 nA at ss_cold. The floor raised the supply current at tt from 11.8 to 16.1 uA (supply bench, all inputs at 100 nA). That is more than the 2.4 uA of the nominal floors, and the floor current of a single pixel has not been measured yet. The row limit is 18 uA.
+
+## Operating points lost at ss_cold
+
+After the floor change the full sign-off run gave a narrow lambda of 5.9 at ss_cold, and the range bench there refused its profile as wrong in sign. The operating points of both runs had failed gmin and source stepping and came from ngspice's transient fallback, which stops after 10 us, long before a pixel with no input settles. A pixel at exactly zero input has its input node set by leakage alone, and the benches ran at a relative tolerance of 1e-4. The operating-point benches (impulse, range, superposition, ratio sweep, stability and the make bench deck) now give every photodiode 10 pA of dark current and solve at the default tolerance of 1e-3. With both, the range bench converges at every point at ss_cold without the fallback. The transient benches keep 1e-4, because at 1e-3 the EN edge of the supply and start-up transients stopped with a time step too small.
