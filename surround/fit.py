@@ -39,7 +39,7 @@ class FitResult:
 
 def fit_space_constant(outputs, inputs, driven):
     """Fit alpha and lambda to a profile driven at the 1-based node `driven`."""
-    out, inp = _checked(outputs, "outputs"), _checked(inputs, "inputs")
+    out, inp = checked_nodes(outputs, "outputs"), checked_nodes(inputs, "inputs")
     if isinstance(driven, bool) or not isinstance(driven, (int, np.integer)) \
             or not 1 <= driven <= NODES:
         raise FitError(f"driven must be a node number 1..{NODES}, got {driven!r}")
@@ -97,10 +97,11 @@ def tracking_error(measured_lambda, alpha):
     return float(100.0 * abs(measured_lambda - expected) / expected)
 
 
-def _checked(x, what):
+def checked_nodes(x, what, error=None):
+    error = error or FitError
     x = np.asarray(x, dtype=float)
     if x.shape != (NODES,):
-        raise FitError(f"{what} must have {NODES} values, got shape {x.shape}")
+        raise error(f"{what} must have {NODES} values, got shape {x.shape}")
     if not np.all(np.isfinite(x)):
-        raise FitError(f"{what} contains nan or inf")
+        raise error(f"{what} contains nan or inf")
     return x

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .bench import impulse_inputs, pin_outputs
-from .fit import fit_space_constant, tracking_error
+from .fit import checked_nodes, fit_space_constant, tracking_error
 from .ladder import NODES
 from .rawfile import RawFileError, read_raw, vector
 
@@ -125,12 +125,7 @@ def _range_names(flags):
 
 
 def _profile(values, what):
-    values = np.asarray(values, dtype=float)
-    if values.shape != (NODES,):
-        raise MeasurementError(f"{what} must have {NODES} values, got shape {values.shape}")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError(f"{what} contains nan or inf")
-    return values
+    return checked_nodes(values, what, MeasurementError)
 
 
 def _values(values, what):
