@@ -24,7 +24,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 | Block | File | Contents |
 |---|---|---|
 | input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn |
-| diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW, dummy end devices |
+| diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW, dummy end devices (typed out by scripts/make_netlists.py) |
 | output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn, cascoded PMOS copy to OUTn |
 | bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, cascode biases, follower floors, RANGE and EN switching |
 | surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads (typed out by scripts/make_netlists.py) |
