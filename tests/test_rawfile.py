@@ -7,13 +7,13 @@ import pytest
 
 from surround import RawFileError, last_plot, read_raw, vector
 
-CASES = Path(__file__).resolve().parent / "cases"
+DECK = Path(__file__).resolve().parent / "cases" / "make_raw.sp"
 TAU = 1e3 * 1e-6  # R3 * C1 in make_raw.sp
 
 
 @pytest.fixture(params=["rc_binary.raw", "rc_ascii.raw"])
-def raw(request):
-    return CASES / request.param
+def raw(request, raw_cases):
+    return raw_cases / request.param
 
 
 def test_plots_and_flags(raw):
@@ -45,8 +45,8 @@ def test_rc_lowpass_ac(raw):
     assert np.allclose(h, 1 / (1 + 2j * np.pi * f * TAU), rtol=1e-6)
 
 
-def test_binary_and_ascii_agree():
-    for b, a in zip(read_raw(CASES / "rc_binary.raw"), read_raw(CASES / "rc_ascii.raw")):
+def test_binary_and_ascii_agree(raw_cases):
+    for b, a in zip(read_raw(raw_cases / "rc_binary.raw"), read_raw(raw_cases / "rc_ascii.raw")):
         for name in b.vectors:
             assert np.allclose(b.vectors[name], a.vectors[name], rtol=1e-12, atol=0)
 
@@ -62,14 +62,14 @@ def test_binary_and_ascii_agree():
     ("empty.raw", "empty"),
     ("does_not_exist.raw", "cannot read"),
 ])
-def test_broken_files_refused(name, message):
+def test_broken_files_refused(raw_cases, name, message):
     with pytest.raises(RawFileError, match=message):
-        read_raw(CASES / name)
+        read_raw(raw_cases / name)
 
 
 def test_not_a_raw_file_refused():
     with pytest.raises(RawFileError, match="not a raw file"):
-        read_raw(CASES / "make_raw.sp")
+        read_raw(DECK)
 
 
 def test_missing_vector_and_plot_refused(raw):

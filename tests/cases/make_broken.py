@@ -1,13 +1,13 @@
 """Make the broken raw-file cases from the good ones written by make_raw.sp.
 
-Run from anywhere after make_raw.sp:  python3 tests/cases/make_broken.py
+The tests call write_cases on a scratch folder; by hand, run
+python3 tests/cases/make_broken.py FOLDER after make_raw.sp has run there.
 Each case changes one thing, so each test failure points at one check.
 """
 
 import struct
+import sys
 from pathlib import Path
-
-HERE = Path(__file__).resolve().parent
 
 
 def after(data, marker, start=0):
@@ -79,8 +79,13 @@ CASES = {
     "empty.raw": ("rc_ascii.raw", lambda data: b""),
 }
 
-if __name__ == "__main__":
+def write_cases(folder):
+    folder = Path(folder)
     for name, (source, change) in CASES.items():
-        broken = change((HERE / source).read_bytes())
-        (HERE / name).write_bytes(broken)
+        broken = change((folder / source).read_bytes())
+        (folder / name).write_bytes(broken)
         print(f"{name}: {len(broken)} bytes from {source}")
+
+
+if __name__ == "__main__":
+    write_cases(sys.argv[1])
