@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from surround import FitError, fit_space_constant
-from surround.bench import load_runs, report, run_dir
+from surround.bench import DARK_CURRENT, impulse_inputs, load_runs, report, run_dir
 from surround.ladder import NODES
 
 INPUTS = {"0": "impulse", "1": "edge", "2": "uniform"}
@@ -19,18 +19,18 @@ amplitude = float(os.environ.get("SIGNOFF_AMP", "1e-8"))
 zero, driven = load_runs(folder / "explore.raw", 2)
 
 if kind == "impulse":
-    inputs = np.zeros(NODES)
-    inputs[node - 1] = amplitude
+    inputs = impulse_inputs(node, amplitude)
 elif kind == "edge":
     inputs = np.where(np.arange(1, NODES + 1) <= 8, 2e-9, 10e-9)
 else:
     inputs = np.full(NODES, amplitude)
 
-outputs = driven - zero if kind == "impulse" else driven
-
-# the dark current of the bench photodiodes stays in edge and uniform runs
-if kind != "impulse":
-    inputs = inputs + 10e-12
+# the zero run takes out the dark current of an impulse; edge and uniform runs keep it
+if kind == "impulse":
+    outputs = driven - zero
+else:
+    outputs = driven
+    inputs = inputs + DARK_CURRENT
 for index in range(NODES):
     print(f"OUT{index + 1}  {outputs[index] * 1e9:9.4f} nA")
 

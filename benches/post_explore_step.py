@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from surround import NODES, read_raw, vector
-from surround.bench import report, run_dir
+from surround.bench import pin_waveforms, report, run_dir
 from surround.dynamic import level, settling_time
 
 STEP = 10e-6      # edge of the stepped source in explore_step.sp
@@ -20,7 +20,7 @@ plots = read_raw(folder / "explore_step.raw")
 if len(plots) != 1:
     sys.exit(f"explore_step.raw holds {len(plots)} plots, expected 1")
 time = vector(plots[0], "time").real
-outputs = np.array([-vector(plots[0], f"i(vload{n})").real for n in range(1, NODES + 1)])
+outputs = pin_waveforms(plots[0]).real
 
 before = level(time, outputs, STEP - QUIET, STEP)
 final = level(time, outputs, time[-1] - QUIET, time[-1])

@@ -2,10 +2,10 @@
 """Output fixed pattern bench."""
 
 from surround.bench import report, run_dir
+from surround.ladder import NODES
 from surround.static import check_currents, check_ranges, load_points, spread_pct
 
 LEVEL = 10e-9
-NODES = 16
 
 # Read the uniform input in each range
 narrow, wide = load_points(run_dir() / "fpn.raw", 2)

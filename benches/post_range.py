@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Input range bench."""
 
-from surround.bench import report, run_dir
+from surround.bench import DARK_CURRENT, report, run_dir
+from surround.ladder import NODES
 from surround.static import (check_currents, check_ranges, flatness_pct,
                              impulse_space_constant, load_points)
 
@@ -9,14 +10,13 @@ AMPLITUDES = [1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 300e-9]
 MAIN = 7
 RUNS = 1 + len(AMPLITUDES)
 RANGES = ("narrow", "wide")
-DARK = 16 * 10e-12       # bench photodiode dark current, 10 pA a pixel
 
 # Read both sweeps
 points = load_points(run_dir() / "range.raw", len(RANGES) * RUNS)
 check_ranges(points, [False] * RUNS + [True] * RUNS)
 sweeps = {label: points[index * RUNS:(index + 1) * RUNS] for index, label in enumerate(RANGES)}
 for sweep in sweeps.values():
-    check_currents([point.photocurrent for point in sweep], [DARK + amplitude for amplitude in [0.0] + AMPLITUDES])
+    check_currents([point.photocurrent for point in sweep], [NODES * DARK_CURRENT + amplitude for amplitude in [0.0] + AMPLITUDES])
 
 
 def fit_sweep(label, first, last):

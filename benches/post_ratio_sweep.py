@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bias ratio sweep bench."""
 
-from surround.bench import report, run_dir
+from surround.bench import DARK_CURRENT, report, run_dir
+from surround.ladder import NODES
 from surround.static import (check_currents, check_ranges, expected_alpha,
                              impulse_space_constant, load_points, worst_tracking_pct)
 
@@ -10,7 +11,6 @@ AMPLITUDE = 10e-9
 BIAS = 0.5e-6
 IBG, IBR = "i(@ibg[current])", "i(@ibr[current])"
 RUNS = 2 * len(RATIOS)
-DARK = 16 * 10e-12       # bench photodiode dark current, 10 pA a pixel
 
 # Read a zero run and an impulse at each ratio, in each range
 points = load_points(run_dir() / "ratio_sweep.raw", 2 * RUNS, [IBG, IBR])
@@ -18,7 +18,7 @@ check_ranges(points, [False] * RUNS + [True] * RUNS)
 check_currents([point.meters[IBG] for point in points], [BIAS] * 2 * RUNS)
 check_currents([point.meters[IBR] / point.meters[IBG] for point in points],
                [ratio for ratio in 2 * RATIOS for _ in range(2)])
-check_currents([point.photocurrent for point in points], [DARK, DARK + AMPLITUDE] * RUNS)
+check_currents([point.photocurrent for point in points], [NODES * DARK_CURRENT, NODES * DARK_CURRENT + AMPLITUDE] * RUNS)
 
 # Fit each impulse and set it against the ladder at the expected alpha
 lambdas, alphas = [], []

@@ -3,10 +3,8 @@
 
 import sys
 
-import numpy as np
-
 from surround import NODES, read_raw, vector
-from surround.bench import report, run_dir
+from surround.bench import pin_waveforms, report, run_dir
 from surround.dynamic import capacitance, check_steady, level, settling_time
 
 STEP = 10e-6      # edge of IPD8 in settling.sp
@@ -21,7 +19,7 @@ transient, *probes = plots
 
 # band from the stepped pixel
 time = vector(transient, "time")
-outputs = np.array([-vector(transient, f"i(vload{n})") for n in range(1, NODES + 1)])
+outputs = pin_waveforms(transient)
 end = time[-1]
 before = level(time, outputs, STEP - QUIET, STEP)
 final = level(time, outputs, end - QUIET, end)

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Startup bench: EN rises with the edge input applied, wide range."""
 
-import numpy as np
-
 from surround import NODES, last_plot, vector
-from surround.bench import report, run_dir
+from surround.bench import pin_waveforms, report, run_dir
 from surround.dynamic import check_steady, crossing_time, level, settling_time
 
 EDGE = 10e-9 - 2e-9     # input edge height in startup.sp
@@ -14,7 +12,7 @@ folder = run_dir()
 transient = last_plot(folder / "startup.raw", "transient")
 time = vector(transient, "time")
 enable = vector(transient, "v(en)")
-outputs = np.array([-vector(transient, f"i(vload{n})") for n in range(1, NODES + 1)])
+outputs = pin_waveforms(transient)
 
 # band around the final outputs
 tolerance = 0.01 * EDGE

@@ -9,6 +9,8 @@ import numpy as np
 from .ladder import NODES
 from .rawfile import RawFileError, read_raw, vector
 
+DARK_CURRENT = 10e-12   # each bench photodiode's dark current (the IDKn sources)
+
 
 def run_dir():
     """The folder of the current bench run."""
@@ -18,9 +20,14 @@ def run_dir():
     return Path(folder)
 
 
+def pin_waveforms(plot):
+    """OUTn at every point of one plot, positive when the pin sinks current from the 0.6 V load."""
+    return np.array([-vector(plot, f"i(vload{n})") for n in range(1, NODES + 1)])
+
+
 def pin_outputs(plot):
-    """OUTn of one plot, positive when the pin sinks current from the 0.6 V load."""
-    return np.array([-vector(plot, f"i(vload{n})")[-1].real for n in range(1, NODES + 1)])
+    """OUTn at the last point of one plot."""
+    return pin_waveforms(plot)[:, -1].real
 
 
 def load_runs(raw_path, count):

@@ -6,7 +6,6 @@ import numpy as np
 
 from .bench import impulse_inputs, pin_outputs
 from .fit import checked_nodes, fit_space_constant, tracking_error
-from .ladder import NODES
 from .rawfile import RawFileError, read_raw, vector
 
 NOMINAL_ALPHA = {"narrow": 2.25, "wide": 16.0}
