@@ -42,7 +42,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 ## Results
 
-All figures are from the schematic (every block as transistors, estimated wire loads). They were made by the sign-off run of `make check` (.ci/run, which calls `signoff run signoff/surround_row.toml`) on a clean clone on 2026-12-25, the last one before this table was written. That run covers the benches in benches/ at the corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+All figures are from the schematic (every block as transistors, estimated wire loads). They were made by `signoff run signoff/surround_row.toml` on 2026-12-25 at 01:24 UTC, and the sign-off run of `make check` on a clean clone at 01:40 UTC gave the same figures. Both runs cover the benches in benches/ at the corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
 
 | Row | Limit | tt, schematic | ss_cold, schematic | ff_hot, schematic |
 |---|---|---|---|---|
