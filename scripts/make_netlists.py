@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the regular netlists: circuits/diffusor_array.spice and circuits/surround_row.spice."""
+"""Write the regular netlists: the diffusor array (SPICE and CDL) and the surround row."""
 from pathlib import Path
 
 PIXELS = 16
@@ -33,11 +33,23 @@ def array_netlist():
     for i in range(1, PIXELS):
         lines.append(f"XW{i} N{i} VRW N{i + 1} VSS sg13_lv_nmos w=55u l=10u ng=55")
 
-    lines += ["", "* end dummies, shorted to VSS",
-              "XDL VSS VSS VSS VSS sg13_lv_nmos w=5u l=10u ng=5",
-              "XDR VSS VSS VSS VSS sg13_lv_nmos w=5u l=10u ng=5",
-              ".ends", ""]
+    # The drawn dummy tiles have every terminal on VSS; both LVS tools drop them, so they stay out.
+    lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def array_cdl():
+    """CDL copy of the array for the kit's KLayout LVS, which reads MOS devices only as M cards."""
+    cards = []
+    for line in array_netlist().splitlines():
+        if line.startswith("X"):
+            line = "M" + line[1:]
+        elif line.startswith(".subckt"):
+            line = ".SUBCKT" + line[len(".subckt"):]
+        elif line.startswith(".ends"):
+            line = ".ENDS"
+        cards.append(line)
+    return "\n".join(cards)
 
 
 def top_netlist():
@@ -70,7 +82,8 @@ def top_netlist():
 
 
 if __name__ == "__main__":
-    for name, text in (("diffusor_array.spice", array_netlist()), ("surround_row.spice", top_netlist())):
+    for name, text in (("diffusor_array.spice", array_netlist()), ("diffusor_array.cdl", array_cdl()),
+                       ("surround_row.spice", top_netlist())):
         path = ROOT / "circuits" / name
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}")
