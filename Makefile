@@ -4,13 +4,18 @@ RANGE ?= narrow
 INPUT ?= impulse
 NODE ?= 1
 CORNER ?= tt
+VIEW ?= schematic
 RUN ?=
+SEEDS ?= 20
 CONFIG := signoff/surround_row.toml
+ARRAY_CONFIG := signoff/diffusor_array.toml
+GDS := build/gds/diffusor_array.gds
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: bench fit check test signoff netlists leakage pending
+.PHONY: bench fit check test signoff netlists leakage pending gds layout extract rules corners mismatch dark
 
 bench:
-	python3 scripts/bench.py --range "$(RANGE)" --input "$(INPUT)" --node "$(NODE)" --corner "$(CORNER)"
+	python3 scripts/bench.py --range "$(RANGE)" --input "$(INPUT)" --node "$(NODE)" --corner "$(CORNER)" --view "$(VIEW)"
 
 fit:
 	python3 scripts/fit_run.py "$(RUN)"
@@ -21,11 +26,37 @@ netlists:
 leakage:
 	python3 scripts/leakage.py
 
+# drawn array, then the kit's own LVS on it
+layout: gds
+	python3 scripts/kit_lvs.py $(GDS)
+
+gds:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_array.py
+
+extract: $(GDS)
+	signoff extract $(ARRAY_CONFIG) diffusor_array
+
+$(GDS):
+	$(MAKE) layout
+
+rules: $(GDS)
+	python3 scripts/kit_rules.py $(GDS)
+
+corners:
+	python3 scripts/corners.py
+
+mismatch:
+	python3 scripts/mismatch.py --seeds "$(SEEDS)"
+
+dark:
+	python3 scripts/dark_pixel.py
+
 test:
 	python3 -m pytest -v tests
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 pending:
 	@cat signoff/pending
