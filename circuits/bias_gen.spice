@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN
+.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB
 
 * enable and range inverters
 XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -17,12 +17,12 @@ XGC VPB IBG VS VSS sg13_lv_nmos w=13u l=10u ng=13      ; 50 nA
 XPB VPB VPB VDD VDD sg13_lv_pmos w=2u l=2u             ; PMOS reference line, 50 nA a unit
 
 * level VS
-XS VS VS VSS VSS sg13_lv_nmos w=0.3u l=2u              ; diode: about 0.46 V at 1.05 uA, inside the headroom window at every corner
+XS VS VS VSS VSS sg13_lv_nmos w=0.3u l=4u              ; diode: 0.45 V (ff_hot) to 0.56 V (ss_cold), so copy b keeps its cascode saturated at ff_hot and the vertical keeps 0.15 V at ss_cold
 
 * level VSN, flipped follower
-XN3 VRN VRN VSS VSS sg13_lv_nmos w=0.3u l=6u           ; narrow: its VGS at 50 nA sets VSN about 0.15 V up
+XN3 VRN VRN VSS VSS sg13_lv_nmos w=0.3u l=6u           ; narrow: its VGS at 50 nA less that of XN1 sets VSN
 XN3B VRN VPB VDD VDD sg13_lv_pmos w=2u l=2u
-XN1 XN VRN VSN VSS sg13_lv_nmos w=16u l=2u ng=2
+XN1 XN VRN VSN VSS sg13_lv_nmos w=8u l=2u ng=2          ; VSN about 0.13 V, which keeps the photodiode pin below 0.88 V at 100 nA at ss_cold
 XN1B XN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XN2 VSN XN VSS VSS sg13_lv_nmos w=2u l=2u              ; sinks every mirror of the row, up to 20 uA; weak, so XN1 stays saturated at light load
 
@@ -36,9 +36,9 @@ XCNB1 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XCNB2 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XCNB3 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 
-* PMOS cascode gate: a narrow replica of the pixel cascode at 150 nA
-XCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XCPB VCP IBG VS VSS sg13_lv_nmos w=39u l=10u ng=39     ; 150 nA
+* PMOS cascode gate: a dense replica, so the copy keeps 0.2 V or more up to 300 nA
+XCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=2u
+XCPB VCP VFN VSS VSS sg13_lv_nmos w=6u l=1u           ; 300 nA, three times the floor diode; off the VS level, which leaves no headroom at ss_cold
 
 * range switch: VRW follows VR in the wide range
 XRWN IBR RANGE VRW VSS sg13_lv_nmos w=2u l=0.13u

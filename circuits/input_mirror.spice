@@ -26,7 +26,7 @@ XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
-.subckt input_mirror IN FG N OUT VCN VFN VSN VDD VSS
+.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VDD VSS
 
 * follower from the photodiode node to the gate line
 XMF VDD FG G VSS sg13_lv_nmos w=6u l=2u               ; gate FG joins IN at the top level; wide, so it stays near weak inversion at 3 x 300 nA and IN stays low
@@ -34,6 +34,12 @@ XMF VDD FG G VSS sg13_lv_nmos w=6u l=2u               ; gate FG joins IN at the 
 * gate-line sinks
 XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback
 XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: lets G fall below VSN at zero input, and holds the follower well above the 9 nA it leaks at zero VGS at ff_hot
+
+* dark level
+* A pixel with no light still carries about 0.2 to 0.9 nA from this source, so its input
+* node has a defined level. It adds equally to every pixel and cancels in the output.
+XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.15u l=10u          ; two in series: 1/133 of the 50 nA reference unit
+XDK2 IN VPB dk VDD sg13_lv_pmos w=0.15u l=10u
 
 * mirror devices, sources on the raised level VSN
 XAC IN VCN na VSS sg13_lv_nmos w=4u l=0.5u             ; cascode a, matches the drains of a, b and c

@@ -5,5 +5,5 @@
 * PMOS diode on Dn and cascoded copy
 XP D D VDD VDD sg13_lv_pmos w=4u l=4u                  ; diode, carries Iv,n
 XPC pc D VDD VDD sg13_lv_pmos w=4u l=4u                ; copy to OUTn
-XPCC OUT VCP pc VDD sg13_lv_pmos w=4u l=0.5u           ; cascode copy
+XPCC OUT VCP pc VDD sg13_lv_pmos w=10u l=0.5u          ; cascode copy, wide so its VSG stays small at 300 nA
 .ends

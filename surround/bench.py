@@ -9,15 +9,39 @@ import numpy as np
 from .ladder import NODES
 from .rawfile import RawFileError, read_raw, vector
 
-DARK_CURRENT = 10e-12   # each bench photodiode's dark current (the IDKn sources)
+
+FALLBACK = "Transient op started"   # ngspice's note when no DC operating point was found
+
+
+class SimulationLogError(RuntimeError):
+    """A simulator log that shows a result the bench cannot use."""
+
+
+def check_log(path):
+    """Refuse a run whose operating point came from ngspice's transient fallback."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationLogError(f"{path} is missing, so the operating points cannot be checked")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise SimulationLogError(f"{path} is empty, so the operating points cannot be checked")
+    count = text.count(FALLBACK)
+    if count:
+        raise SimulationLogError(f"{path}: {count} operating point(s) found no DC solution and fell back "
+                                 "to a short transient, so the figures of this run are not DC results")
 
 
 def run_dir():
-    """The folder of the current bench run."""
+    """The folder of the current bench run, after checking its simulator log."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set: run this script through signoff")
-    return Path(folder)
+    folder = Path(folder)
+    try:
+        check_log(folder / "run.log")
+    except SimulationLogError as error:
+        sys.exit(str(error))
+    return folder
 
 
 def pin_waveforms(plot):

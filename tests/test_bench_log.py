@@ -1,0 +1,42 @@
+"""Operating-point check of the simulator log."""
+
+import pytest
+
+from surround.bench import FALLBACK, SimulationLogError, check_log
+
+CLEAN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 1\n"
+FAILED = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+          f"Note: {FALLBACK}\nNote: Transient op finished successfully\n")
+
+
+def test_clean_log_passes(tmp_path):
+    print("a log with gmin stepping that completed")
+    path = tmp_path / "run.log"
+    path.write_text(CLEAN)
+    check_log(path)
+
+
+@pytest.mark.parametrize("text", [FAILED, CLEAN + FAILED, FAILED + CLEAN])
+def test_fallback_is_refused(tmp_path, text):
+    print("a log with a transient fallback, before or after a clean point")
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(SimulationLogError, match="1 operating point"):
+        check_log(path)
+
+
+def test_two_fallbacks_are_counted(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(FAILED * 2)
+    with pytest.raises(SimulationLogError, match="2 operating point"):
+        check_log(path)
+
+
+@pytest.mark.parametrize("text", [None, "", "\n  \n"])
+def test_missing_or_empty_log_fails(tmp_path, text):
+    print("a missing or empty log")
+    path = tmp_path / "run.log"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationLogError):
+        check_log(path)
