@@ -33,6 +33,7 @@ layout: gds
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_array.py
 
+# Magic's netlist, one device per finger, as sign-off simulates it
 extract: $(GDS)
 	signoff extract $(ARRAY_CONFIG) diffusor_array
 
@@ -40,7 +41,7 @@ $(GDS):
 	$(MAKE) layout
 
 rules: $(GDS)
-	python3 scripts/kit_rules.py $(GDS)
+	python3 scripts/kit_rules.py $(GDS) --top diffusor_array
 
 corners:
 	python3 scripts/corners.py

@@ -104,30 +104,6 @@ VEN EN_DRV 0 {vdd}
 REN EN_DRV EN 1k
 
 * zero-input run first, then the input
-* photodiode dark current
-* Without it an unlit input node is set by leakage alone, and its operating
-* point at ss_cold often fails to converge.
-IDK1 VDD IPH1 10p
-IDK2 VDD IPH2 10p
-IDK3 VDD IPH3 10p
-IDK4 VDD IPH4 10p
-IDK5 VDD IPH5 10p
-IDK6 VDD IPH6 10p
-IDK7 VDD IPH7 10p
-IDK8 VDD IPH8 10p
-IDK9 VDD IPH9 10p
-IDK10 VDD IPH10 10p
-IDK11 VDD IPH11 10p
-IDK12 VDD IPH12 10p
-IDK13 VDD IPH13 10p
-IDK14 VDD IPH14 10p
-IDK15 VDD IPH15 10p
-IDK16 VDD IPH16 10p
-
-* Solve at the default relative tolerance, which finds these operating points
-* at ss_cold where the tighter project setting fails.
-.option reltol=1e-3
-
 .control
 set appendwrite
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)

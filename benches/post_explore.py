@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from surround import FitError, fit_space_constant
-from surround.bench import DARK_CURRENT, impulse_inputs, load_runs, report, run_dir
+from surround.bench import impulse_inputs, load_runs, report, run_dir
 from surround.ladder import NODES
 
 INPUTS = {"0": "impulse", "1": "edge", "2": "uniform"}
@@ -25,12 +25,8 @@ elif kind == "edge":
 else:
     inputs = np.full(NODES, amplitude)
 
-# the zero run takes out the dark current of an impulse; edge and uniform runs keep it
-if kind == "impulse":
-    outputs = driven - zero
-else:
-    outputs = driven
-    inputs = inputs + DARK_CURRENT
+# the zero run takes out the dark offset of an impulse; edge and uniform runs keep it
+outputs = driven - zero if kind == "impulse" else driven
 for index in range(NODES):
     print(f"OUT{index + 1}  {outputs[index] * 1e9:9.4f} nA")
 

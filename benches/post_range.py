@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Input range bench."""
 
-from surround.bench import DARK_CURRENT, report, run_dir
-from surround.ladder import NODES
+from surround.bench import PIN_VOLTAGES, highest_pin, report, run_dir
 from surround.static import (check_currents, check_ranges, flatness_pct,
                              impulse_space_constant, load_points)
 
@@ -12,11 +11,11 @@ RUNS = 1 + len(AMPLITUDES)
 RANGES = ("narrow", "wide")
 
 # Read both sweeps
-points = load_points(run_dir() / "range.raw", len(RANGES) * RUNS)
+points = load_points(run_dir() / "range.raw", len(RANGES) * RUNS, meters=PIN_VOLTAGES)
 check_ranges(points, [False] * RUNS + [True] * RUNS)
 sweeps = {label: points[index * RUNS:(index + 1) * RUNS] for index, label in enumerate(RANGES)}
 for sweep in sweeps.values():
-    check_currents([point.photocurrent for point in sweep], [NODES * DARK_CURRENT + amplitude for amplitude in [0.0] + AMPLITUDES])
+    check_currents([point.photocurrent for point in sweep], [0.0] + AMPLITUDES)
 
 
 def fit_sweep(label, first, last):
@@ -38,3 +37,6 @@ for label in RANGES:
 for label in RANGES:
     lambdas[label] += fit_sweep(label, MAIN, len(AMPLITUDES))
     report(f"flat_{label}_300n_pct", flatness_pct(AMPLITUDES, lambdas[label]))
+
+# Report the photodiode pin headroom of the whole sweep
+report("pin_max_v", highest_pin(points))

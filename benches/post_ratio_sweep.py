@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Bias ratio sweep bench."""
 
-from surround.bench import DARK_CURRENT, report, run_dir
-from surround.ladder import NODES
+from surround.bench import report, run_dir
 from surround.static import (check_currents, check_ranges, expected_alpha,
                              impulse_space_constant, load_points, worst_tracking_pct)
 
@@ -18,7 +17,7 @@ check_ranges(points, [False] * RUNS + [True] * RUNS)
 check_currents([point.meters[IBG] for point in points], [BIAS] * 2 * RUNS)
 check_currents([point.meters[IBR] / point.meters[IBG] for point in points],
                [ratio for ratio in 2 * RATIOS for _ in range(2)])
-check_currents([point.photocurrent for point in points], [NODES * DARK_CURRENT, NODES * DARK_CURRENT + AMPLITUDE] * RUNS)
+check_currents([point.photocurrent for point in points], [0.0, AMPLITUDE] * RUNS)
 
 # Fit each impulse and set it against the ladder at the expected alpha
 lambdas, alphas = [], []

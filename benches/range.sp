@@ -71,33 +71,9 @@ REN EN_DRV EN 1k
 
 .param wide=0
 
-* photodiode dark current
-* Without it an unlit input node is set by leakage alone, and its operating
-* point at ss_cold often fails to converge.
-IDK1 PDS IPH1 10p
-IDK2 PDS IPH2 10p
-IDK3 PDS IPH3 10p
-IDK4 PDS IPH4 10p
-IDK5 PDS IPH5 10p
-IDK6 PDS IPH6 10p
-IDK7 PDS IPH7 10p
-IDK8 PDS IPH8 10p
-IDK9 PDS IPH9 10p
-IDK10 PDS IPH10 10p
-IDK11 PDS IPH11 10p
-IDK12 PDS IPH12 10p
-IDK13 PDS IPH13 10p
-IDK14 PDS IPH14 10p
-IDK15 PDS IPH15 10p
-IDK16 PDS IPH16 10p
-
-* Solve at the default relative tolerance, which finds these operating points
-* at ss_cold where the tighter project setting fails.
-.option reltol=1e-3
-
 .control
 * narrow range, zero input then the node 1 impulses
-save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD)
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)
 op
 write range.raw
 set appendwrite
@@ -110,7 +86,7 @@ end
 * wide range; reset restores IPD1 and forgets the save list
 alterparam wide=1
 reset
-save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD)
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)
 op
 write range.raw
 foreach amplitude 1n 2n 5n 10n 20n 50n 100n 300n

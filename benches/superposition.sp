@@ -71,30 +71,6 @@ REN EN_DRV EN 1k
 
 .param wide=0
 
-* photodiode dark current
-* Without it an unlit input node is set by leakage alone, and its operating
-* point at ss_cold often fails to converge.
-IDK1 PDS IPH1 10p
-IDK2 PDS IPH2 10p
-IDK3 PDS IPH3 10p
-IDK4 PDS IPH4 10p
-IDK5 PDS IPH5 10p
-IDK6 PDS IPH6 10p
-IDK7 PDS IPH7 10p
-IDK8 PDS IPH8 10p
-IDK9 PDS IPH9 10p
-IDK10 PDS IPH10 10p
-IDK11 PDS IPH11 10p
-IDK12 PDS IPH12 10p
-IDK13 PDS IPH13 10p
-IDK14 PDS IPH14 10p
-IDK15 PDS IPH15 10p
-IDK16 PDS IPH16 10p
-
-* Solve at the default relative tolerance, which finds these operating points
-* at ss_cold where the tighter project setting fails.
-.option reltol=1e-3
-
 .control
 * narrow range: zero, node 7, node 10, both
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) @IPD7[current] @IPD10[current]

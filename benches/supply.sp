@@ -69,7 +69,13 @@ REN EN_DRV EN 1k
 
 .control
 save i(VDD)
-tran 0.1u 150u 0 0.5u
+* Give every node 0.1 fF: at the 10 ns EN edge the power-down sinks' inner
+* nodes have no capacitance of their own, and ngspice stopped there.
+.option cshunt=1e-16
+
+* Keep the step at 50 ns: the bias lines come up while the lit pins sit above VDD,
+* and longer steps stopped there with a time step too small.
+tran 0.1u 150u 0 0.05u
 
 * average the last 40 us in two halves
 meas tran idd_early avg i(VDD) from=110u to=130u

@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB
+.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB
 
 * enable and range inverters
 XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -26,7 +26,7 @@ XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
-.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VDD VSS
+.subckt input_mirror IN FG N OUT VCN VFN VSN VPB ENB VDD VSS
 
 * follower from the photodiode node to the gate line
 XMF VDD FG G VSS sg13_lv_nmos w=6u l=2u               ; gate FG joins IN at the top level; wide, so it stays near weak inversion at 3 x 300 nA and IN stays low
@@ -38,8 +38,15 @@ XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: l
 * dark level
 * A pixel with no light still carries about 0.2 to 0.9 nA from this source, so its input
 * node has a defined level. It adds equally to every pixel and cancels in the output.
-XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.15u l=10u          ; two in series: 1/133 of the 50 nA reference unit
-XDK2 IN VPB dk VDD sg13_lv_pmos w=0.15u l=10u
+XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=20u           ; two in series: 1/133 of the 50 nA reference unit, 12 um2 so its spread stays small
+XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=20u
+
+* power-down sink
+* With EN low the photocurrent is dumped to VSS, so the pin, the follower and the
+* mirror gates stay low instead of the pin charging above VDD with the copies on.
+XPD1 IN ENB pd1 VSS sg13_lv_nmos w=0.3u l=0.13u         ; three short segments: about 25 pA off at ff_hot
+XPD2 pd1 ENB pd2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD3 pd2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * mirror devices, sources on the raised level VSN
 XAC IN VCN na VSS sg13_lv_nmos w=4u l=0.5u             ; cascode a, matches the drains of a, b and c

@@ -57,3 +57,60 @@ The plan of JiaSurroundRow was reviewed before design work by reviewers who had 
      - medium
      - Not built yet. The model must carry per-pixel sigmas of the input copies, the verticals and the output mirrors, taken from block runs, and compare its uniform 10 nA pattern with the fpn bench at tt. The rule is listed with the model in signoff/pending.
      - pending (model)
+
+Review of the layout and model plan
+-----------------------------------
+
+A second review read the Layout, Model and Run time parts of the plan against the first schematic, the kit's LVS deck and the sign-off command's rules. Cases L6 and L7 were found by trial runs of the first schematic rather than by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The array could not pass the kit's KLayout LVS: the deck drops all-VSS dummies on the layout side only, so schematic dummies leave one device too many, and a ptap1 PCell tie is extracted as a device the schematic lacks.
+     - high
+     - The array schematic holds no dummy devices. The ties are drawn as plain layers. scripts/make_netlists.py types out a CDL copy of the schematic for the kit's deck.
+     - ``make layout`` (scripts/kit_lvs.py, the kit's LVS, in CI); lvs in ``signoff run signoff/diffusor_array.toml``
+   * - L2
+     - A bench on a row without samples gets no mismatch, so model sigmas taken from it would be zero.
+     - high
+     - Not built yet. The model's sigmas are to come from an own row with 10 samples at tt.
+     - pending (model)
+   * - L3
+     - The first planned model fault sat in the drawn array, where the extracted netlist never sees a patch to the schematic.
+     - high
+     - Not built yet. The model fault is to be the bias pair's IBR diode at 65 fingers instead of 130, in a block that is never drawn.
+     - pending (fault_wide_group)
+   * - L4
+     - The run-time estimate rested on the stability bench, which holds no array, while every other bench grows about threefold once each finger is its own device.
+     - medium
+     - The range and start-up benches were timed at ss_cold on the extracted array with one device per finger and with the groups merged. The row signs off on Magic's netlist with one device per finger, because the whole CI stays within its budget with it.
+     - CI time in the closing record of each run
+   * - L5
+     - The analog configuration's only row (spread of alpha) could not fail after capacitance-only extraction.
+     - medium
+     - The row is the interior node capacitance of the drawn array, every vertical at 1 nA, at most 250 fF. Settling at ss_cold grows by about 0.045 us per fF (11.99 us at 135 fF and 14.07 us at 181 fF), so 250 fF keeps it near 17 us against the 20 us row.
+     - node_cap row in ``signoff run signoff/diffusor_array.toml``
+   * - L6
+     - With the array expanded to one device per finger, the range bench at ss_cold lost its operating points at 50 to 300 nA, fell back to a transient and gave a profile of the wrong sign.
+     - high
+     - Each input node has a small dark-level source, so no node depends on leakage alone, and the benches run without dark current at the project's tolerance. Every bench post refuses a run whose log shows the transient fallback. The fingers of each group share their diffusions in the layout.
+     - tests/test_bench_log.py; every bench at every corner in ``signoff run``; the fallback table of runs/corners.md
+   * - L7
+     - With all 16 inputs equal every output should be zero, but each sank 4.4 to 5.8% of the input at 100 nA and 16 to 21% at 300 nA, because the PMOS copy and, at ff_hot, copy b lost saturation.
+     - high
+     - A dense VCP replica at 300 nA, a wider PMOS cascode, and VS moved up by about 60 mV (design notes). The row holds 10 and 100 nA at every corner. At 1 nA it misses at ff_hot (6.45%), listed with three attempts. The 300 nA point is a stretch row.
+     - uniform_1n, uniform_10n, uniform_100n and uniform_300n rows at every corner
+
+Earlier open items
+------------------
+
+- R4 (output PMOS leakage) stays open. The PMOS pair still conducts 93 pA at VGS = 0 at ff_hot, and it is now the cause of the unmet uniform row at 1 nA at ff_hot.
+- Dark pixel: a pixel with no light now carries 0.24 to 0.88 nA from its dark-level source, so its input node has a DC level at every corner. runs/dark_pixel.txt records the all-dark operating point and the settling of one pixel that steps from dark to 1 nA and to 10 nA at ss_cold.
+- Photodiode pin: at ss_cold the pin sits at 0.85 V at 100 nA and 0.93 V at 300 nA on 1.08 V, so the photodiode keeps more than 0.2 V at 100 nA. The crossing and corner runs of runs/corners.md record the highest pin voltage of the range and edge benches.

@@ -11,6 +11,8 @@ CONFIG = "signoff/surround_row.toml"
 RANGES = {"narrow": 0, "wide": 1}
 INPUTS = {"impulse": 0, "edge": 1, "uniform": 2, "step": 3}
 CORNERS = ("tt", "ss_cold", "ff_hot")
+VIEWS = ("schematic", "extracted")
+GDS = ROOT / "build" / "gds" / "diffusor_array.gds"
 
 
 def arguments():
@@ -19,6 +21,7 @@ def arguments():
     parser.add_argument("--input", default="impulse")
     parser.add_argument("--node", default="1")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", default="schematic")
     args = parser.parse_args()
 
     # check every choice before anything runs
@@ -31,6 +34,10 @@ def arguments():
         problems.append(f"NODE={args.node} is not a node from 1 to 16")
     if args.corner not in CORNERS:
         problems.append(f"CORNER={args.corner} is not one of {', '.join(CORNERS)}")
+    if args.view not in VIEWS:
+        problems.append(f"VIEW={args.view} is not one of {', '.join(VIEWS)}")
+    elif args.view == "extracted" and not GDS.is_file():
+        problems.append(f"VIEW=extracted needs the drawn array {GDS.relative_to(ROOT)}: run make layout first")
     if problems:
         sys.exit("make bench: " + "; ".join(problems))
     return args
@@ -39,7 +46,7 @@ def arguments():
 def main():
     args = arguments()
     stamp = time.strftime("%Y%m%d-%H%M%S")
-    folder = ROOT / "runs" / f"{stamp}-{args.range}-{args.input}-n{args.node}-{args.corner}"
+    folder = ROOT / "runs" / f"{stamp}-{args.range}-{args.input}-n{args.node}-{args.corner}-{args.view}"
     suffix = 1
     while folder.exists():
         folder = folder.with_name(f"{folder.name.split('.')[0]}.{suffix}")
@@ -52,6 +59,10 @@ def main():
                "--at", f"wide={RANGES[args.range]}", "--at", f"node={args.node}"]
     if bench == "explore":
         command += ["--at", f"input={INPUTS[args.input]}"]
+
+    # the array is drawn, so signoff simulates its extraction unless told otherwise
+    if args.view == "schematic":
+        command.append("--schematic")
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT)
     (folder / "command.txt").write_text(" ".join(command) + "\n")

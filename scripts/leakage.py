@@ -19,9 +19,11 @@ DRAIN = 0.6
 # name, kind, device lines with nodes d g s b, source level, bound
 CANDIDATES = [
     ("input_stack 24u x 12 x 0.13u (a, b, c)", "n", "XD d g s 0 input_stack", 0.0, 50e-12),
-    ("input_stack with the source on VSN (0.14 V at ff_hot)", "n", "XD d g s 0 input_stack", 0.14, 50e-12),
+    ("input_stack with the source on VSN (0.13 V at ff_hot)", "n", "XD d g s 0 input_stack", 0.13, 50e-12),
     ("nmos 24u x 1.56u, one segment", "n", "XD d g s 0 sg13_lv_nmos w=24u l=1.56u ng=4", 0.0, 50e-12),
-    ("output_mirror pmos 4u x 4u (diode, copy)", "p", "XD d g s vdd sg13_lv_pmos w=4u l=4u", 0.0, 5e-12),
+    ("output_mirror pmos 6u x 8u (diode, copy)", "p", "XD d g s vdd sg13_lv_pmos w=6u l=8u", 0.0, 5e-12),
+    ("output_mirror pmos 4u x 4u (first schematic)", "p", "XD d g s vdd sg13_lv_pmos w=4u l=4u", 0.0, 5e-12),
+    ("power-down sink 0.3u x 3 x 0.13u", "n", "XD d g m1 0 sg13_lv_nmos w=0.3u l=0.13u\nXE m1 g m2 0 sg13_lv_nmos w=0.3u l=0.13u\nXF m2 g s 0 sg13_lv_nmos w=0.3u l=0.13u", 0.0, 50e-12),
     ("pmos 2u x 10u", "p", "XD d g s vdd sg13_lv_pmos w=2u l=10u", 0.0, 5e-12),
     ("pmos 1u x 20u, two segments", "p", "XD d g m vdd sg13_lv_pmos w=1u l=10u\nXE m g s vdd sg13_lv_pmos w=1u l=10u", 0.0, 5e-12),
 ]

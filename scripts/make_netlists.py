@@ -63,19 +63,20 @@ def top_netlist():
              f".subckt surround_row VDD VSS {inputs} {outputs} IBG IBR RANGE EN", ""]
 
     lines.append("* bias; the pair is diode-connected, so IBG carries VG and IBR carries VR")
-    lines.append("XBIAS VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB bias_gen")
+    lines.append("XBIAS VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB bias_gen")
     lines += ["", "* array", f"XARRAY {nodes} {drains} IBG IBR VRW VSS diffusor_array", "", "* pixels"]
     for i in range(1, PIXELS + 1):
-        lines.append(f"XIN{i} IPH{i} IPH{i} N{i} OUT{i} VCN VFN VSN VPB VDD VSS input_mirror")
+        lines.append(f"XIN{i} IPH{i} IPH{i} N{i} OUT{i} VCN VFN VSN VPB ENB VDD VSS input_mirror")
         lines.append(f"XOUT{i} D{i} OUT{i} VCP VDD VSS output_mirror")
 
-    lines += ["", "* estimated wire loads"]
+    lines += ["", "* estimated wire loads of the routes outside the drawn array"]
     for i in range(1, PIXELS + 1):
         lines.append(f"CWI{i} IPH{i} VSS {WIRE_IN}f")
         lines.append(f"CWN{i} N{i} VSS {WIRE_NODE}f")
         lines.append(f"CWD{i} D{i} VSS {WIRE_DRAIN}f")
         lines.append(f"CWO{i} OUT{i} VSS {WIRE_OUT}f")
-    for line in ("IBG", "IBR", "VRW", "VCN", "VCP", "VFN", "VSN", "VPB"):
+    # The gate lines VG (IBG), VR (IBR) and VRW run inside the drawn array, whose extraction carries them.
+    for line in ("VCN", "VCP", "VFN", "VSN", "VPB"):
         lines.append(f"CW{line} {line} VSS {WIRE_LINE}f")
     lines += [".ends", ""]
     return "\n".join(lines)

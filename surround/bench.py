@@ -54,6 +54,17 @@ def pin_outputs(plot):
     return pin_waveforms(plot)[:, -1].real
 
 
+PIN_VOLTAGES = tuple(f"v(iph{n})" for n in range(1, NODES + 1))
+
+
+def highest_pin(points):
+    """Highest photodiode pin voltage over the operating points, in volts."""
+    values = [point.meters[name] for point in points for name in PIN_VOLTAGES]
+    if not values or not all(np.isfinite(values)):
+        raise RawFileError("the pin voltages v(iph1) to v(iph16) are missing or not finite")
+    return max(values)
+
+
 def load_runs(raw_path, count):
     """Outputs of each operating point written to raw_path, in order."""
     plots = read_raw(raw_path)

@@ -94,6 +94,15 @@ def sum_error_pct(outputs, total_input):
     return float(100.0 * abs(np.sum(outputs)) / total_input)
 
 
+def uniform_error_pct(outputs, level):
+    """Largest |OUTn| under a uniform input, as a percentage of that input, and its node."""
+    outputs = _profile(outputs, "outputs")
+    if not np.isfinite(level) or level <= 0:
+        raise MeasurementError(f"input level must be positive, got {level!r}")
+    worst = int(np.argmax(np.abs(outputs)))
+    return float(100.0 * abs(outputs[worst]) / level), worst + 1
+
+
 def expected_alpha(ratio, wide):
     """Lateral gain for a bias ratio IBR/IBG in one range."""
     if not np.isfinite(ratio) or ratio <= 0:

@@ -40,3 +40,22 @@ def test_missing_or_empty_log_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(SimulationLogError):
         check_log(path)
+
+
+def test_highest_pin_in_either_order():
+    from types import SimpleNamespace
+    from surround.bench import PIN_VOLTAGES, highest_pin
+    print("highest pin voltage over two operating points, in both orders")
+    low = SimpleNamespace(meters={name: 0.5 for name in PIN_VOLTAGES})
+    high = SimpleNamespace(meters={**low.meters, "v(iph7)": 0.93})
+    assert highest_pin([low, high]) == highest_pin([high, low]) == 0.93
+
+
+def test_highest_pin_missing_or_nan_fails():
+    from types import SimpleNamespace
+    from surround.bench import PIN_VOLTAGES, highest_pin
+    from surround.rawfile import RawFileError
+    with pytest.raises(RawFileError):
+        highest_pin([])
+    with pytest.raises(RawFileError):
+        highest_pin([SimpleNamespace(meters={name: float("nan") for name in PIN_VOLTAGES})])

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from surround import FitError, RawFileError, alpha_for_space_constant, outputs, space_constant
-from surround.static import (MeasurementError, check_currents, check_ranges, expected_alpha,
+from surround.static import (MeasurementError, check_currents, check_ranges, expected_alpha, uniform_error_pct,
                              flatness_pct, impulse_space_constant, load_points, spread_pct,
                              sum_error_pct, superposition_error_pct, worst_tracking_pct)
 
@@ -293,3 +293,31 @@ def test_spread_ignores_a_common_offset_and_scales_with_level():
 def test_spread_bad_input_refused(pins, level):
     with pytest.raises(MeasurementError):
         spread_pct(pins, level)
+
+
+def test_uniform_error_known_answer():
+    print("uniform field: a 0.3 nA output on node 5 against a 10 nA input")
+    outputs = np.zeros(16)
+    outputs[4] = 0.3e-9
+    assert uniform_error_pct(outputs, 10e-9) == pytest.approx((3.0, 5))
+
+
+@pytest.mark.parametrize("first, second", [(-0.2e-9, 0.1e-9), (0.1e-9, -0.2e-9)])
+def test_uniform_error_takes_the_largest_magnitude_in_either_order(first, second):
+    outputs = np.zeros(16)
+    outputs[0], outputs[15] = first, second
+    error, node = uniform_error_pct(outputs, 1e-9)
+    assert error == pytest.approx(20.0)
+    assert node == (1 if abs(first) > abs(second) else 16)
+
+
+def test_uniform_error_scales_with_the_input():
+    outputs = np.full(16, 1e-12)
+    assert uniform_error_pct(outputs, 1e-9)[0] == pytest.approx(2 * uniform_error_pct(outputs, 2e-9)[0])
+
+
+@pytest.mark.parametrize("outputs, level", [(np.zeros(15), 1e-9), (np.zeros(16), 0.0),
+                                            (np.full(16, np.nan), 1e-9), (np.zeros(16), -1e-9)])
+def test_uniform_error_bad_input_refused(outputs, level):
+    with pytest.raises(MeasurementError):
+        uniform_error_pct(outputs, level)

@@ -35,3 +35,37 @@ A follower of four 6 um by 0.13 um segments, which keeps the short-channel thres
 ## Operating points lost at ss_cold
 
 After the floor change the full sign-off run gave a narrow lambda of 5.9 at ss_cold, and the range bench there refused its profile as wrong in sign. The operating points of both runs had failed gmin and source stepping and came from ngspice's transient fallback, which stops after 10 us, long before a pixel with no input settles. A pixel at exactly zero input has its input node set by leakage alone, and the benches ran at a relative tolerance of 1e-4. The operating-point benches (impulse, range, superposition, ratio sweep, stability and the make bench deck) now give every photodiode 10 pA of dark current and solve at the default tolerance of 1e-3. With both, the range bench converges at every point at ss_cold without the fallback. The transient benches keep 1e-4, because at 1e-3 the EN edge of the supply and start-up transients stopped with a time step too small.
+
+## Uniform field sunk by every output
+
+With every input at the same current each output should be zero, but the first schematic sank 4.4% (tt), 4.6% (ss_cold) and 5.8% (ff_hot) of the input at 100 nA, and 16 to 21% at 300 nA. There were two causes. The PMOS cascode gate VCP came from a replica at 150 nA, so at 100 to 300 nA the PMOS copy kept only 67 to 103 mV and left saturation. At ff_hot the diffusor nodes sat at 0.30 to 0.32 V, because the level VS follows the NMOS threshold down, and the cascode of copy b was left with about 50 mV.
+
+VCP now comes from a dense replica (0.3 um by 2 um at 300 nA), and the PMOS cascode is 10 um wide so that its own VSG stays small. The replica's sink hangs from the floor line VFN and not from VS, because at ss_cold the raised VS left it no headroom. The VS diode is 0.3 um by 4 um, which moves VS to 0.45 V at ff_hot and 0.56 V at ss_cold (from 0.39 V and 0.51 V). The window is narrow: copy b needs the node above about 0.36 V at ff_hot, and the vertical needs its node 0.1 V below Dn at ss_cold. The uniform bench (`signoff sim signoff/surround_row.toml uniform`, schematic, 2026-12-25) now gives at most 1.3% at 100 nA at every corner (1.6% at ff_hot with 1.08 V), against 3%.
+
+## Uniform field at 1 nA at ff_hot
+
+At 1 nA and ff_hot the uniform row stays unmet. The output PMOS diode there sits only about 0.1 V above the point where its leakage alone would carry the current (design review R4). Its drain is its gate, so it works at about 3 UT of VSD, while the copy has 0.4 V, and the copy carries 4 to 5% more. The input diode's cascode is also short of headroom there, because the photodiode pin sits at only 0.26 V. Three attempts were recorded (schematic, uniform bench, ff_hot):
+
+| Attempt | Change | Largest output at 1 nA |
+|---|---|---|
+| 1 | cascode biases and VS as in the entry above | 8.0% |
+| 2 | output PMOS pair 2 um by 8 um instead of 4 um by 4 um (mirror alone) | 2.9% from the PMOS pair alone, but its VSG at 300 nA at ss_cold rose to 0.55 V, which leaves the vertical 0.06 V, so it was not kept |
+| 3 | dark-level source of the entry below (0.9 nA per pixel at ff_hot) | 6.45% (4.40% at 1.08 V) |
+
+The row is listed in signoff/pending with 6.45%. Closing it needs a lower-leakage output mirror, which the kit's lv PMOS does not give at 4 um by 4 um.
+
+## Dark pixels without a defined level
+
+The dark-pixel record (`make dark`, schematic) showed that a pixel with no current at all has no DC level at ss_cold: the operating point of an all-dark row fell back to ngspice's transient, and the dark row was still drifting after 3 ms. The benches had hidden this with 10 pA of dark current per photodiode and a relative tolerance of 1e-3. Each input node now has its own small source from VDD, two 0.15 um by 10 um PMOS devices in series on the reference line VPB, which carries 0.24 nA (ss_cold), 0.43 nA (tt) and 0.88 nA (ff_hot). It adds the same current to every pixel, so it cancels in the output. With it, every operating point of the benches converges at every corner and both crossings without dark current and at the project's tolerance of 1e-4, and every bench post now refuses a run whose log shows the transient fallback.
+
+## Photodiode pin headroom
+
+At ss_cold the photodiode pin sat at 0.89 V at 100 nA on a 1.08 V supply, leaving less than 0.2 V across the photodiode. VSN is now about 0.13 V instead of 0.16 V (XN1 8 um instead of 16 um wide), which brings the pin to 0.85 V at 100 nA and 0.93 V at 300 nA at ss_cold. A wider input follower gave the same gain but moves the loop that the stability row holds, so it was not taken.
+
+## Time step at the enable edge
+
+After the changes above the supply bench (all 16 inputs at 100 nA) and the start-up bench at ss_cold stopped about 16 to 20 us after EN rose with a time step too small. With EN low no path sinks the photocurrent, so the ideal photodiode model drives each pin far above VDD, and the bias lines come up under that load. A transient with a step limit of 50 ns instead of 0.2 to 0.5 us passes through it: the supply bench gives 16.57 uA and the start-up bench 38.2 us at ss_cold on the extracted array. Both benches now keep that limit. A real photodiode clamps its pin about a diode drop above VDD, which the bench model does not show.
+
+## Operating point of the extracted array alone
+
+The node capacitance bench of the drawn array lost its operating point at tt and ss_cold with the extracted array (one device per finger), with ideal 1 nA sinks at each node. Sinks made of long NMOS copies converged but carried about 6 nA at ff_hot. The deck now keeps the ideal sinks and shunts every node with 1 TOhm (ngspice's rshunt), which takes about 0.6 pA of the 1 nA.
