@@ -19,6 +19,7 @@ CWVCN VCN 0 500f
 CWVFN VFN 0 500f
 CWVSN VSN 0 500f
 CWVPB VPB 0 500f
+CWENB ENB 0 500f
 
 * input mirror under test, follower gate split from the photodiode node
 XIN IN FG N OUT VCN VFN VSN VPB ENB VDD 0 input_mirror

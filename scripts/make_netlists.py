@@ -76,7 +76,7 @@ def top_netlist():
         lines.append(f"CWD{i} D{i} VSS {WIRE_DRAIN}f")
         lines.append(f"CWO{i} OUT{i} VSS {WIRE_OUT}f")
     # The gate lines VG (IBG), VR (IBR) and VRW run inside the drawn array, whose extraction carries them.
-    for line in ("VCN", "VCP", "VFN", "VSN", "VPB"):
+    for line in ("VCN", "VCP", "VFN", "VSN", "VPB", "ENB"):
         lines.append(f"CW{line} {line} VSS {WIRE_LINE}f")
     lines += [".ends", ""]
     return "\n".join(lines)

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the first schematic, with its cause and the fix that went in. Figures are from the schematic at the corner named.
+Each entry is a design failure met while building the row, with its cause and the fix that went in. Figures are from the view and corner named.
 
 ## Active PMOS diode could not turn off
 
@@ -62,9 +62,13 @@ The dark-pixel record (`make dark`, schematic) showed that a pixel with no curre
 
 At ss_cold the photodiode pin sat at 0.89 V at 100 nA on a 1.08 V supply, leaving less than 0.2 V across the photodiode. VSN is now about 0.13 V instead of 0.16 V (XN1 8 um instead of 16 um wide), which brings the pin to 0.85 V at 100 nA and 0.93 V at 300 nA at ss_cold. A wider input follower gave the same gain but moves the loop that the stability row holds, so it was not taken.
 
-## Time step at the enable edge
+## Power-down under light
 
-After the changes above the supply bench (all 16 inputs at 100 nA) and the start-up bench at ss_cold stopped about 16 to 20 us after EN rose with a time step too small. With EN low no path sinks the photocurrent, so the ideal photodiode model drives each pin far above VDD, and the bias lines come up under that load. A transient with a step limit of 50 ns instead of 0.2 to 0.5 us passes through it: the supply bench gives 16.57 uA and the start-up bench 38.2 us at ss_cold on the extracted array. Both benches now keep that limit. A real photodiode clamps its pin about a diode drop above VDD, which the bench model does not show.
+With EN low nothing sank the photocurrent, so the ideal photodiode model drove each pin above VDD. The follower then lifted the mirror gates, and the copies drew about 86 uA from the output loads into VSN at ss_cold (start-up bench, operating point before the EN edge). That operating point needed ngspice's transient fallback, and the supply and start-up transients stopped soon after the EN edge with a time step too small. Each input node now has a power-down sink, three 0.3 um by 0.13 um NMOS devices in series on ENB, which dumps the photocurrent to VSS while EN is low. It conducts 39 pA at ff_hot when off (runs/leakage.csv). The supply and start-up benches also give every node 0.1 fF (ngspice's cshunt) and keep a 50 ns step, because at the 10 ns EN edge the sink's inner nodes have no capacitance of their own and ngspice stopped there. Start-up at tt moved from 44 us to about 75 us, because the pins now start from VSS.
+
+## Fixed pattern on the extracted array
+
+On the extracted array, one device per finger, the fixed-pattern rows missed in one sample of ten (6.18% narrow and 6.46% wide at tt, sample 1), where the schematic gave a worst sample near 5.5%. Each finger of the extracted array carries its own mismatch, and the sample mean rose from about 4.1% to about 4.5%. Two fixes went in. The dark-level source was two 0.15 um by 10 um devices, whose spread alone added about 1.6 %2 to the output variance at 10 nA; it is now two 0.3 um by 20 um devices with the same current. The output PMOS pair went from 4 um by 4 um to 6 um by 8 um (48 um2 each), which also lowers its leakage at ff_hot from 93 to 76 pA. On the extracted array the worst sample of ten is then 5.48% narrow and 5.83% wide (mean 4.05% and 4.22%), and settling at ss_cold rose from 14.5 to 17.3 us, because the Dn node grew from 89 to 243 fF. A pair of 8 um by 8 um gave 5.70% but 19.3 us, too close to the 20 us row. The margin on the fixed-pattern row stays small. The plan's budget of 4.0% sigma is not met on the extracted array.
 
 ## Operating point of the extracted array alone
 
