@@ -90,7 +90,7 @@ A second review read the Layout, Model and Run time parts of the plan against th
    * - L4
      - The run-time estimate rested on the stability bench, which holds no array, while every other bench grows about threefold once each finger is its own device.
      - medium
-     - The range and start-up benches were timed at ss_cold on the extracted array with one device per finger and with the groups merged. The row signs off on Magic's netlist with one device per finger, because the whole CI stays within its budget with it.
+     - The range and start-up benches were timed at ss_cold on the extracted array with one device per finger (range 234 s against 85 s with each group merged, run beside other simulations). The row signs off on Magic's netlist with one device per finger, because the whole sign-off of the row took 10 to 12 minutes on 8 cores with it, and the merged netlist read about 11% less node capacitance.
      - CI time in the closing record of each run
    * - L5
      - The analog configuration's only row (spread of alpha) could not fail after capacitance-only extraction.

@@ -401,12 +401,16 @@ def notes_table(runs, labels):
 
 def array_view(folder):
     """Which netlist of the diffusor array the runs under folder simulated."""
-    cells = list(Path(folder).glob("**/cells.spice"))
+    cells = [path.read_text(errors="replace") for path in Path(folder).glob("**/cells.spice")]
     if not cells:
         return "unknown (no run wrote its cells)"
-    extracted = ["* diffusor_array, extracted by Magic" in path.read_text(errors="replace") for path in cells]
+    holding = [text for text in cells if ".subckt diffusor_array" in text.lower()]
+    if not holding:
+        return "schematic (no run holds the diffusor array)"
+    extracted = ["* diffusor_array, extracted by Magic" in text for text in holding]
     if all(extracted):
-        return "extracted diffusor array (Magic, capacitance only, one device per finger), other blocks schematic"
+        return ("extracted diffusor array (Magic, capacitance only, one device per finger) where a bench "
+                "holds it, other blocks schematic")
     if not any(extracted):
         return "schematic"
     return "mixed: some runs with the extracted diffusor array, some with its schematic"

@@ -222,6 +222,8 @@ def test_array_view(tmp_path):
     extracted = "* diffusor_array, extracted by Magic\n.subckt diffusor_array N1\n"
     schematic = "* Diffusor array\n.subckt diffusor_array N1\n"
     assert array_view(tmp_path).startswith("unknown")
+    write(tmp_path / "s" / "cells.spice", ".subckt input_mirror IN\n")
+    assert array_view(tmp_path).startswith("schematic (no run")
     write(tmp_path / "a" / "cells.spice", extracted)
     assert array_view(tmp_path).startswith("extracted diffusor array")
     write(tmp_path / "b" / "cells.spice", schematic)

@@ -2,7 +2,7 @@
 
 JiaSurroundRow is current-mode smoothing and centre-surround IP for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C). It takes one row of 16 photocurrents into a diffusor network and returns, for each pixel, the input minus its local average as a bidirectional current into a load held at 0.6 V. The space constant is set by the ratio of two bias currents, IBR over IBG, through a translinear bias pair, so it does not depend on temperature or threshold voltage. The RANGE pin selects a narrow (1.5 nodes) or a wide (4 nodes) space constant.
 
-This is a first schematic. Every block is sg13_lv transistors, nothing is drawn yet, and every figure below comes from the schematic.
+Every block is sg13_lv transistors. The diffusor array is drawn, passes the kit's DRC and LVS, and is simulated from its extraction in every whole-row bench. The other blocks are schematics.
 
 ## Block diagram
 
@@ -16,18 +16,18 @@ This is a first schematic. Every block is sg13_lv transistors, nothing is drawn 
  [input_mirror n]  active NMOS diode, cascoded copy b sinks Nn, copy c sinks OUTn
                 ---Nn--- lateral (VR, VRW) ---Nn+1 ...          [diffusor_array]
 
- IBG, IBR, RANGE, EN --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN
+ IBG, IBR, RANGE, EN --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN, VPB, ENB
 ```
 
 The vertical device of node n carries Iv,n, and the lateral current from node n to n+1 is alpha (Iv,n - Iv,n+1). A decay ratio r per node solves r + 1/r = 2 + 1/alpha, and the space constant is -1/ln r. Alpha is the lateral-to-vertical width ratio (9 or 64 unit fingers over 4) times IBR/IBG.
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn |
-| diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW, dummy end devices (typed out by scripts/make_netlists.py) |
-| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn, cascoded PMOS copy to OUTn |
-| bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, cascode biases, follower floors, RANGE and EN switching |
-| surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads (typed out by scripts/make_netlists.py) |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.2 to 0.9 nA and a power-down sink on the pin |
+| diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
+| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (6 um by 8 um), cascoded PMOS copy to OUTn |
+| bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching |
+| surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads of the routes outside the array (typed out by scripts/make_netlists.py) |
 
 ## Pins
 
@@ -38,35 +38,50 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 | OUT1 to OUT16 | about -100 to +100 nA | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load |
 | IBG, IBR | 0.5 uA each | bias currents sourced into the pins |
 | RANGE | VSS or VDD | 0 narrow, 1 wide |
-| EN | VSS or VDD | 1 runs, 0 powers down |
+| EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS |
+
+## Layout
+
+The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2). Each node has one 116 um tile of nine rows of multi-finger devices: the narrow lateral (9 fingers), the wide lateral (5 rows of 11), the vertical's lower device (5) and its upper device (2 rows of 10). Every finger is the 1 um by 10 um unit of the schematic, and the fingers of each group share their diffusions. A dummy tile with every terminal on VSS closes each end, and the last node's lateral places hold dummies. Gate buses run on Metal3, node and drain straps on Metal2, and the substrate ties are plain Activ, pSD and contacts in a row above and below the devices. The left end of the array:
+
+![diffusor array layout, left end](doc/diffusor_array_layout.png)
+
+`make layout` draws build/gds/diffusor_array.gds and runs the kit's own KLayout LVS against circuits/diffusor_array.cdl. `make rules` measures rule LU.b and the wide-metal spacing rules with scripts/kit_rules.py, and finds no violation (every N+ area lies within 20 um of a tie). Note that the kit's KLayout deck does not flag a gap between two lines that are both wide (it measures with shielding), which scripts/kit_rules.py does.
 
 ## Results
 
-All figures are from the schematic (every block as transistors, estimated wire loads). They were made by `signoff run signoff/surround_row.toml` on 2026-12-25 at 01:24 UTC, and the sign-off run of `make check` on a clean clone at 01:40 UTC gave the same figures. Both runs cover the benches in benches/ at the corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` and `signoff run signoff/surround_row.toml` (started 05:44 UTC), made every figure below. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
 
-| Row | Limit | tt, schematic | ss_cold, schematic | ff_hot, schematic |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lambda_narrow (nodes) | 1.275 to 1.725 | 1.480 | 1.506 | 1.428 |
-| lambda_wide (nodes) | 3.2 to 4.8 | 3.880 | 3.949 | 3.752 |
-| flat_narrow, 1 to 100 nA (%) | 15 | 1.58 | 0.53 | 5.22 |
-| flat_wide, 1 to 100 nA (%) | 15 | 1.05 | 0.08 | 4.68 |
-| flat_narrow_300n, stretch (%) | 15 | 1.58 | 1.46 | 5.22 |
-| flat_wide_300n, stretch (%) | 15 | 1.05 | 0.48 | 4.68 |
-| superposition_narrow (% of peak) | 3 | 0.061 | | |
-| superposition_wide (% of peak) | 3 | 0.021 | | |
-| fpn_narrow, worst of 10 (% of input) | 6 | 4.20 | | |
-| fpn_wide, worst of 10 (% of input) | 6 | 4.92 | | |
-| settling (us) | 20 | | 11.99 | |
-| supply_current (uA) | 18 | 16.14 | | |
-| ratio_tracking (%) | 15 | 3.49 | | |
-| edge_balance_narrow (% of total input) | 3 | 0.38 | 0.57 | 0.69 |
-| edge_balance_wide (% of total input) | 3 | 0.50 | 0.57 | 0.03 |
-| stability (degrees, at least) | 45 | 47.0 | 46.7 | 49.9 |
-| startup (us) | 200 | 44.2 | 43.9 | 43.4 |
+| lambda_narrow (nodes) | 1.275 to 1.725 | 1.489 | 1.513 | 1.461 |
+| lambda_wide (nodes) | 3.2 to 4.8 | 3.906 | 3.967 | 3.833 |
+| flat_narrow, 1 to 100 nA (%) | 15 | 0.10 | 0.04 | 1.27 |
+| flat_wide, 1 to 100 nA (%) | 15 | 0.22 | 0.19 | 0.88 |
+| flat_narrow_300n, stretch (%) | 15 | 0.62 | 0.56 | 1.32 |
+| flat_wide_300n, stretch (%) | 15 | 1.08 | 0.94 | 0.88 |
+| superposition_narrow (% of peak) | 3 | 0.011 | | |
+| superposition_wide (% of peak) | 3 | 0.005 | | |
+| fpn_narrow, worst of 10 (% of input) | 6 | 5.48 | | |
+| fpn_wide, worst of 10 (% of input) | 6 | 5.83 | | |
+| settling (us) | 20 | | 17.34 | |
+| supply_current (uA) | 18 | 16.58 | | |
+| ratio_tracking (%) | 15 | 2.83 | | |
+| edge_balance_narrow (% of total input) | 3 | 0.09 | 0.03 | 1.20 |
+| edge_balance_wide (% of total input) | 3 | 0.07 | 0.07 | 0.50 |
+| stability (degrees, at least) | 45 | 49.7 | 49.2 | 50.9 |
+| startup (us) | 200 | 74.4 | 92.0 | 51.4 |
+| uniform_1n (% of input) | 3 | 0.04 | 0.005 | 5.24, unmet |
+| uniform_10n (% of input) | 3 | 0.09 | 0.10 | 0.19 |
+| uniform_100n (% of input) | 3 | 0.96 | 0.78 | 1.47 |
+| uniform_300n, stretch (% of input) | 3 | 3.05 | 1.94 | 5.04 |
+| node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
 
-The two model rows (model_narrow, model_wide) are not measured, because the Python model is not built yet. They are listed in signoff/pending, so the run ends in SIGNOFF OPEN, which is not a sign-off. No row of the table comes from an extracted layout yet.
+The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. It ends in SIGNOFF PASS. The row's run ends in SIGNOFF OPEN, which is not a sign-off: the two model rows (model_narrow, model_wide) are not measured, because the Python model is not built yet, and uniform_1n misses at ff_hot, where the output PMOS works near its leakage floor. All three are listed in signoff/pending. The uniform rows are the project's own: with all 16 inputs equal, every output must stay within 3% of the input.
 
-The profile of a 10 nA impulse on node 1 at tt, fitted with the finite 16-node ladder, from the schematic (runs 20261225-013430-narrow-impulse-n1-tt and 20261225-013440-wide-impulse-n1-tt, made by `make bench` and `make fit RUN=last`; the run is named in each title):
+runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples, and runs/dark_pixel.txt the settling of one pixel that steps from dark.
+
+The profile of a 10 nA impulse on node 1 at tt, fitted with the finite 16-node ladder, from the first schematic (runs 20261225-013430-narrow-impulse-n1-tt and 20261225-013440-wide-impulse-n1-tt, made by `make bench` and `make fit RUN=last`; the run is named in each title):
 
 ![narrow impulse](doc/impulse_narrow_tt.png) ![wide impulse](doc/impulse_wide_tt.png)
 
@@ -74,20 +89,27 @@ Rows not yet met, and every part of the specification not yet built, are listed 
 
 ## Using it
 
-You need ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command, which is a required tool. Two commands cover daily work:
+You need ngspice and KLayout with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module, and `signoff`, the project's sign-off command, which is a required tool. The daily commands are:
 
 ```
-make bench RANGE=wide INPUT=impulse NODE=1 CORNER=ss_cold
+make layout
+make bench RANGE=wide INPUT=impulse NODE=1 CORNER=ss_cold VIEW=extracted
+make fit RUN=last
+make corners; make mismatch SEEDS=20
 make check
 ```
 
-`make bench` runs one operating point or step of the whole row through `signoff sim` into its own folder under runs/. RANGE is narrow or wide, INPUT is impulse, edge, uniform or step, NODE is 1 to 16 and CORNER is tt, ss_cold or ff_hot (defaults narrow, impulse, 1, tt). `make fit RUN=last` fits the newest impulse run, prints lambda and alpha, and writes a PNG of the profile beside it.
+`make layout` draws the array and runs the kit's LVS on it. `make extract` writes Magic's netlist of the array to build/extracted/diffusor_array.spice, and `make rules` measures the kit rules on the GDS.
 
-`make check` is the CI (.ci/run). It installs the Python packages, checks that the top-level netlist matches its generator, runs the tests with `make test` (pytest on the fit, the ladder and the raw-file reader), then runs `signoff run signoff/surround_row.toml` whole and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` means signed off. OPEN means that every failure is listed as pending, and FAIL means that something failed that is not.
+`make bench` runs one operating point or step of the whole row through `signoff sim` into its own folder under runs/. RANGE is narrow or wide, INPUT is impulse, edge, uniform or step, NODE is 1 to 16, CORNER is tt, ss_cold or ff_hot, and VIEW is schematic or extracted (defaults narrow, impulse, 1, tt, schematic). VIEW=extracted needs `make layout` first. Bad parameters stop with a message before anything runs. `make fit RUN=last` fits the newest impulse run, prints lambda and alpha, and writes a PNG of the profile beside it.
 
-Other targets: `make leakage` rewrites runs/leakage.csv (VGS = 0 drain current of the mirror candidates at ff_hot), `make netlists` types out circuits/surround_row.spice, `make signoff` runs the sign-off alone.
+`make corners` runs the impulse, range, edge, stability and start-up benches at every corner and crossing and writes runs/corners.md. `make mismatch SEEDS=20` runs the fixed-pattern bench on 20 fixed-seed samples at tt and writes runs/mismatch.txt. `make dark` writes runs/dark_pixel.txt. Each record names its run and view, and keeps failures.
+
+`make check` is the CI (.ci/run). It installs the Python packages, checks that the netlists match their generator, draws the array and runs the kit's LVS and rule script on it, runs the tests with `make test`, then runs `signoff run` whole on signoff/diffusor_array.toml and signoff/surround_row.toml and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` means signed off. OPEN means that every failure is listed as pending, and FAIL means that something failed that is not.
+
+Other targets: `make leakage` rewrites runs/leakage.csv (VGS = 0 drain current of the mirror candidates at ff_hot), `make netlists` types out the generated netlists, `make signoff` runs both sign-offs alone.
 
 ## Documents
 
-- doc/design_review.rst: the design review of the plan, with the fix and the covering run for each case.
-- doc/design_notes.md: each design failure met while building the schematic, with its cause and fix.
+- doc/design_review.rst: the design review of the plan and of the layout and model plan, with the fix and the covering run for each case.
+- doc/design_notes.md: each design failure met while building the row, with its cause and fix.

@@ -40,7 +40,7 @@ After the floor change the full sign-off run gave a narrow lambda of 5.9 at ss_c
 
 With every input at the same current each output should be zero, but the first schematic sank 4.4% (tt), 4.6% (ss_cold) and 5.8% (ff_hot) of the input at 100 nA, and 16 to 21% at 300 nA. There were two causes. The PMOS cascode gate VCP came from a replica at 150 nA, so at 100 to 300 nA the PMOS copy kept only 67 to 103 mV and left saturation. At ff_hot the diffusor nodes sat at 0.30 to 0.32 V, because the level VS follows the NMOS threshold down, and the cascode of copy b was left with about 50 mV.
 
-VCP now comes from a dense replica (0.3 um by 2 um at 300 nA), and the PMOS cascode is 10 um wide so that its own VSG stays small. The replica's sink hangs from the floor line VFN and not from VS, because at ss_cold the raised VS left it no headroom. The VS diode is 0.3 um by 4 um, which moves VS to 0.45 V at ff_hot and 0.56 V at ss_cold (from 0.39 V and 0.51 V). The window is narrow: copy b needs the node above about 0.36 V at ff_hot, and the vertical needs its node 0.1 V below Dn at ss_cold. The uniform bench (`signoff sim signoff/surround_row.toml uniform`, schematic, 2026-12-25) now gives at most 1.3% at 100 nA at every corner (1.6% at ff_hot with 1.08 V), against 3%.
+VCP now comes from a dense replica (0.3 um by 2 um at 300 nA), and the PMOS cascode is 10 um wide so that its own VSG stays small. The replica's sink hangs from the floor line VFN and not from VS, because at ss_cold the raised VS left it no headroom. The VS diode is 0.3 um by 4 um, which moves VS to 0.45 V at ff_hot and 0.56 V at ss_cold (from 0.39 V and 0.51 V). The window is narrow: copy b needs the node above about 0.36 V at ff_hot, and the vertical needs its node 0.1 V below Dn at ss_cold. The uniform bench now gives 0.96% (tt), 0.78% (ss_cold) and 1.47% (ff_hot) at 100 nA against 3%, in the sign-off run of 2026-12-25 at 05:44 UTC with the extracted array.
 
 ## Uniform field at 1 nA at ff_hot
 
@@ -52,11 +52,11 @@ At 1 nA and ff_hot the uniform row stays unmet. The output PMOS diode there sits
 | 2 | output PMOS pair 2 um by 8 um instead of 4 um by 4 um (mirror alone) | 2.9% from the PMOS pair alone, but its VSG at 300 nA at ss_cold rose to 0.55 V, which leaves the vertical 0.06 V, so it was not kept |
 | 3 | dark-level source of the entry below (0.9 nA per pixel at ff_hot) | 6.45% (4.40% at 1.08 V) |
 
-The row is listed in signoff/pending with 6.45%. Closing it needs a lower-leakage output mirror, which the kit's lv PMOS does not give at 4 um by 4 um.
+With the output pair later enlarged to 6 um by 8 um for matching (see below), the sign-off run gives 5.24%. The row is listed in signoff/pending with that figure. Closing it needs an output mirror with far less leakage than the kit's lv PMOS gives at a size that still fits the headroom at ss_cold.
 
 ## Dark pixels without a defined level
 
-The dark-pixel record (`make dark`, schematic) showed that a pixel with no current at all has no DC level at ss_cold: the operating point of an all-dark row fell back to ngspice's transient, and the dark row was still drifting after 3 ms. The benches had hidden this with 10 pA of dark current per photodiode and a relative tolerance of 1e-3. Each input node now has its own small source from VDD, two 0.15 um by 10 um PMOS devices in series on the reference line VPB, which carries 0.24 nA (ss_cold), 0.43 nA (tt) and 0.88 nA (ff_hot). It adds the same current to every pixel, so it cancels in the output. With it, every operating point of the benches converges at every corner and both crossings without dark current and at the project's tolerance of 1e-4, and every bench post now refuses a run whose log shows the transient fallback.
+The dark-pixel record (`make dark`, schematic) showed that a pixel with no current at all has no DC level at ss_cold: the operating point of an all-dark row fell back to ngspice's transient, and the dark row was still drifting after 3 ms. The benches had hidden this with 10 pA of dark current per photodiode and a relative tolerance of 1e-3. Each input node now has its own small source from VDD, two 0.15 um by 10 um PMOS devices in series on the reference line VPB, which carries 0.24 nA (ss_cold), 0.43 nA (tt) and 0.88 nA (ff_hot). It adds the same current to every pixel, so it cancels in the output. With it, every operating point of the benches converges without dark current and at the project's tolerance of 1e-4, in the sign-off run and in runs/corners.md at every corner and both crossings, and every bench post now refuses a run whose log shows the transient fallback. A pixel stepping from dark to 1 nA at ss_cold now settles in 65 us instead of 362 us (runs/dark_pixel.txt, extracted array).
 
 ## Photodiode pin headroom
 
