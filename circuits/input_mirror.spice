@@ -36,7 +36,7 @@ XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy 
 XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: lets G fall below VSN at zero input, and holds the follower well above the 9 nA it leaks at zero VGS at ff_hot
 
 * dark level
-* A pixel with no light still carries about 0.2 to 0.9 nA from this source, so its input
+* A pixel with no light still carries about 0.4 to 0.7 nA from this source, so its input
 * node has a defined level. It adds equally to every pixel and cancels in the output.
 XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=20u           ; two in series: 1/133 of the 50 nA reference unit, 12 um2 so its spread stays small
 XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=20u
@@ -44,7 +44,7 @@ XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=20u
 * power-down sink
 * With EN low the photocurrent is dumped to VSS, so the pin, the follower and the
 * mirror gates stay low instead of the pin charging above VDD with the copies on.
-XPD1 IN ENB pd1 VSS sg13_lv_nmos w=0.3u l=0.13u         ; three short segments: about 25 pA off at ff_hot
+XPD1 IN ENB pd1 VSS sg13_lv_nmos w=0.3u l=0.13u         ; three short segments: 39 pA off at ff_hot
 XPD2 pd1 ENB pd2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD3 pd2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

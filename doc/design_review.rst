@@ -112,5 +112,5 @@ Earlier open items
 ------------------
 
 - R4 (output PMOS leakage) stays open. The PMOS pair still conducts 93 pA at VGS = 0 at ff_hot, and it is now the cause of the unmet uniform row at 1 nA at ff_hot.
-- Dark pixel: a pixel with no light now carries 0.24 to 0.88 nA from its dark-level source, so its input node has a DC level at every corner. runs/dark_pixel.txt records the all-dark operating point and the settling of one pixel that steps from dark to 1 nA and to 10 nA at ss_cold.
+- Dark pixel: a pixel with no light now carries 0.42 to 0.69 nA from its dark-level source, so its input node has a DC level at every corner. runs/dark_pixel.txt records the all-dark operating point and the settling of one pixel that steps from dark to 1 nA and to 10 nA at ss_cold.
 - Photodiode pin: at ss_cold the pin sits at 0.85 V at 100 nA and 0.93 V at 300 nA on 1.08 V, so the photodiode keeps more than 0.2 V at 100 nA. The crossing and corner runs of runs/corners.md record the highest pin voltage of the range and edge benches.

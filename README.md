@@ -23,7 +23,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.2 to 0.9 nA and a power-down sink on the pin |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA and a power-down sink on the pin |
 | diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
 | output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (6 um by 8 um), cascoded PMOS copy to OUTn |
 | bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching |

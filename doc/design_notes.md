@@ -68,7 +68,7 @@ With EN low nothing sank the photocurrent, so the ideal photodiode model drove e
 
 ## Fixed pattern on the extracted array
 
-On the extracted array, one device per finger, the fixed-pattern rows missed in one sample of ten (6.18% narrow and 6.46% wide at tt, sample 1), where the schematic gave a worst sample near 5.5%. Each finger of the extracted array carries its own mismatch, and the sample mean rose from about 4.1% to about 4.5%. Two fixes went in. The dark-level source was two 0.15 um by 10 um devices, whose spread alone added about 1.6 %2 to the output variance at 10 nA; it is now two 0.3 um by 20 um devices with the same current. The output PMOS pair went from 4 um by 4 um to 6 um by 8 um (48 um2 each), which also lowers its leakage at ff_hot from 93 to 76 pA. On the extracted array the worst sample of ten is then 5.48% narrow and 5.83% wide (mean 4.05% and 4.22%), and settling at ss_cold rose from 14.5 to 17.3 us, because the Dn node grew from 89 to 243 fF. A pair of 8 um by 8 um gave 5.70% but 19.3 us, too close to the 20 us row. The margin on the fixed-pattern row stays small. The plan's budget of 4.0% sigma is not met on the extracted array.
+On the extracted array, one device per finger, the fixed-pattern rows missed in one sample of ten (6.18% narrow and 6.46% wide at tt, sample 1), where the schematic gave a worst sample near 5.5%. Each finger of the extracted array carries its own mismatch, and the sample mean rose from about 4.1% to about 4.5%. Two fixes went in. The dark-level source was two 0.15 um by 10 um devices, whose spread alone added about 1.6 %2 to the output variance at 10 nA; it is now two 0.3 um by 20 um devices, which carry 0.42 nA (ss_cold), 0.52 nA (tt) and 0.69 nA (ff_hot) from an ideal 50 nA reference in a standalone deck. The output PMOS pair went from 4 um by 4 um to 6 um by 8 um (48 um2 each), which also lowers its leakage at ff_hot from 93 to 76 pA. On the extracted array the worst sample of ten is then 5.48% narrow and 5.83% wide (mean 4.05% and 4.22%), and settling at ss_cold rose from 14.5 to 17.3 us, because the Dn node grew from 89 to 243 fF. A pair of 8 um by 8 um gave 5.70% but 19.3 us, too close to the 20 us row. The margin on the fixed-pattern row stays small. The plan's budget of 4.0% sigma is not met on the extracted array.
 
 ## Operating point of the extracted array alone
 
