@@ -6,19 +6,26 @@ NODE ?= 1
 CORNER ?= tt
 VIEW ?= schematic
 RUN ?=
+NOISE ?= 0
+MISMATCH ?= 0
+SEED ?= 1
 SEEDS ?= 20
 CONFIG := signoff/surround_row.toml
 ARRAY_CONFIG := signoff/diffusor_array.toml
 GDS := build/gds/diffusor_array.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: bench fit check test signoff netlists leakage pending gds layout extract rules corners mismatch dark
+.PHONY: bench fit model datasheet check test signoff netlists leakage pending gds layout extract rules corners mismatch dark
 
 bench:
 	python3 scripts/bench.py --range "$(RANGE)" --input "$(INPUT)" --node "$(NODE)" --corner "$(CORNER)" --view "$(VIEW)"
 
 fit:
 	python3 scripts/fit_run.py "$(RUN)"
+
+# the row model alone, from the last block run at CORNER
+model:
+	python3 scripts/model_run.py --range "$(RANGE)" --input "$(INPUT)" --noise "$(NOISE)" --corner "$(CORNER)" --node "$(NODE)" --seed "$(SEED)" --mismatch "$(MISMATCH)"
 
 netlists:
 	python3 scripts/make_netlists.py
@@ -64,3 +71,6 @@ pending:
 
 check:
 	bash .ci/run
+
+datasheet:
+	python3 scripts/datasheet.py $(if $(MODEL_PARAMETERS),--model-parameters "$(MODEL_PARAMETERS)")

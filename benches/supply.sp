@@ -2,7 +2,8 @@ JiaSurroundRow supply bench
 .include ../circuits/surround_row.spice
 
 VDD VDD 0 {vdd}
-XDUT VDD 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
+VIP VDD VDDIP 0
+XDUT VDDIP 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
 
 * photodiodes from VDD
 IPD1 VDD IPH1 100n
@@ -62,9 +63,9 @@ CBG IBG 0 200f
 IBR VDD IBR 0.5u
 CBR IBR 0 200f
 
-* wide range from VDD, enable rises at 1 us
+* wide range from VDD, enable high from 1 us to 150 us
 RRANGE VDD RANGE 1k
-VEN EN_DRV 0 PWL(0 0 1u 0 1.01u {vdd})
+VEN EN_DRV 0 PWL(0 0 1u 0 1.01u {vdd} 150u {vdd} 150.01u 0)
 REN EN_DRV EN 1k
 
 * Give every node 0.1 fF and 1 TOhm: at the 10 ns EN edge the power-down sinks'
@@ -73,10 +74,10 @@ REN EN_DRV EN 1k
 .option cshunt=1e-16 rshunt=1e12
 
 .control
-save i(VDD)
+save i(VDD) i(VIP)
 * Keep the step at 50 ns: with 0.2 us the start-up at ss_cold stopped with a time
 * step too small while the bias lines came up.
-tran 0.1u 150u 0 0.05u
+tran 0.1u 300u 0 0.05u
 
 * average the last 40 us in two halves
 meas tran idd_early avg i(VDD) from=110u to=130u
@@ -90,5 +91,14 @@ if drift_pct < 0.1
 else
   echo supply current still moving: $&drift_pct % between the halves
 end
+
+* the row's own VDD pin, enabled and powered down
+meas tran ip_on avg i(VIP) from=110u to=150u
+meas tran ip_off_early avg i(VIP) from=250u to=275u
+meas tran ip_off_late avg i(VIP) from=275u to=300u
+let ip_on_ua = ip_on * 1e6
+let ip_off_ua = (ip_off_early + ip_off_late) / 2 * 1e6
+print ip_on_ua
+print ip_off_ua
 .endc
 .end

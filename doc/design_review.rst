@@ -25,12 +25,12 @@ The plan of JiaSurroundRow was reviewed before design work by reviewers who had 
    * - R3
      - A fixed-pattern target of 4.5% fails the 6% row in about one run of four, because each sample's spread of 16 outputs has 15 degrees of freedom.
      - medium
-     - Mirror and vertical areas sized for a lower sigma. The input mirror devices are 37 um2 each, the vertical 50 um2 plus its cascode, the PMOS pair 16 um2 each.
+     - Mirror and vertical areas sized for a lower sigma. The input mirror devices are 37 um2 each, the vertical 50 um2 plus its cascode, the PMOS pair 48 um2 each.
      - fpn rows, 10 samples at tt
    * - R4
      - The output PMOS cannot meet both 10 pA of leakage at ff_hot and 0.5 V of VSG at 145 nA at ss_cold, and below its floor a diode-connected PMOS mirrors with reduced gain.
      - medium
-     - Still open. The active PMOS diode of the plan was built and could not turn the PMOS off (design notes), so a plain diode with a 4 um by 4 um PMOS is used. Its leakage at ff_hot is 93 pA against the 5 pA bound, recorded in runs/leakage.csv and listed as pending.
+     - Still open. The active PMOS diode of the plan was built and could not turn the PMOS off (design notes), so a plain diode with a 6 um by 8 um PMOS is used. Its leakage at ff_hot is 76 pA against the 5 pA bound, recorded in runs/leakage.csv and listed as pending.
      - range rows at ff_hot; scripts/leakage.py
    * - R5
      - The output sign was stated two ways, and no bench would notice an inverted output.
@@ -55,8 +55,8 @@ The plan of JiaSurroundRow was reviewed before design work by reviewers who had 
    * - S2
      - The Python model gives zero fixed pattern for a uniform input whatever the alpha sigma, because no lateral current flows, so it cannot reproduce the fixed pattern.
      - medium
-     - Not built yet. The model must carry per-pixel sigmas of the input copies, the verticals and the output mirrors, taken from block runs, and compare its uniform 10 nA pattern with the fpn bench at tt. The rule is listed with the model in signoff/pending.
-     - pending (model)
+     - The model carries per-pixel gains of copies b and c (with their correlation), of the PMOS copy and of the vertical, and per-segment alpha. The model_fpn bench measures their sigmas on 32 copies of each pixel block and two arrays in every sample, and compares the model's pattern at a uniform 10 nA with the row's in the same sample. The model reads 9.6% (narrow) and 7.1% (wide) below the row, as a mean over 10 samples.
+     - model_fpn_narrow and model_fpn_wide rows (own, 10 samples at tt, within 15%)
 
 Review of the layout and model plan
 -----------------------------------
@@ -80,13 +80,13 @@ A second review read the Layout, Model and Run time parts of the plan against th
    * - L2
      - A bench on a row without samples gets no mismatch, so model sigmas taken from it would be zero.
      - high
-     - Not built yet. The model's sigmas are to come from an own row with 10 samples at tt.
-     - pending (model)
+     - The sigmas come from the model_fpn bench, which runs only in sampled runs and refuses a run without a seed. The model refuses a zero sigma when it reads them.
+     - model_fpn rows; tests/test_model.py and tests/test_model_mismatch.py
    * - L3
      - The first planned model fault sat in the drawn array, where the extracted netlist never sees a patch to the schematic.
      - high
-     - Not built yet. The model fault is to be the bias pair's IBR diode at 65 fingers instead of 130, in a block that is never drawn.
-     - pending (fault_wide_group)
+     - The model fault is the bias pair's IBR diode typed at 65 fingers instead of 130, in the bias generator, which is never drawn. It replaces the planned wide-group fault, which could move no model figure. The transistors' alpha doubles while the model keeps the array's width ratio times IBR/IBG, so the model's space constant is off by 29% (narrow) and 30% (wide) at tt.
+     - faults ibr_diode_half_wide and ibr_diode_half_narrow on the model_wide and model_narrow rows, at every corner
    * - L4
      - The run-time estimate rested on the stability bench, which holds no array, while every other bench grows about threefold once each finger is its own device.
      - medium
@@ -105,12 +105,12 @@ A second review read the Layout, Model and Run time parts of the plan against th
    * - L7
      - With all 16 inputs equal every output should be zero, but each sank 4.4 to 5.8% of the input at 100 nA and 16 to 21% at 300 nA, because the PMOS copy and, at ff_hot, copy b lost saturation.
      - high
-     - A dense VCP replica at 300 nA, a wider PMOS cascode, and VS moved up by about 60 mV (design notes). The row holds 10 and 100 nA at every corner. At 1 nA it misses at ff_hot (6.45%), listed with three attempts. The 300 nA point is a stretch row.
+     - A dense VCP replica at 300 nA, a wider PMOS cascode, and VS moved up by about 60 mV (design notes). The row holds 10 and 100 nA at every corner. At 1 nA it misses at ff_hot (5.24%), listed with three attempts. The 300 nA point is a stretch row.
      - uniform_1n, uniform_10n, uniform_100n and uniform_300n rows at every corner
 
 Earlier open items
 ------------------
 
-- R4 (output PMOS leakage) stays open. The PMOS pair still conducts 93 pA at VGS = 0 at ff_hot, and it is now the cause of the unmet uniform row at 1 nA at ff_hot.
+- R4 (output PMOS leakage) stays open. The PMOS pair still conducts 76 pA at VGS = 0 at ff_hot, and it is now the cause of the unmet uniform row at 1 nA at ff_hot.
 - Dark pixel: a pixel with no light now carries 0.42 to 0.69 nA from its dark-level source, so its input node has a DC level at every corner. runs/dark_pixel.txt records the all-dark operating point and the settling of one pixel that steps from dark to 1 nA and to 10 nA at ss_cold.
 - Photodiode pin: at ss_cold the pin sits at 0.85 V at 100 nA and 0.93 V at 300 nA on 1.08 V, so the photodiode keeps more than 0.2 V at 100 nA. The crossing and corner runs of runs/corners.md record the highest pin voltage of the range and edge benches.

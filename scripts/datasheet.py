@@ -1,0 +1,998 @@
+#!/usr/bin/env python3
+"""Datasheet of the surround row."""
+
+import argparse
+import hashlib
+import json
+import os
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.ticker import NullFormatter
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from corners import RecordError, limit_text, read_values  # noqa: E402
+from surround import model  # noqa: E402
+from surround.bench import load_runs, pin_waveforms  # noqa: E402
+from surround.fit import FitError, fit_space_constant  # noqa: E402
+from surround.ladder import NODES, space_constant  # noqa: E402
+from surround.rawfile import RawFileError, read_raw, vector  # noqa: E402
+from surround.static import (NOMINAL_ALPHA, MeasurementError, check_ranges,  # noqa: E402
+                             impulse_space_constant, load_points)
+
+ROW_CONFIG = "signoff/surround_row.toml"
+ARRAY_CONFIG = "signoff/diffusor_array.toml"
+BUILD = "build/signoff"
+MODEL_FOLDER = "surround_row/spec/model"
+MODEL_FILE = "model_parameters.json"
+MODEL_BENCH = "model"
+MISMATCH = "runs/mismatch.txt"
+LAYOUT = "doc/diffusor_array_layout.png"
+GDS = "build/gds/diffusor_array.gds"
+OUT = "doc/datasheet.md"
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+NOT_MEASURED = "not measured"
+EXTRACTED_MARK = "* diffusor_array, extracted by Magic"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUPPLY_FIGURE = re.compile(r"^\s*(ip_on_ua|ip_off_ua)\s*=\s*(\S+)")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_NUMBER = re.compile(rf"^({NUMBER})(meg|[fpnumkg])?[a-z]*$", re.I)
+PORTS = (["VDD", "VSS"] + [f"IPH{n}" for n in range(1, NODES + 1)]
+         + [f"OUT{n}" for n in range(1, NODES + 1)] + ["IBG", "IBR", "RANGE", "EN"])
+RANGES = ("narrow", "wide")
+PLOT_LIMIT = 100_000
+COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")
+
+
+@dataclass
+class SignOff:
+    name: str
+    config: str
+    folder: Path
+    started: str
+    verdict: str
+    inputs: dict
+
+    @property
+    def label(self):
+        return f"{self.name} sign-off of {self.started} UTC"
+
+    @property
+    def short(self):
+        return f"{self.name} sign-off"
+
+
+@dataclass
+class Result:
+    name: str
+    unit: str
+    limit: str
+    cells: dict             # corner -> text
+    values: dict            # corner -> value, the worst sample of a sampled row
+    status: str
+    view: str
+    run: str
+    stretch: bool = False
+    low: float = None
+    high: float = None
+
+
+@dataclass
+class Datasheet:
+    corners: list
+    row: SignOff
+    array: SignOff
+    results: list = field(default_factory=list)
+
+
+# small readers
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, for example 0.5u or 200f."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise RecordError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def required(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path} is missing: {what}")
+    return path
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def read_config(path):
+    """A signoff configuration with the files it includes, as one table of lists."""
+    path = required(path, "the sign-off configuration cannot be read")
+    data = tomllib.loads(path.read_text())
+    merged = {"corner": [], "spec": [], "bench": []}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, items in read_config(ROOT / name).items():
+            merged[key] += items
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def sign_off(build, name, config):
+    """The last sign-off run of one configuration, with its start and verdict."""
+    folder = required(Path(build) / name, f"run `signoff run {config}` first")
+    marker = required(folder / ".signoff", "the folder was not written by signoff run")
+    report = required(folder / "report.json", "the sign-off run did not finish")
+    try:
+        data = json.loads(report.read_text())
+        verdict, inputs = str(data["verdict"]), dict(data["inputs"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+        raise RecordError(f"{report} holds no verdict or input list") from None
+    started = time.strftime("%Y-%m-%d %H:%M", time.gmtime(marker.stat().st_mtime))
+    return SignOff(name, config, folder, started, verdict, inputs)
+
+
+def read_table(path):
+    """Status of every row of a signoff table.md, by its description."""
+    path = required(path, "the sign-off run wrote no table")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise RecordError(f"{path} is empty")
+    rows = {}
+    for number, line in enumerate(lines, start=1):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if number == 1:
+            if cells != TABLE_HEADER:
+                raise RecordError(f"{path}: header {' | '.join(cells)!r} is not {' | '.join(TABLE_HEADER)!r}")
+            continue
+        if number == 2 and set(line) <= set("|-: "):
+            continue
+        if len(cells) != len(TABLE_HEADER):
+            raise RecordError(f"{path}, line {number}: {len(cells)} cells, expected {len(TABLE_HEADER)}")
+        rows[cells[0]] = dict(zip(TABLE_HEADER, cells))
+    return rows
+
+
+def read_supply_figures(path):
+    """The row's own VDD pin current in uA, enabled and powered down, from a supply run.log.
+
+    A figure the bench did not print is None.
+    """
+    path = required(path, "the supply bench has no log")
+    values = {"ip_on_ua": None, "ip_off_ua": None}
+    for line in path.read_text(errors="replace").splitlines():
+        match = SUPPLY_FIGURE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"{path}: {match.group(1)} is {match.group(2)!r}, not a number") from None
+            if not np.isfinite(value):
+                raise RecordError(f"{path}: {match.group(1)} is {match.group(2)}")
+            values[match.group(1)] = value
+    return values
+
+
+def deck_lines(path):
+    return [line.split() for line in required(path, "the bench deck is missing").read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def deck_value(lines, name, path):
+    """Value of the element `name` in a deck, the last field of its line."""
+    found = [words for words in lines if words[0].upper() == name.upper()]
+    if len(found) != 1:
+        raise RecordError(f"{path} has {len(found)} lines for {name}, expected one")
+    return spice_number(found[0][-1])
+
+
+def step_time(lines, name, path):
+    """Time of the last PWL point of `name` that still holds its first value."""
+    found = [" ".join(words) for words in lines if words[0].upper() == name.upper()]
+    match = re.search(r"PWL\s*\(([^)]*)\)", found[0], re.I) if len(found) == 1 else None
+    if not match:
+        raise RecordError(f"{path} has no single PWL source {name}")
+    values = [spice_number(token) for token in match.group(1).split()]
+    times, levels = values[0::2], values[1::2]
+    if len(times) != len(levels) or len(times) < 3 or levels[-1] == levels[0]:
+        raise RecordError(f"{path}: the PWL of {name} is not a step")
+    return max(t for t, level in zip(times, levels) if level == levels[0])
+
+
+def surround_ports(path):
+    text = required(path, "the row netlist is missing").read_text()
+    match = re.search(r"^\.subckt\s+surround_row\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise RecordError(f"{path} has no surround_row subcircuit")
+    return match.group(1).split()
+
+
+# results table
+
+def run_folders(sign_off_run, bench, corner, samples=None):
+    """The run folders of one bench at one corner, one per sample when sampled."""
+    spec = sign_off_run.folder / "spec" / bench
+    names = [corner] if not samples else [f"{corner}_sample_{n}" for n in range(1, samples + 1)]
+    folders = [spec / name for name in names]
+    for folder in folders:
+        if not folder.is_dir():
+            raise RecordError(f"{folder} is missing: bench {bench} has no run at {corner} "
+                              f"in the {sign_off_run.label}")
+    return folders
+
+
+def bench_view(folders, netlist):
+    """Which views the runs in `folders` simulated."""
+    views = set()
+    for folder in folders:
+        cells = required(folder / "cells.spice", "the run does not say which netlists it simulated")
+        text = cells.read_text(errors="replace")
+        if ".subckt diffusor_array" not in text.lower():
+            views.add("schematic")
+        elif EXTRACTED_MARK not in text:
+            views.add("schematic")
+        elif netlist == "layout":
+            views.add("extracted array")
+        else:
+            views.add("schematic, extracted array")
+    if len(views) != 1:
+        raise RecordError(f"the runs {', '.join(str(f) for f in folders)} mix views: {', '.join(sorted(views))}")
+    return views.pop()
+
+
+def worst(row, values):
+    """The value of a sampled row with the least margin to its limit."""
+    low, high = row.get("min"), row.get("max")
+
+    def shortfall(value):
+        return max(value - high if high is not None else -np.inf, low - value if low is not None else -np.inf)
+
+    return max(values, key=shortfall)
+
+
+def missed_corners(result):
+    return [corner for corner, value in result.values.items()
+            if (result.low is not None and value < result.low) or (result.high is not None and value > result.high)]
+
+
+def joined(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def row_result(row, corners, values, table, sign_off_run):
+    """One line of the results table from the signoff table, values.csv and the run folders."""
+    name, about = row["name"], row.get("about", row["name"])
+    if about not in table:
+        raise RecordError(f"{sign_off_run.folder / 'spec' / 'table.md'} has no row {name} ({about!r}); "
+                          "the sign-off run predates the row or stopped early")
+    status = table[about]["Status"]
+    found = [value for value in values if value.row == name]
+    bench = row["figure"].split(".", 1)[0]
+    run = f"{sign_off_run.short}, bench {bench}"
+    result = Result(name=name, unit=table[about]["Unit"], limit=limit_text(row), cells={}, values={},
+                    status=status, view="", run=run, stretch=bool(row.get("stretch")),
+                    low=row.get("min"), high=row.get("max"))
+
+    # Keep rows without a figure yet
+    if status == NOT_MEASURED:
+        if found:
+            raise RecordError(f"values.csv holds {name} but table.md says it is not measured")
+        result.cells = {corner: NOT_MEASURED for corner in corners}
+        result.view, result.run = ("model against transistors" if bench == MODEL_BENCH else "none"), "no run yet"
+        return result
+    if not found:
+        raise RecordError(f"values.csv has no value of {name}, but table.md says {status!r}")
+
+    # Take one value per corner, or the worst sample
+    folders = []
+    for corner in row.get("corners", corners):
+        samples = row.get("samples")
+        if samples:
+            pattern = re.compile(rf"^{re.escape(corner)} sample (\d+)$")
+            sampled = [value.value for value in found if pattern.match(value.where)]
+            if len(sampled) != samples:
+                raise RecordError(f"values.csv holds {len(sampled)} samples of {name} at {corner}, "
+                                  f"expected {samples}")
+            result.values[corner] = worst(row, sampled)
+            result.cells[corner] = f"{number(result.values[corner])} (worst of {samples})"
+        else:
+            at_corner = [value.value for value in found if value.where == corner]
+            if len(at_corner) != 1:
+                raise RecordError(f"values.csv holds {len(at_corner)} values of {name} at {corner}, expected one")
+            result.values[corner] = at_corner[0]
+            result.cells[corner] = number(at_corner[0])
+        folders += run_folders(sign_off_run, bench, corner, samples)
+
+    netlists = {value.netlist for value in found}
+    if bench == MODEL_BENCH:
+        result.view = "model against transistors"
+    else:
+        result.view = bench_view(folders, "layout" if netlists == {"layout"} else "schematic")
+    return result
+
+
+def results(config, sign_off_run):
+    spec = sign_off_run.folder / "spec"
+    table = read_table(spec / "table.md")
+    values = read_values(required(spec / "values.csv", "the sign-off run wrote no values"))
+    corners = [corner["name"] for corner in config["corner"]]
+    return [row_result(row, corners, values, table, sign_off_run) for row in config["spec"]]
+
+
+def sample_values(sign_off_run, name):
+    """Every sample of one sampled row in values.csv, by sample number."""
+    values = read_values(required(sign_off_run.folder / "spec" / "values.csv", "the sign-off run wrote no values"))
+    found = {}
+    for value in values:
+        match = re.match(r"^\S+ sample (\d+)$", value.where)
+        if value.row == name and match:
+            found[int(match.group(1))] = value.value
+    if not found or sorted(found) != list(range(1, len(found) + 1)):
+        raise RecordError(f"values.csv holds samples {sorted(found)} of {name}, expected 1 to N")
+    return np.array([found[n] for n in sorted(found)])
+
+
+# plots
+
+class Plots:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.sizes = {}
+
+    def figure(self, columns=1):
+        figure = Figure(figsize=(5, 3.2), dpi=100)
+        FigureCanvasAgg(figure)
+        return figure, figure.subplots(1, columns)
+
+    def save(self, figure, name, what, run, view):
+        figure.suptitle(f"{what}\n{run}\nview: {view}", fontsize=7)
+        for axes in figure.axes:
+            axes.xaxis.label.set_size(8)
+            axes.yaxis.label.set_size(8)
+            axes.tick_params(which="both", labelsize=7)
+        figure.tight_layout()
+        path = self.folder / name
+        figure.savefig(path, metadata={"Software": None})
+        size = path.stat().st_size
+        if size >= PLOT_LIMIT:
+            raise RecordError(f"{path} is {size} bytes, over the {PLOT_LIMIT} byte bound of a datasheet plot")
+        self.sizes[name] = size
+        print(f"datasheet: wrote {relative(path)} ({size / 1000:.0f} kB)", flush=True)
+        return f"{self.folder.name}/{name}"
+
+
+def read_models(folder, corners, explicit):
+    """Model parameters by corner, or an empty table when the model bench has not run."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        if explicit:
+            raise RecordError(f"{folder} is missing: the model parameter folder named with --model-parameters")
+        return {}
+    parameters = {}
+    for corner in corners:
+        path = folder / corner / MODEL_FILE
+        if not path.is_file():
+            raise RecordError(f"{path} is missing: the model folder {folder} has no parameters at {corner}")
+        parameters[corner] = model.load_parameters(path)
+        if parameters[corner].corner != corner:
+            raise RecordError(f"{path} holds parameters of corner {parameters[corner].corner!r}, not {corner}")
+    return parameters
+
+
+def impulse_section(sheet, plots, models, model_folder):
+    """Profiles of the node 1 impulse, and the dark offset of the zero-input runs."""
+    offsets, profiles = {}, {}
+    for corner in sheet.corners:
+        folder = run_folders(sheet.row, "impulse", corner)[0]
+        zero_narrow, pulse_narrow, zero_wide, pulse_wide = load_runs(
+            required(folder / "impulse.raw", "the impulse bench wrote no raw file"), 4)
+        offsets[corner] = {"narrow": zero_narrow, "wide": zero_wide}
+        try:
+            stored = json.loads(required(folder / "profiles.json", "the impulse post wrote no profiles").read_text())
+            for label, zero, pulse in (("narrow", zero_narrow, pulse_narrow), ("wide", zero_wide, pulse_wide)):
+                inputs, outputs = np.array(stored[label]["inputs"]), np.array(stored[label]["outputs"])
+                if not np.allclose(outputs, pulse - zero, rtol=1e-6, atol=1e-15):
+                    raise RecordError(f"{folder / 'profiles.json'} does not match impulse.raw of the same run")
+                profiles[corner, label] = (inputs, outputs)
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise RecordError(f"{folder / 'profiles.json'} cannot be read: {error}") from None
+    view = bench_view([run_folders(sheet.row, "impulse", c)[0] for c in sheet.corners], "schematic")
+
+    # Plot each range
+    figures = []
+    for label in RANGES:
+        figure, axes = plots.figure()
+        nodes = np.arange(1, NODES + 1)
+        for colour, corner in zip(COLOURS, sheet.corners):
+            inputs, outputs = profiles[corner, label]
+            fit = fit_space_constant(outputs, inputs, driven=1)
+            vertical = inputs - outputs
+            shown = vertical > 0
+            axes.semilogy(nodes[shown], vertical[shown] * 1e9, "o-", color=colour, markersize=3,
+                          label=f"{corner}, lambda {fit.space_constant:.3f}")
+            if corner in models:
+                row = model.Row(models[corner], label)
+                predicted = inputs - row.response(inputs)
+                lam = model.space_constant(models[corner], label)
+                axes.semilogy(nodes, predicted * 1e9, "--", color=colour, linewidth=1,
+                              label=f"{corner} model, lambda {lam:.3f}")
+        axes.set_xlabel("node")
+        axes.set_ylabel("vertical current Iv (nA)")
+        axes.set_xticks(nodes)
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6)
+        figures.append(plots.save(figure, f"impulse_{label}.png", f"10 nA impulse on node 1, {label} range",
+                                  f"{sheet.row.label}, bench impulse",
+                                  view + (", dashed lines model" if models else "")))
+
+    # Describe the model beside them
+    if models:
+        sources = sorted({parameters.source or "no source named" for parameters in models.values()})
+        model_text = (f"The dashed lines are the Python model (surround.model) at each corner, with the parameters "
+                      f"in {relative(model_folder)} ({'; '.join(sources)}), and its fitted space constant "
+                      "is given beside it.")
+    else:
+        model_text = ("The model profile is not shown, because the model bench has not written its parameters "
+                      f"({relative(model_folder)} does not exist yet).")
+    text = [
+        "### Impulse response",
+        "",
+        "A 10 nA photocurrent on IPH1 spreads over the row as the vertical currents Iv,n = In - OUTn, with the "
+        "zero-input run subtracted. Its slope on the log scale is -1/lambda, and the legend gives the "
+        f"space constant fitted with the finite 16-node ladder. The figures come from the {sheet.row.label}, "
+        f"bench impulse, at every corner (view {view}). {model_text}",
+        "",
+        f"![impulse, narrow range]({figures[0]}) ![impulse, wide range]({figures[1]})",
+        "",
+    ]
+    return offsets, view, text
+
+
+def dark_offset_section(sheet, offsets, view):
+    lines = [
+        "## Dark output offset",
+        "",
+        "With every photocurrent at zero each output should carry no current. The table gives the largest "
+        "|OUTn| of the zero-input operating points of the impulse bench, with the output that carries it and "
+        f"its sign ({sheet.row.label}, bench impulse, view {view}).",
+        "",
+        "| Corner | Narrow range (pA) | Wide range (pA) |",
+        "|---|---|---|",
+    ]
+    for corner in sheet.corners:
+        cells = []
+        for label in RANGES:
+            outputs = offsets[corner][label]
+            node = int(np.argmax(np.abs(outputs)))
+            cells.append(f"{outputs[node] * 1e12:+.3g} (OUT{node + 1})")
+        lines.append(f"| {corner} | {cells[0]} | {cells[1]} |")
+    return lines + [""]
+
+
+def range_section(sheet, plots):
+    figure, (narrow_axes, wide_axes) = plots.figure(columns=2)
+    folders = run_folders_all(sheet, "range")
+    for colour, corner in zip(COLOURS, sheet.corners):
+        points = load_points(required(folders[corner] / "range.raw", "the range bench wrote no raw file"), 18)
+        check_ranges(points, [False] * 9 + [True] * 9)
+        for axes, sweep in ((narrow_axes, points[:9]), (wide_axes, points[9:])):
+            zero, pulses = sweep[0], sweep[1:]
+            amplitudes = [pulse.photocurrent for pulse in pulses]
+            lambdas = [impulse_space_constant(zero.outputs, pulse.outputs, pulse.photocurrent) for pulse in pulses]
+            axes.semilogx(np.array(amplitudes) * 1e9, lambdas, "o-", color=colour, markersize=3, label=corner)
+    for axes, label in ((narrow_axes, "narrow"), (wide_axes, "wide")):
+        axes.set_xlabel("impulse on node 1 (nA)")
+        axes.set_title(f"{label} range", fontsize=8)
+        axes.grid(True, which="both", alpha=0.3)
+    narrow_axes.set_ylabel("space constant (nodes)")
+    narrow_axes.legend(fontsize=6)
+    view = bench_view(list(folders.values()), "schematic")
+    name = plots.save(figure, "lambda_input.png", "Space constant against input current",
+                      f"{sheet.row.label}, bench range", view)
+    return [
+        "### Space constant against input current",
+        "",
+        "The space constant is fitted to node 1 impulses from 1 nA to 300 nA, each with the zero-input run "
+        f"subtracted. The rows flat_narrow and flat_wide take 1 to 100 nA, and the stretch rows add 300 nA "
+        f"({sheet.row.label}, bench range, view {view}).",
+        "",
+        f"![space constant against input current]({name})",
+        "",
+    ]
+
+
+def ratio_section(sheet, plots):
+    folder = run_folders(sheet.row, "ratio_sweep", "tt")[0]
+    meters = ("i(@ibg[current])", "i(@ibr[current])")
+    points = load_points(required(folder / "ratio_sweep.raw", "the ratio sweep wrote no raw file"), 20, meters)
+    check_ranges(points, [False] * 10 + [True] * 10)
+    figure, axes = plots.figure()
+    curve = np.geomspace(0.4, 2.5, 60)
+    for colour, label, half in ((COLOURS[0], "narrow", points[:10]), (COLOURS[2], "wide", points[10:])):
+        ratios, lambdas = [], []
+        for zero, pulse in zip(half[0::2], half[1::2]):
+            ratios.append(pulse.meters[meters[1]] / pulse.meters[meters[0]])
+            lambdas.append(impulse_space_constant(zero.outputs, pulse.outputs, pulse.photocurrent))
+        order = np.argsort(ratios)
+        axes.loglog(np.array(ratios)[order], np.array(lambdas)[order], "o", color=colour, label=f"{label}, fitted")
+        axes.loglog(curve, space_constant(NOMINAL_ALPHA[label] * curve), "-", color=colour, linewidth=1,
+                    label=f"{label}, ladder, alpha {NOMINAL_ALPHA[label]:g} IBR/IBG")
+    axes.set_xlabel("IBR / IBG")
+    axes.set_ylabel("space constant (nodes)")
+    axes.set_xticks([0.5, 1, 2], labels=["0.5", "1", "2"])
+    axes.set_yticks([1, 2, 3, 4, 5], labels=["1", "2", "3", "4", "5"])
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6)
+    view = bench_view([folder], "schematic")
+    name = plots.save(figure, "lambda_ratio.png", "Space constant against bias ratio, tt",
+                      f"{sheet.row.label}, bench ratio_sweep", view)
+    return [
+        "### Space constant against bias ratio",
+        "",
+        "IBR is swept from half to twice IBG (0.5 uA) in both ranges at tt, and a 10 nA node 1 impulse is fitted "
+        "at each ratio. The lines are the ladder relation lambda = -1/ln r with r + 1/r = 2 + 1/alpha, where "
+        f"alpha is {NOMINAL_ALPHA['narrow']:g} (narrow) or {NOMINAL_ALPHA['wide']:g} (wide) times IBR/IBG. "
+        f"The row ratio_tracking is the largest departure from the line ({sheet.row.label}, bench ratio_sweep, "
+        f"view {view}).",
+        "",
+        f"![space constant against bias ratio]({name})",
+        "",
+    ]
+
+
+def run_folders_all(sheet, bench):
+    return {corner: run_folders(sheet.row, bench, corner)[0] for corner in sheet.corners}
+
+
+def edge_section(sheet, plots):
+    folders = run_folders_all(sheet, "edge")
+    figure, axes = plots.figure()
+    nodes = np.arange(1, NODES + 1)
+    for colour, corner in zip(COLOURS, sheet.corners):
+        points = load_points(required(folders[corner] / "edge.raw", "the edge bench wrote no raw file"), 2)
+        check_ranges(points, [False, True])
+        for point, style, label in ((points[0], "o-", "narrow"), (points[1], "s--", "wide")):
+            axes.plot(nodes, point.outputs * 1e9, style, color=colour, markersize=3, linewidth=1,
+                      label=f"{corner}, {label}")
+    axes.axvline(8.5, color="grey", linewidth=0.8)
+    axes.set_xlabel("node")
+    axes.set_ylabel("OUTn (nA)")
+    axes.set_xticks(nodes)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, ncol=2, loc="lower right")
+    view = bench_view(list(folders.values()), "schematic")
+    name = plots.save(figure, "edge.png", "Edge from 2 nA (nodes 1 to 8) to 10 nA (nodes 9 to 16)",
+                      f"{sheet.row.label}, bench edge", view)
+    return [
+        "### Edge response",
+        "",
+        "Nodes 1 to 8 receive 2 nA and nodes 9 to 16 receive 10 nA. The outputs are negative on the dark side "
+        "and positive on the bright side, largest next to the edge, and fall off over about one space constant. "
+        "The rows edge_balance_narrow and edge_balance_wide judge the sum of the 16 outputs "
+        f"({sheet.row.label}, bench edge, view {view}).",
+        "",
+        f"![edge response]({name})",
+        "",
+    ]
+
+
+def uniform_section(sheet, plots, limit, lowest):
+    folders = run_folders_all(sheet, "uniform")
+    figure, axes = plots.figure()
+    for colour, corner in zip(COLOURS, sheet.corners):
+        points = load_points(required(folders[corner] / "uniform.raw", "the uniform bench wrote no raw file"), 4)
+        check_ranges(points, [True] * 4)
+        levels = np.array([point.photocurrent / NODES for point in points])
+        largest = np.array([np.max(np.abs(point.outputs)) for point in points])
+        axes.loglog(levels * 1e9, 100 * largest / levels, "o-", color=colour, markersize=3, label=corner)
+    axes.axhline(limit, color="black", linestyle=":", linewidth=1, label=f"limit {limit:g}%")
+    axes.set_xlabel("input on every node (nA)")
+    axes.set_ylabel("largest |OUTn| (% of input)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6)
+    view = bench_view(list(folders.values()), "schematic")
+    name = plots.save(figure, "uniform.png", "Uniform field, wide range", f"{sheet.row.label}, bench uniform", view)
+    return [
+        "### Uniform field",
+        "",
+        "Every input carries the same current, so every output should be zero. The plot gives the largest |OUTn| "
+        f"as a share of the input at 1, 10, 100 and 300 nA in the wide range ({sheet.row.label}, bench uniform, "
+        f"view {view})." + (" The design notes give the cause of the miss at 1 nA and ff_hot in their section "
+                            "Uniform field at 1 nA at ff_hot." if "ff_hot" in missed_corners(lowest) else ""),
+        "",
+        f"![uniform field]({name})",
+        "",
+    ]
+
+
+def settling_section(sheet, plots, settled_us):
+    folder = run_folders(sheet.row, "settling", "ss_cold")[0]
+    deck = folder / "run.sp"
+    step = step_time(deck_lines(deck), "IPD8", deck)
+    plots_in_raw = read_raw(required(folder / "settling.raw", "the settling bench wrote no raw file"))
+    transient = [plot for plot in plots_in_raw if "transient" in plot.plotname.lower()]
+    if len(transient) != 1:
+        raise RecordError(f"{folder / 'settling.raw'} holds {len(transient)} transient plots, expected one")
+    seconds = vector(transient[0], "time").real
+    outputs = pin_waveforms(transient[0]).real
+    figure, axes = plots.figure()
+    for n in range(NODES):
+        if n != 7:
+            axes.plot(seconds * 1e6, outputs[n] * 1e9, color="grey", linewidth=0.6,
+                      label="other outputs" if n == 0 else None)
+    axes.plot(seconds * 1e6, outputs[7] * 1e9, color="tab:red", linewidth=1.2, label="OUT8")
+    axes.axvline(step * 1e6, color="black", linestyle=":", linewidth=0.8, label="step")
+    axes.axvline((step + settled_us * 1e-6) * 1e6, color="tab:blue", linestyle="--", linewidth=0.8,
+                 label=f"settled, {settled_us:.2f} us")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("OUTn (nA)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6)
+    view = bench_view([folder], "schematic")
+    name = plots.save(figure, "settling.png", "Node 8 stepped from 1 nA to 10 nA, wide range, ss_cold",
+                      f"{sheet.row.label}, bench settling", view)
+    return [
+        "### Settling",
+        "",
+        f"Node 8 steps from 1 nA to 10 nA at {step * 1e6:g} us over a uniform 1 nA background, in the wide range "
+        "at ss_cold. Every output is within 1% of the stepped pixel's final change after "
+        f"{settled_us:.2f} us, the figure of the settling row ({sheet.row.label}, bench settling, view {view}).",
+        "",
+        f"![settling]({name})",
+        "",
+    ]
+
+
+def read_mismatch(path):
+    """Samples, run and view of the fixed-pattern record."""
+    text = required(path, "write it with make mismatch SEEDS=20").read_text()
+    made = re.search(r"^Made on (\S+) at (\S+) UTC by `([^`]+)`, view (.+?), in ", text, re.M)
+    if not made:
+        raise RecordError(f"{path} does not say when, by what and on which view it was made")
+    samples = [(float(narrow), float(wide)) for narrow, wide in
+               re.findall(rf"^\s*\d+\s+\d+\s+({NUMBER})\s+({NUMBER})\s*$", text, re.M)]
+    count = re.search(r"over (\d+) samples", text)
+    if not samples or not count or len(samples) != int(count.group(1)):
+        raise RecordError(f"{path} holds {len(samples)} sample lines, which does not match its summary")
+    view = "schematic, extracted array" if "extracted diffusor array" in made.group(4) else made.group(4)
+    return np.array(samples), f"{made.group(3)} of {made.group(1)} {made.group(2)} UTC", view
+
+
+def fpn_section(plots, path, limit, signed_off):
+    samples, run, view = read_mismatch(path)
+    count = len(signed_off)
+    same = count <= len(samples) and np.allclose(samples[:count, 0], signed_off, rtol=0, atol=1e-3)
+    shared = (f" Its first {count} samples repeat those of the fpn_narrow row of the results table." if same else
+              " Its samples are not those of the fpn rows of the results table.")
+    figure, axes = plots.figure()
+    bins = np.arange(0, max(limit, samples.max()) + 0.75, 0.5)
+    axes.hist([samples[:, 0], samples[:, 1]], bins=bins, color=[COLOURS[0], COLOURS[2]],
+              label=["narrow", "wide"])
+    axes.axvline(limit, color="black", linestyle=":", linewidth=1, label=f"limit {limit:g}%")
+    axes.set_xlabel("one-sigma spread of the 16 outputs (% of input)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=6)
+    axes.grid(True, alpha=0.3)
+    name = plots.save(figure, "fixed_pattern.png", f"Fixed pattern at a uniform 10 nA, {len(samples)} samples, tt",
+                      run, view)
+    return [
+        "### Fixed pattern",
+        "",
+        f"Each of {len(samples)} fixed-seed mismatch samples at tt gives the one-sigma spread of the 16 outputs at "
+        f"a uniform 10 nA input, untrimmed. The worst sample is {samples[:, 0].max():.2f}% (narrow) and "
+        f"{samples[:, 1].max():.2f}% (wide), and the mean is {samples[:, 0].mean():.2f}% and "
+        f"{samples[:, 1].mean():.2f}%. The record is {relative(path)}, made by {run} (view {view})." + shared,
+        "",
+        f"![fixed pattern]({name})",
+        "",
+    ]
+
+
+def layout_size(path, array):
+    """Width and height in um of the drawn array, refused when it is not the GDS the sign-off judged."""
+    path = required(path, "draw it with make layout")
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    if array.inputs.get(GDS) != digest:
+        raise RecordError(f"{path} is not the GDS that the {array.label} judged; run the sign-off again")
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def layout_section(sheet, markdown_path):
+    picture = required(ROOT / LAYOUT, "draw it with make layout")
+    link = Path(os.path.relpath(picture, Path(markdown_path).resolve().parent))
+    width, height = layout_size(ROOT / GDS, sheet.array)
+    return [
+        "### Layout",
+        "",
+        f"The drawn core is the diffusor array, {width:g} um by {height:g} um ({width * height:,.0f} um2), with a "
+        "dummy tile at each end. The picture shows its left end, as drawn by `make layout`. The "
+        f"{sheet.array.label}, which runs the kit's DRC and LVS on this GDS, ended {sheet.array.verdict}.",
+        "",
+        f"![diffusor array layout, left end]({link.as_posix()})",
+        "",
+    ]
+
+
+# document
+
+def pin_section(ports, corners, load, bias):
+    if ports != PORTS:
+        raise RecordError(f"the surround_row ports are {' '.join(ports)}, and the pin table lists "
+                          f"{' '.join(PORTS)}; update the table in scripts/datasheet.py")
+    return [
+        "## Pins",
+        "",
+        "| Pin | Direction | Range | Function |",
+        "|---|---|---|---|",
+        f"| VDD | supply | {min(c['vdd'] for c in corners):g} to {max(c['vdd'] for c in corners):g} V | "
+        "positive supply |",
+        "| VSS | supply | 0 V | ground and substrate |",
+        "| IPH1 to IPH16 | input | 0 to 300 nA | photocurrent sourced into the pin, one per pixel |",
+        f"| OUT1 to OUT16 | output | about -100 to +100 nA | centre-surround current of each pixel into a load "
+        f"held at {load:g} V |",
+        f"| IBG | input | {bias * 1e6:g} uA | vertical bias current sourced into the pin |",
+        f"| IBR | input | {bias * 1e6:g} uA | lateral bias current sourced into the pin, whose ratio to IBG sets "
+        "the space constant |",
+        "| RANGE | input | VSS or VDD | low selects the narrow range, high the wide range |",
+        "| EN | input | VSS or VDD | high runs the row, low powers it down and sinks each photocurrent to VSS |",
+        "",
+        "## Output current",
+        "",
+        "OUTn is positive when the pin sinks current from its load, and it equals In - Iv,n, where In is the "
+        "photocurrent of pixel n and Iv,n the current of its vertical device. A bright pixel in a dark "
+        "neighbourhood therefore sinks current, and its dark neighbours source current. Under a uniform input "
+        "every output is ideally zero, and for any input the 16 outputs ideally sum to zero.",
+        "",
+    ]
+
+
+def conditions_section(corners, load, bias, diode, drive):
+    lines = [
+        "## Operating conditions",
+        "",
+        "Every figure of this datasheet is taken at one of the corners below, with the sg13_lv models of the "
+        "corner's process.",
+        "",
+        "| Corner | Process | VDD (V) | Temperature (C) |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} |"
+              for corner in corners]
+    lines += [
+        "",
+        f"IBG and IBR are {bias * 1e6:g} uA each, and every output drives a load held at {load:g} V. Each "
+        f"photodiode is a current source with {diode * 1e15:g} fF of junction capacitance on its pin. RANGE and EN "
+        f"are driven through {drive / 1e3:g} kOhm.",
+        "",
+    ]
+    return lines
+
+
+def results_section(sheet, corner_names):
+    row_runs = [sheet.row, sheet.array]
+    benches = sorted({result.run.rsplit(" ", 1)[-1] for result in sheet.results if result.view == "schematic"})
+    plural = len(benches) > 1
+    schematic_only = (f" The {joined(benches)} {'benches hold' if plural else 'bench holds'} no diffusor array "
+                      f"and {'simulate' if plural else 'simulates'} schematics only." if benches else "")
+    lines = [
+        "## Results",
+        "",
+        "The figures come from the sign-off runs below. The view schematic, extracted array means that the bench "
+        "simulates the diffusor array from its Magic extraction (capacitance only, one device per finger) and "
+        "the other blocks from their schematics with estimated wire loads. signoff labels such rows as met or "
+        "missed on the schematic, because not every block is extracted." + schematic_only,
+        "",
+        "| Run | Command | Verdict |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {run.short} | `signoff run {run.config}`, started {run.started} UTC | {run.verdict} |"
+              for run in row_runs]
+    lines += [
+        "",
+        "A blank cell is a corner at which the row is not run, because the specification sets its corner. "
+        "Sampled rows give the worst of their fixed-seed mismatch samples.",
+        "",
+        "| Row | Limit | " + " | ".join(corner_names) + " | Status | View | Run |",
+        "|---|---|" + "---|" * len(corner_names) + "---|---|---|",
+    ]
+    for result in sheet.results:
+        name = f"{result.name}{', stretch' if result.stretch else ''} ({result.unit})"
+        cells = [result.cells.get(corner, "") for corner in corner_names]
+        lines.append(f"| {name} | {result.limit} | {' | '.join(cells)} | {result.status} | {result.view} | "
+                     f"{result.run} |")
+    unmeasured = [result.name for result in sheet.results if result.status == NOT_MEASURED]
+    if unmeasured:
+        lines += ["", f"{'The rows' if len(unmeasured) > 1 else 'The row'} {joined(unmeasured)} "
+                      f"{'are' if len(unmeasured) > 1 else 'is'} not measured yet."]
+    for result in sheet.results:
+        missed = [f"{corner} ({number(result.values[corner])})" for corner in missed_corners(result)]
+        if missed:
+            kind = "The stretch row" if result.stretch else "The row"
+            lines += ["", f"{kind} {result.name} is missed at {joined(missed)}, against {result.limit} {result.unit}."]
+    for run in row_runs:
+        if run.verdict != "PASS":
+            lines += ["", f"The {run.label} ended {run.verdict}, which is not a sign-off."]
+    return lines + [""]
+
+
+def supply_section(sheet, figures, log):
+    enabled = [result for result in sheet.results if result.name == "supply_current"]
+    if not enabled or "tt" not in enabled[0].cells:
+        raise RecordError("the results hold no supply_current row at tt")
+    view, run = enabled[0].view, enabled[0].run
+
+    def cell(name):
+        value = figures[name]
+        return (f"{value:.4g} uA", view, run) if value is not None else ("not measured", "none", "no run yet")
+
+    lines = [
+        "## Supply current",
+        "",
+        "Every input carries 100 nA, in the wide range, at tt. The supply_current row counts the whole VDD "
+        "source of the testbench, which also feeds the 16 photodiodes (1.6 uA) and the bias currents IBG and IBR "
+        "(1.0 uA). The other two figures are the row's own VDD pin. With EN low the photocurrents flow to VSS "
+        "through the power-down sinks, and the bias currents through the bias generator's power-down switches, so "
+        "neither reaches the VDD pin.",
+        "",
+        "| Condition | Current | Corner | View | Run |",
+        "|---|---|---|---|---|",
+        f"| EN high, testbench VDD source | {enabled[0].cells['tt']} uA | tt | {view} | {run} |",
+        "| EN high, VDD pin of the row | {} | tt | {} | {} |".format(*cell("ip_on_ua")),
+        "| EN low, VDD pin of the row | {} | tt | {} | {} |".format(*cell("ip_off_ua")),
+        "",
+    ]
+    missing = [name for name, value in figures.items() if value is None]
+    if missing:
+        lines += [f"The supply bench did not print {', '.join(missing)} ({relative(log)}).", ""]
+    else:
+        lines += ["The powered-down figure is the mean of the last 50 us of 150 us with EN low, and it still "
+                  "moved by a few percent between the two halves of that window.", ""]
+    return lines
+
+
+def design_section():
+    return [
+        "JiaSurroundRow is current-mode smoothing and centre-surround IP for IHP SG13G2, built from sg13_lv "
+        "transistors only. It takes one row of 16 photocurrents into a diffusor network and returns, for each "
+        "pixel, the input minus its local average as a bidirectional current.",
+        "",
+        "## Design",
+        "",
+        "Each pixel has a cascoded NMOS input mirror that sinks a copy of its photocurrent from diffusor node n "
+        "and a second copy from its output pin. At every node one vertical device carries Iv,n, and the lateral "
+        "device to node n+1 carries alpha (Iv,n - Iv,n+1). A PMOS mirror on each vertical drain copies Iv,n and "
+        "sources it into the output pin. An impulse then decays by r per node, where r + 1/r = 2 + 1/alpha, and "
+        "the space constant is -1/ln r.",
+        "",
+        "Alpha is the lateral-to-vertical width ratio times IBR/IBG. A translinear bias pair sets the lateral "
+        "gate against the vertical gate from the two bias currents, so the space constant follows their ratio "
+        "and not temperature or threshold voltage. RANGE selects a lateral of 9 unit fingers against a vertical "
+        "of 4 (alpha 2.25, space constant 1.5 nodes) or one of 64 (alpha 16, 4 nodes).",
+        "",
+    ]
+
+
+def build(args):
+    build_folder = Path(args.build)
+    row_config, array_config = read_config(ROOT / ROW_CONFIG), read_config(ROOT / ARRAY_CONFIG)
+    corners = [corner["name"] for corner in row_config["corner"]]
+    sheet = Datasheet(corners=corners,
+                      row=sign_off(build_folder, "surround_row", ROW_CONFIG),
+                      array=sign_off(build_folder, "diffusor_array", ARRAY_CONFIG))
+    print(f"datasheet: reading the {sheet.row.label} and the {sheet.array.label}", flush=True)
+
+    # Read the results of both configurations
+    sheet.results = results(row_config, sheet.row) + results(array_config, sheet.array)
+    print(f"datasheet: {len(sheet.results)} rows", flush=True)
+    by_name = {result.name: result for result in sheet.results}
+    limits = {row["name"]: row for row in row_config["spec"]}
+
+    # Take the bench conditions from the impulse deck
+    deck = run_folders(sheet.row, "impulse", "tt")[0] / "run.sp"
+    lines = deck_lines(deck)
+    loads = {deck_value(lines, f"VLOAD{n}", deck) for n in range(1, NODES + 1)}
+    if len(loads) != 1:
+        raise RecordError(f"{deck}: the output loads differ ({sorted(loads)})")
+    load = loads.pop()
+    bias = deck_value(lines, "IBG", deck)
+    if deck_value(lines, "IBR", deck) != bias:
+        raise RecordError(f"{deck}: IBG and IBR differ")
+    diode = deck_value(lines, "CPD1", deck)
+    drive = deck_value(lines, "RRANGE", deck)
+    if deck_value(lines, "REN", deck) != drive:
+        raise RecordError(f"{deck}: RANGE and EN are driven through different resistors")
+    ports = surround_ports(ROOT / "circuits/surround_row.spice")
+
+    # Read the row's own supply current
+    supply_log = run_folders(sheet.row, "supply", "tt")[0] / "run.log"
+    supply_figures = read_supply_figures(supply_log)
+    print("datasheet: row supply current " + ", ".join(
+        f"{name} {'not measured' if value is None else f'{value:g} uA'}" for name, value in supply_figures.items()),
+        flush=True)
+
+    # Load the model parameters
+    model_folder = Path(args.model_parameters or build_folder / MODEL_FOLDER)
+    models = read_models(model_folder, corners, explicit=args.model_parameters is not None)
+    print(f"datasheet: model parameters at {', '.join(models) if models else 'no corner yet'}", flush=True)
+
+    # Draw the plots
+    out = Path(args.out)
+    plots = Plots(out.parent / out.stem)
+    offsets, impulse_view, impulse_text = impulse_section(sheet, plots, models, model_folder)
+    settled = by_name["settling"].values["ss_cold"]
+    figures = (impulse_text + range_section(sheet, plots) + ratio_section(sheet, plots) + edge_section(sheet, plots)
+               + uniform_section(sheet, plots, limits["uniform_1n"]["max"], by_name["uniform_1n"])
+               + settling_section(sheet, plots, settled)
+               + fpn_section(plots, Path(args.mismatch), limits["fpn_narrow"]["max"],
+                             sample_values(sheet.row, "fpn_narrow"))
+               + layout_section(sheet, out))
+
+    # Write the document
+    text = [
+        "# JiaSurroundRow datasheet",
+        "",
+        f"This file is generated by scripts/datasheet.py from the {sheet.row.label} and the "
+        f"{sheet.array.label}, and must not be edited by hand.",
+        "",
+    ]
+    text += design_section()
+    text += pin_section(ports, row_config["corner"], load, bias)
+    text += conditions_section(row_config["corner"], load, bias, diode, drive)
+    text += results_section(sheet, corners)
+    text += supply_section(sheet, supply_figures, supply_log)
+    text += dark_offset_section(sheet, offsets, impulse_view)
+    text += ["## Figures", ""] + figures
+    out.write_text("\n".join(text).rstrip() + "\n")
+    print(f"datasheet: wrote {relative(out)}", flush=True)
+    return plots.sizes
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default=str(ROOT / BUILD),
+                        help="folder holding the sign-off runs (default build/signoff)")
+    parser.add_argument("--model-parameters", metavar="DIR",
+                        help="folder with CORNER/model_parameters.json for each corner "
+                             "(default build/signoff/surround_row/spec/model, left out while it does not exist)")
+    parser.add_argument("--mismatch", default=str(ROOT / MISMATCH),
+                        help="fixed-pattern record (default runs/mismatch.txt)")
+    parser.add_argument("--out", default=str(ROOT / OUT),
+                        help="markdown to write; the plots go in the folder of its name (default doc/datasheet.md)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    try:
+        build(args)
+    except (RecordError, RawFileError, MeasurementError, FitError, model.ModelError,
+            tomllib.TOMLDecodeError) as error:
+        sys.exit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

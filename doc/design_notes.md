@@ -73,3 +73,13 @@ On the extracted array, one device per finger, the fixed-pattern rows missed in 
 ## Operating point of the extracted array alone
 
 The node capacitance bench of the drawn array lost its operating point at tt and ss_cold with the extracted array (one device per finger), with ideal 1 nA sinks at each node. Sinks made of long NMOS copies converged but carried about 6 nA at ff_hot. The deck now keeps the ideal sinks and shunts every node with 1 TOhm (ngspice's rshunt), which takes about 0.6 pA of the 1 nA.
+
+## Model block runs
+
+The first reduction of the array-alone run stepped only the odd nodes, and the segment ratios then alternated by about 0.5% from one segment to the next at ff_hot (2.097, 2.105, 2.097, ...). A segment stepped from its left node does not read the same ratio as one stepped from its right node, because the lateral device's drain-induced barrier lowering depends on which end is raised. Every node is now stepped, so each segment is seen from both ends, and the ratios run smoothly along the row (model bench, every corner).
+
+Each .noise analysis solves its own operating point, which took about ten seconds on the extracted row, so the 32 analyses of one corner took 3.4 minutes. The model bench now solves both ranges' operating points once and starts every .noise analysis from them with .nodeset lines, which brings the whole bench to about 2.5 minutes per corner. Note that the noise input source needs an AC value, or ngspice aborts the analysis and leaves no spectrum.
+
+A plain op in ngspice ran in a loop without end twice on the deck of block copies of the model_fpn bench (samples 6 and 4 of two trials, inside ngspice's own code). That deck now solves one operating point and reaches every other point by a DC sweep of the node rails from there. The row decks of every bench still solve each point from scratch and have not hung, but a hang there would end in signoff's time-out, which fails the run.
+
+The model's fixed pattern sits 9.6% (narrow) and 7.1% (wide) below the row's, as a mean over the 10 samples of the model_fpn bench. The model takes the sigmas of copies b and c at the total current, so the dark-level source is in them. Effects it does not carry are the node and drain voltage of each pixel acting through its cascodes and the sharing of VSN. They were not measured separately.
