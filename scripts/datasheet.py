@@ -35,7 +35,7 @@ ARRAY_CONFIG = "signoff/diffusor_array.toml"
 BUILD = "build/signoff"
 MODEL_FOLDER = "surround_row/spec/model"
 MODEL_FILE = "model_parameters.json"
-MODEL_BENCH = "model"
+MODEL_BENCHES = ("model", "model_fpn")
 MISMATCH = "runs/mismatch.txt"
 LAYOUT = "doc/diffusor_array_layout.png"
 GDS = "build/gds/diffusor_array.gds"
@@ -296,7 +296,7 @@ def row_result(row, corners, values, table, sign_off_run):
         if found:
             raise RecordError(f"values.csv holds {name} but table.md says it is not measured")
         result.cells = {corner: NOT_MEASURED for corner in corners}
-        result.view, result.run = ("model against transistors" if bench == MODEL_BENCH else "none"), "no run yet"
+        result.view, result.run = ("model against transistors" if bench in MODEL_BENCHES else "none"), "no run yet"
         return result
     if not found:
         raise RecordError(f"values.csv has no value of {name}, but table.md says {status!r}")
@@ -305,7 +305,14 @@ def row_result(row, corners, values, table, sign_off_run):
     folders = []
     for corner in row.get("corners", corners):
         samples = row.get("samples")
-        if samples:
+        if samples and row.get("statistic") == "mean":
+            where = f"{corner}, mean of {samples} samples"
+            at_corner = [value.value for value in found if value.where == where]
+            if len(at_corner) != 1:
+                raise RecordError(f"values.csv holds {len(at_corner)} values of {name} at {where!r}, expected one")
+            result.values[corner] = at_corner[0]
+            result.cells[corner] = f"{number(at_corner[0])} (mean of {samples})"
+        elif samples:
             pattern = re.compile(rf"^{re.escape(corner)} sample (\d+)$")
             sampled = [value.value for value in found if pattern.match(value.where)]
             if len(sampled) != samples:
@@ -322,8 +329,8 @@ def row_result(row, corners, values, table, sign_off_run):
         folders += run_folders(sign_off_run, bench, corner, samples)
 
     netlists = {value.netlist for value in found}
-    if bench == MODEL_BENCH:
-        result.view = "model against transistors"
+    if bench in MODEL_BENCHES:
+        result.view = f"model against transistors ({bench_view(folders, 'schematic')})"
     else:
         result.view = bench_view(folders, "layout" if netlists == {"layout"} else "schematic")
     return result
@@ -446,10 +453,9 @@ def impulse_section(sheet, plots, models, model_folder):
 
     # Describe the model beside them
     if models:
-        sources = sorted({parameters.source or "no source named" for parameters in models.values()})
         model_text = (f"The dashed lines are the Python model (surround.model) at each corner, with the parameters "
-                      f"in {relative(model_folder)} ({'; '.join(sources)}), and its fitted space constant "
-                      "is given beside it.")
+                      f"that the model bench of the same sign-off wrote in {relative(model_folder)}/CORNER, and its "
+                      "fitted space constant is given beside it.")
     else:
         model_text = ("The model profile is not shown, because the model bench has not written its parameters "
                       f"({relative(model_folder)} does not exist yet).")

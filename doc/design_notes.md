@@ -82,4 +82,4 @@ Each .noise analysis solves its own operating point, which took about ten second
 
 A plain op in ngspice ran in a loop without end twice on the deck of block copies of the model_fpn bench (samples 6 and 4 of two trials, inside ngspice's own code). That deck now solves one operating point and reaches every other point by a DC sweep of the node rails from there. The row decks of every bench still solve each point from scratch and have not hung, but a hang there would end in signoff's time-out, which fails the run.
 
-The model's fixed pattern sits 9.6% (narrow) and 7.1% (wide) below the row's, as a mean over the 10 samples of the model_fpn bench. The model takes the sigmas of copies b and c at the total current, so the dark-level source is in them. Effects it does not carry are the node and drain voltage of each pixel acting through its cascodes and the sharing of VSN. They were not measured separately.
+The model's fixed pattern sits 9.6% (narrow) and 7.1% (wide) below the row's, as a mean over the 10 samples of the model_fpn bench (sign-off run of 08:07 UTC, extracted array). The model takes the sigmas of copies b and c at the total current, so the dark-level source is in them. Effects it does not carry are the node and drain voltage of each pixel acting through its cascodes and the sharing of VSN. They were not measured separately.
