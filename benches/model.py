@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Model bench: block runs, then the model against the transistors."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from surround.bench import SimulationLogError, check_log, impulse_inputs, pin_outputs, report
+from surround.bench import (BenchError, SimulationLogError, bench_body, command_environment, impulse_inputs,
+                            pin_outputs, report, run_deck)
 from surround.fit import FitError, fit_space_constant
 from surround.ladder import NODES
 from surround.model import IMPULSE, RANGES, ModelError, Parameters, save_parameters, space_constant
@@ -27,18 +25,6 @@ FIRST_NODE_LEVEL = 0.5      # diffusor node level for the first pixel run, V
 NOISE_SWEEP = "dec 4 1 1e6"
 
 
-class BenchError(RuntimeError):
-    """A block run that cannot give its figures."""
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
-    return {name: os.environ[name] for name in names}
-
-
 def preamble(title, env, row=False):
     lines = [f"JiaSurroundRow model bench, {title}",
              f".include {env['SIGNOFF_HEADER']}",
@@ -46,24 +32,6 @@ def preamble(title, env, row=False):
     if row:
         lines.append(f".include {ROW}")
     return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, text):
-    """Run one deck in the run folder; refuse errors and transient fallbacks."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    print(f"running {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=3600)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log.name}")
-    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise BenchError(f"ngspice reported errors on {deck.name}: {errors[0].strip()}")
-    check_log(log)
-    return folder / f"{name}.raw"
 
 
 def plots(raw, count):
@@ -128,7 +96,7 @@ write {name}.raw
 
 
 def pixel_run(folder, env, node_level, name):
-    dark, lit = plots(simulate(folder, name, pixel_deck(env, node_level, name)), 2)
+    dark, lit = plots(run_deck(folder, name, pixel_deck(env, node_level, name)), 2)
 
     # copies b and c sink, the PMOS copy sources
     node = [-value(p, "i(vn)") for p in (dark, lit)]
@@ -191,7 +159,7 @@ def segment_ratios(dark_run, step_runs, nodes):
 
 def array_run(folder, env, dark, drain_level):
     runs = len(STEP_NODES) + 1
-    found = plots(simulate(folder, "array", array_deck(env, dark, drain_level)), 2 * runs)
+    found = plots(run_deck(folder, "array", array_deck(env, dark, drain_level)), 2 * runs)
     ratios, levels = {}, {}
     for index, name in enumerate(RANGES):
         group = found[index * runs:(index + 1) * runs]
@@ -203,26 +171,11 @@ def array_run(folder, env, dark, drain_level):
 
 # transistors, 10 nA on node 1
 
-def bench_body(path):
-    """A row bench's circuit lines, without its title, include and control block."""
-    lines = path.read_text().splitlines()[1:]
-    body, inside = [], False
-    for line in lines:
-        low = line.strip().lower()
-        if low.startswith(".control"):
-            inside = True
-        if not inside and not low.startswith(".include") and low != ".end":
-            body.append(line)
-        if low.startswith(".endc"):
-            inside = False
-    return "\n".join(body) + "\n"
-
-
 def row_impulse(folder, env):
     text = IMPULSE_DECK.read_text()
     control = text[text.lower().index(".control"):]
     control = control.replace(".control", ".control\nset num_threads=1", 1)
-    raw = simulate(folder, "impulse", preamble("transistor impulse", env, row=True)
+    raw = run_deck(folder, "impulse", preamble("transistor impulse", env, row=True)
                    + bench_body(IMPULSE_DECK) + control)
     runs = [pin_outputs(p) for p in plots(raw, 4)]
     inputs = impulse_inputs(1, IMPULSE)
@@ -256,7 +209,7 @@ def nodesets(folder, env):
     text = (preamble("operating points", env, row=True) + row_body(0)
             + ".control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n")
     lines = {}
-    for name, plot in zip(RANGES, plots(simulate(folder, "operating", text), 2)):
+    for name, plot in zip(RANGES, plots(run_deck(folder, "operating", text), 2)):
         lines[name] = "\n".join(f".nodeset v({node[2:-1]})={float(x[-1].real):.10g}"
                                  for node, x in plot.vectors.items()
                                  if node.startswith("v(") and "#" not in node)
@@ -293,7 +246,7 @@ def noise_run(folder, env):
     frequency, density = None, {}
     for wide, name in enumerate(RANGES):
         rows = []
-        for plot in plots(simulate(folder, f"noise_{name}", noise_deck(env, wide, start[name])), NODES):
+        for plot in plots(run_deck(folder, f"noise_{name}", noise_deck(env, wide, start[name])), NODES):
             grid = np.real(vector(plot, "frequency"))
             frequency = grid if frequency is None else frequency
             if grid.shape != frequency.shape or not np.allclose(grid, frequency):
@@ -306,7 +259,7 @@ def noise_run(folder, env):
 
 
 def main():
-    env = environment()
+    env = command_environment()
     folder = Path(env["SIGNOFF_DIR"])
 
     # pixel blocks at a first node level, then the array, then the pixels again
@@ -339,6 +292,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, SimulationLogError, RawFileError, FitError, ModelError, OSError,
-            subprocess.TimeoutExpired) as error:
+    except (BenchError, SimulationLogError, RawFileError, FitError, ModelError, OSError) as error:
         sys.exit(f"model bench: {error}")

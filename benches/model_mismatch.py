@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """Model mismatch bench."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from surround.bench import SimulationLogError, check_log, report
+from surround.bench import BenchError, SimulationLogError, bench_body, command_environment, report, run_deck
 from surround.ladder import NODES
 from surround.model import (RANGES, UNIFORM, Mismatch, ModelError, Parameters, fixed_pattern_pct,
                             save_mismatch)
@@ -18,6 +15,7 @@ from surround.static import MeasurementError, check_currents, check_ranges, load
 
 ROOT = Path(__file__).resolve().parents[1]
 ROW = ROOT / "circuits" / "surround_row.spice"
+FPN_DECK = ROOT / "benches" / "fpn.sp"
 PIXEL_COPIES = 32
 ARRAY_COPIES = 2
 STEPS_PER_POINT = 20
@@ -25,11 +23,6 @@ SWEEP_MARKS = (0, 1, 2, 3, 4)
 LOAD_LEVEL = 0.6
 BIAS_CURRENT = 0.5e-6
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|cannot open|not found", re.I)
-
-
-class BenchError(RuntimeError):
-    """A run or a result this bench cannot use."""
 
 
 # copy statistics
@@ -136,45 +129,6 @@ def currents(point, template, count, sign=1.0):
 
 # simulation
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        try:
-            float(settings[name])
-        except ValueError:
-            raise BenchError(f"{name} is {settings[name]!r}, not a number") from None
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            raise BenchError(f"{name} names {settings[name]}, which does not exist")
-    if not ROW.is_file():
-        raise BenchError(f"{ROW} does not exist")
-
-    # Refuse a run without samples, whose copies are all alike
-    settings["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
-    if not settings["SIGNOFF_SEED"]:
-        raise BenchError("SIGNOFF_SEED is empty, so this run has no mismatch: run the bench with samples")
-    return settings
-
-
-def simulate(folder, name):
-    """Run one deck in batch mode and refuse any error or transient fallback in its log."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    print(f"running {deck.name}", flush=True)
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:5]) or f"exit status {result.returncode}"
-        raise BenchError(f"ngspice failed on {deck}: {detail} (see {log})")
-    check_log(log)
-
-
 def header_lines(settings):
     return [f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
 
@@ -190,27 +144,18 @@ def bias_lines():
 
 
 def row_deck(settings):
-    pins = " ".join(f"IPH{n}" for n in range(1, NODES + 1))
-    outputs = " ".join(f"OUT{n}" for n in range(1, NODES + 1))
+    """The fixed-pattern bench's row, with every node and drain level saved."""
     saved = " ".join([*(f"i(VLOAD{n})" for n in range(1, NODES + 1)), "i(VMPD)", "v(RANGE)", "v(VDD)",
                       *(f"v(xdut.n{n})" for n in range(1, NODES + 1)),
                       *(f"v(xdut.d{n})" for n in range(1, NODES + 1))])
     lines = ["JiaSurroundRow model mismatch, whole row at a uniform 10 nA",
-             *header_lines(settings), f".include {ROW}", "",
-             "VDD VDD 0 {vdd}",
-             f"XDUT VDD 0 {pins} {outputs} IBG IBR RANGE EN surround_row", "",
-             "* photodiodes, metered together by VMPD", "VMPD VDD PDS 0"]
-    for n in range(1, NODES + 1):
-        lines += [f"IPD{n} PDS IPH{n} {UNIFORM:g}", f"CPD{n} IPH{n} 0 200f"]
-    lines += ["", "* loads"]
-    lines += [f"VLOAD{n} OUT{n} 0 {LOAD_LEVEL}" for n in range(1, NODES + 1)]
-    lines += ["", *bias_lines(), "VRANGE RANGE_DRV 0 {wide*vdd}", "", ".param wide=0", "",
-              ".control", "set num_threads=1",
-              "* narrow range, then wide",
-              f"save {saved}", "op", "write row.raw", "set appendwrite",
-              "alterparam wide=1", "reset",
-              f"save {saved}", "op", "write row.raw",
-              ".endc", ".end"]
+             *header_lines(settings), f".include {ROW}", bench_body(FPN_DECK),
+             ".control", "set num_threads=1",
+             "* narrow range, then wide",
+             f"save {saved}", "op", "write row.raw", "set appendwrite",
+             "alterparam wide=1", "reset",
+             f"save {saved}", "op", "write row.raw",
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -338,21 +283,25 @@ def measure_copies(folder, levels):
 
 
 def main():
-    settings = environment()
+    settings = command_environment()
+    if not ROW.is_file():
+        raise BenchError(f"{ROW} does not exist")
+
+    # Refuse a run without samples, whose copies are all alike
+    if not settings["SIGNOFF_SEED"]:
+        raise BenchError("SIGNOFF_SEED is empty, so this run has no mismatch: run the bench with samples")
     folder = Path(settings["SIGNOFF_DIR"])
     thermal = BOLTZMANN_OVER_CHARGE * (float(settings["SIGNOFF_TEMP"]) + 273.15)
 
     # Run the row at a uniform 10 nA
-    (folder / "row.sp").write_text(row_deck(settings))
-    simulate(folder, "row")
+    run_deck(folder, "row", row_deck(settings))
     row_spreads, node_level, drain_level = measure_row(folder)
     print(f"row level: node {node_level:.4f} V, drain {drain_level:.4f} V", flush=True)
 
     # Run the copies around the row's levels, one thermal voltage either side
     levels = {name: round(value, 6) for name, value in
               (("row", node_level), ("high", node_level + thermal), ("low", node_level - thermal))}
-    (folder / "copies.sp").write_text(copies_deck(settings, levels, drain_level))
-    simulate(folder, "copies")
+    run_deck(folder, "copies", copies_deck(settings, levels, drain_level))
     gains, verticals, alphas = measure_copies(folder, levels)
 
     # Collect the sigmas

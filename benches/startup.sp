@@ -68,9 +68,9 @@ RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 PWL(0 0 1u 0 1.01u {vdd})
 REN EN_DRV EN 1k
 
-* Give every node 0.1 fF and 1 TOhm: at the 10 ns EN edge the power-down sinks'
-* inner nodes have no capacitance of their own, and with EN low several bias
-* nodes are held by leakage alone, where the operating point did not converge.
+* Give every node 0.1 fF and 1 TOhm: with EN low the inner nodes of the off
+* mirror stacks and several bias nodes are held by leakage alone, and without
+* the shunts the EN-low operating point at ss_cold falls back to a transient.
 .option cshunt=1e-16 rshunt=1e12
 
 .control

@@ -68,15 +68,9 @@ RRANGE VDD RANGE 1k
 VEN EN_DRV 0 PWL(0 0 1u 0 1.01u {vdd} 150u {vdd} 150.01u 0)
 REN EN_DRV EN 1k
 
-* Give every node 0.1 fF and 1 TOhm: at the 10 ns EN edge the power-down sinks'
-* inner nodes have no capacitance of their own, and with EN low several bias
-* nodes are held by leakage alone, where the operating point did not converge.
-.option cshunt=1e-16 rshunt=1e12
-
 .control
 save i(VDD) i(VIP)
-* Keep the step at 50 ns: with 0.2 us the start-up at ss_cold stopped with a time
-* step too small while the bias lines came up.
+* Keep the start-up bench's 50 ns step through both EN edges.
 tran 0.1u 300u 0 0.05u
 
 * average the last 40 us in two halves

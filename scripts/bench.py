@@ -6,11 +6,10 @@ import sys
 import time
 from pathlib import Path
 
+from choices import INPUTS, RANGES, problems as choice_problems
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/surround_row.toml"
-RANGES = {"narrow": 0, "wide": 1}
-INPUTS = {"impulse": 0, "edge": 1, "uniform": 2, "step": 3}
-CORNERS = ("tt", "ss_cold", "ff_hot")
 VIEWS = ("schematic", "extracted")
 GDS = ROOT / "build" / "gds" / "diffusor_array.gds"
 
@@ -25,15 +24,7 @@ def arguments():
     args = parser.parse_args()
 
     # check every choice before anything runs
-    problems = []
-    if args.range not in RANGES:
-        problems.append(f"RANGE={args.range} is not one of {', '.join(RANGES)}")
-    if args.input not in INPUTS:
-        problems.append(f"INPUT={args.input} is not one of {', '.join(INPUTS)}")
-    if not args.node.isdigit() or not 1 <= int(args.node) <= 16:
-        problems.append(f"NODE={args.node} is not a node from 1 to 16")
-    if args.corner not in CORNERS:
-        problems.append(f"CORNER={args.corner} is not one of {', '.join(CORNERS)}")
+    problems = choice_problems(args)
     if args.view not in VIEWS:
         problems.append(f"VIEW={args.view} is not one of {', '.join(VIEWS)}")
     elif args.view == "extracted" and not GDS.is_file():

@@ -16,6 +16,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from surround.bench import FALLBACK  # noqa: E402
+
 CONFIG = "signoff/surround_row.toml"
 BENCHES = ("impulse", "range", "edge", "stability", "startup")
 
@@ -31,7 +35,6 @@ CASES = (
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+at\s*=.*)?\s*$")
-FALLBACK = "Transient op started"
 GMIN_START = re.compile(r"Starting .*gmin stepping|Go directly to gmin stepping", re.I)
 SOURCE_START = re.compile(r"Starting .*source stepping", re.I)
 STEPPING_FAILED = re.compile(r"stepping failed", re.I)
@@ -472,6 +475,16 @@ def arguments():
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     return args
+
+
+def finish_record(name, text, problems, tool):
+    """Write runs/NAME, then stop with the failures, if any, after the record is kept."""
+    record = ROOT / "runs" / name
+    record.parent.mkdir(exist_ok=True)
+    record.write_text("\n".join(text) + "\n")
+    print(f"wrote {record.relative_to(ROOT)}")
+    if problems:
+        sys.exit(f"{tool}: " + "; ".join(problems))
 
 
 def main():

@@ -2,10 +2,10 @@
 """Dark pixel record."""
 
 import os
-import sys
 import time
 
-from corners import CONFIG, ROOT, RecordError, array_view, read_printed, run_folder, tally, watch
+from corners import (CONFIG, ROOT, RecordError, array_view, finish_record, read_printed, run_folder, tally,
+                     watch)
 
 BENCH = "dark_pixel"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -140,13 +140,7 @@ def main():
         text += ["", "Failures:", *(f"- {problem}" for problem in problems)]
     for line in text[5:]:
         print(line)
-    record = ROOT / "runs" / "dark_pixel.txt"
-    record.parent.mkdir(exist_ok=True)
-    record.write_text("\n".join(text) + "\n")
-    print(f"wrote {record.relative_to(ROOT)}")
-
-    if problems:
-        sys.exit("dark: " + "; ".join(problems))
+    finish_record("dark_pixel.txt", text, problems, "dark")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ from matplotlib.ticker import NullFormatter
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from corners import RecordError, limit_text, read_values  # noqa: E402
+from corners import RecordError, limit_text, read_printed, read_values  # noqa: E402
 from surround import model  # noqa: E402
 from surround.bench import load_runs, pin_waveforms  # noqa: E402
 from surround.fit import FitError, fit_space_constant  # noqa: E402
@@ -45,7 +45,7 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 NOT_MEASURED = "not measured"
 EXTRACTED_MARK = "* diffusor_array, extracted by Magic"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUPPLY_FIGURE = re.compile(r"^\s*(ip_on_ua|ip_off_ua)\s*=\s*(\S+)")
+SUPPLY_FIGURES = ("ip_on_ua", "ip_off_ua")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 SPICE_NUMBER = re.compile(rf"^({NUMBER})(meg|[fpnumkg])?[a-z]*$", re.I)
 PORTS = (["VDD", "VSS"] + [f"IPH{n}" for n in range(1, NODES + 1)]
@@ -168,23 +168,12 @@ def read_table(path):
 
 
 def read_supply_figures(path):
-    """The row's own VDD pin current in uA, enabled and powered down, from a supply run.log.
-
-    A figure the bench did not print is None.
-    """
-    path = required(path, "the supply bench has no log")
-    values = {"ip_on_ua": None, "ip_off_ua": None}
-    for line in path.read_text(errors="replace").splitlines():
-        match = SUPPLY_FIGURE.match(line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise RecordError(f"{path}: {match.group(1)} is {match.group(2)!r}, not a number") from None
-            if not np.isfinite(value):
-                raise RecordError(f"{path}: {match.group(1)} is {match.group(2)}")
-            values[match.group(1)] = value
-    return values
+    """The row's own VDD pin current in uA, enabled and powered down, from a supply run.log."""
+    figures = read_printed(path)
+    missing = [name for name in SUPPLY_FIGURES if name not in figures]
+    if missing:
+        raise RecordError(f"{path} holds no number for {', '.join(missing)}")
+    return {name: figures[name] for name in SUPPLY_FIGURES}
 
 
 def deck_lines(path):
@@ -387,13 +376,9 @@ class Plots:
         return f"{self.folder.name}/{name}"
 
 
-def read_models(folder, corners, explicit):
-    """Model parameters by corner, or an empty table when the model bench has not run."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        if explicit:
-            raise RecordError(f"{folder} is missing: the model parameter folder named with --model-parameters")
-        return {}
+def read_models(folder, corners):
+    """Model parameters by corner, from the model bench of the sign-off."""
+    folder = required(folder, "the model bench wrote no parameters; run the sign-off again")
     parameters = {}
     for corner in corners:
         path = folder / corner / MODEL_FILE
@@ -436,12 +421,10 @@ def impulse_section(sheet, plots, models, model_folder):
             shown = vertical > 0
             axes.semilogy(nodes[shown], vertical[shown] * 1e9, "o-", color=colour, markersize=3,
                           label=f"{corner}, lambda {fit.space_constant:.3f}")
-            if corner in models:
-                row = model.Row(models[corner], label)
-                predicted = inputs - row.response(inputs)
-                lam = model.space_constant(models[corner], label)
-                axes.semilogy(nodes, predicted * 1e9, "--", color=colour, linewidth=1,
-                              label=f"{corner} model, lambda {lam:.3f}")
+            predicted = inputs - model.Row(models[corner], label).response(inputs)
+            lam = model.space_constant(models[corner], label)
+            axes.semilogy(nodes, predicted * 1e9, "--", color=colour, linewidth=1,
+                          label=f"{corner} model, lambda {lam:.3f}")
         axes.set_xlabel("node")
         axes.set_ylabel("vertical current Iv (nA)")
         axes.set_xticks(nodes)
@@ -449,16 +432,12 @@ def impulse_section(sheet, plots, models, model_folder):
         axes.legend(fontsize=6)
         figures.append(plots.save(figure, f"impulse_{label}.png", f"10 nA impulse on node 1, {label} range",
                                   f"{sheet.row.label}, bench impulse",
-                                  view + (", dashed lines model" if models else "")))
+                                  view + ", dashed lines model"))
 
     # Describe the model beside them
-    if models:
-        model_text = (f"The dashed lines are the Python model (surround.model) at each corner, with the parameters "
-                      f"that the model bench of the same sign-off wrote in {relative(model_folder)}/CORNER, and its "
-                      "fitted space constant is given beside it.")
-    else:
-        model_text = ("The model profile is not shown, because the model bench has not written its parameters "
-                      f"({relative(model_folder)} does not exist yet).")
+    model_text = (f"The dashed lines are the Python model (surround.model) at each corner, with the parameters "
+                  f"that the model bench of the same sign-off wrote in {relative(model_folder)}/CORNER, and its "
+                  "fitted space constant is given beside it.")
     text = [
         "### Impulse response",
         "",
@@ -845,15 +824,11 @@ def results_section(sheet, corner_names):
     return lines + [""]
 
 
-def supply_section(sheet, figures, log):
+def supply_section(sheet, figures):
     enabled = [result for result in sheet.results if result.name == "supply_current"]
     if not enabled or "tt" not in enabled[0].cells:
         raise RecordError("the results hold no supply_current row at tt")
     view, run = enabled[0].view, enabled[0].run
-
-    def cell(name):
-        value = figures[name]
-        return (f"{value:.4g} uA", view, run) if value is not None else ("not measured", "none", "no run yet")
 
     lines = [
         "## Supply current",
@@ -867,16 +842,13 @@ def supply_section(sheet, figures, log):
         "| Condition | Current | Corner | View | Run |",
         "|---|---|---|---|---|",
         f"| EN high, testbench VDD source | {enabled[0].cells['tt']} uA | tt | {view} | {run} |",
-        "| EN high, VDD pin of the row | {} | tt | {} | {} |".format(*cell("ip_on_ua")),
-        "| EN low, VDD pin of the row | {} | tt | {} | {} |".format(*cell("ip_off_ua")),
+        f"| EN high, VDD pin of the row | {figures['ip_on_ua']:.4g} uA | tt | {view} | {run} |",
+        f"| EN low, VDD pin of the row | {figures['ip_off_ua']:.4g} uA | tt | {view} | {run} |",
+        "",
+        "The powered-down figure is the mean of the last 50 us of 150 us with EN low, and it still "
+        "moved by a few percent between the two halves of that window.",
         "",
     ]
-    missing = [name for name, value in figures.items() if value is None]
-    if missing:
-        lines += [f"The supply bench did not print {', '.join(missing)} ({relative(log)}).", ""]
-    else:
-        lines += ["The powered-down figure is the mean of the last 50 us of 150 us with EN low, and it still "
-                  "moved by a few percent between the two halves of that window.", ""]
     return lines
 
 
@@ -936,14 +908,13 @@ def build(args):
     # Read the row's own supply current
     supply_log = run_folders(sheet.row, "supply", "tt")[0] / "run.log"
     supply_figures = read_supply_figures(supply_log)
-    print("datasheet: row supply current " + ", ".join(
-        f"{name} {'not measured' if value is None else f'{value:g} uA'}" for name, value in supply_figures.items()),
-        flush=True)
+    print("datasheet: row supply current " + ", ".join(f"{name} {value:g} uA" for name, value in supply_figures.items()),
+          flush=True)
 
     # Load the model parameters
     model_folder = Path(args.model_parameters or build_folder / MODEL_FOLDER)
-    models = read_models(model_folder, corners, explicit=args.model_parameters is not None)
-    print(f"datasheet: model parameters at {', '.join(models) if models else 'no corner yet'}", flush=True)
+    models = read_models(model_folder, corners)
+    print(f"datasheet: model parameters at {', '.join(models)}", flush=True)
 
     # Draw the plots
     out = Path(args.out)
@@ -969,7 +940,7 @@ def build(args):
     text += pin_section(ports, row_config["corner"], load, bias)
     text += conditions_section(row_config["corner"], load, bias, diode, drive)
     text += results_section(sheet, corners)
-    text += supply_section(sheet, supply_figures, supply_log)
+    text += supply_section(sheet, supply_figures)
     text += dark_offset_section(sheet, offsets, impulse_view)
     text += ["## Figures", ""] + figures
     out.write_text("\n".join(text).rstrip() + "\n")
@@ -983,7 +954,7 @@ def arguments(argv=None):
                         help="folder holding the sign-off runs (default build/signoff)")
     parser.add_argument("--model-parameters", metavar="DIR",
                         help="folder with CORNER/model_parameters.json for each corner "
-                             "(default build/signoff/surround_row/spec/model, left out while it does not exist)")
+                             "(default build/signoff/surround_row/spec/model)")
     parser.add_argument("--mismatch", default=str(ROOT / MISMATCH),
                         help="fixed-pattern record (default runs/mismatch.txt)")
     parser.add_argument("--out", default=str(ROOT / OUT),

@@ -5,12 +5,11 @@ import argparse
 import os
 import re
 import statistics
-import sys
 import time
 from pathlib import Path
 
-from corners import (CONFIG, ROOT, RecordError, array_view, failure_reason, limit_text, load_rows,
-                     read_values, verdict, watch)
+from corners import (CONFIG, ROOT, RecordError, array_view, failure_reason, finish_record, limit_text,
+                     load_rows, read_values, verdict, watch)
 
 BENCH = "fpn"
 CORNER = "tt"
@@ -136,13 +135,7 @@ def main():
     text = header + [""] + lines + [""] + summary
     if problems:
         text += ["", "Failures:"] + [f"- {problem}" for problem in problems]
-    record = ROOT / "runs" / "mismatch.txt"
-    record.parent.mkdir(exist_ok=True)
-    record.write_text("\n".join(text) + "\n")
-    print(f"wrote {record.relative_to(ROOT)}")
-
-    if problems:
-        sys.exit("mismatch: " + "; ".join(problems))
+    finish_record("mismatch.txt", text, problems, "mismatch")
 
 
 if __name__ == "__main__":

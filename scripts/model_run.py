@@ -14,12 +14,11 @@ sys.path.insert(0, str(ROOT))
 from surround import ladder                                     # noqa: E402
 from surround.bench import impulse_inputs                       # noqa: E402
 from surround.ladder import NODES                               # noqa: E402
-from surround.model import (BANDWIDTH, IMPULSE, RANGES, ModelError, Row,  # noqa: E402
+from choices import problems as choice_problems                 # noqa: E402
+from surround.model import (BANDWIDTH, IMPULSE, ModelError, Row,  # noqa: E402
                             load_mismatch, load_parameters, noise_rms, space_constant, with_noise)
 
 CONFIG = "signoff/surround_row.toml"
-CORNERS = ("tt", "ss_cold", "ff_hot")
-INPUTS = ("impulse", "edge", "uniform", "step")
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "surround_row" / "spec" / "model"
 MISMATCH_RUNS = ROOT / "build" / "signoff" / "surround_row" / "spec" / "model_fpn"
 OWN_RUNS = ROOT / "build" / "model"
@@ -39,19 +38,11 @@ def arguments():
     args = parser.parse_args()
 
     # check every choice before anything runs
-    problems = []
-    if args.range not in RANGES:
-        problems.append(f"RANGE={args.range} is not one of {', '.join(RANGES)}")
-    if args.input not in INPUTS:
-        problems.append(f"INPUT={args.input} is not one of {', '.join(INPUTS)}")
+    problems = choice_problems(args)
     if args.noise not in ("0", "1"):
         problems.append(f"NOISE={args.noise} is not 0 or 1")
     if args.mismatch not in ("0", "1"):
         problems.append(f"MISMATCH={args.mismatch} is not 0 or 1")
-    if args.corner not in CORNERS:
-        problems.append(f"CORNER={args.corner} is not one of {', '.join(CORNERS)}")
-    if not args.node.isdigit() or not 1 <= int(args.node) <= NODES:
-        problems.append(f"NODE={args.node} is not a node from 1 to {NODES}")
     if not args.seed.isdigit():
         problems.append(f"SEED={args.seed} is not a whole number")
     if problems:

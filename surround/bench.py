@@ -1,6 +1,8 @@
 """Shared steps of the bench post scripts."""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -81,3 +83,64 @@ def impulse_inputs(node, amplitude):
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# command benches
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|cannot open|not found", re.I)
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP")
+
+
+class BenchError(RuntimeError):
+    """A command bench run that cannot give its figures."""
+
+
+def command_environment():
+    """The run settings that signoff gives a command bench."""
+    missing = [name for name in SIGNOFF_NAMES if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
+    settings = {name: os.environ[name] for name in SIGNOFF_NAMES}
+    settings["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            float(settings[name])
+        except ValueError:
+            raise BenchError(f"{name} is {settings[name]!r}, not a number") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise BenchError(f"{name} names {settings[name]}, which does not exist")
+    return settings
+
+
+def run_deck(folder, name, text):
+    """Write and run one deck in batch mode; refuse any error or transient fallback in its log."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    print(f"running {deck.name}", flush=True)
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        detail = "; ".join(errors[:5]) or f"exit status {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck}: {detail} (see {log})")
+    check_log(log)
+    return folder / f"{name}.raw"
+
+
+def bench_body(path):
+    """A row bench's circuit lines, without its title, include and control block."""
+    lines = Path(path).read_text().splitlines()[1:]
+    body, inside = [], False
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            inside = True
+        if not inside and not low.startswith(".include") and low != ".end":
+            body.append(line)
+        if low.startswith(".endc"):
+            inside = False
+    return "\n".join(body) + "\n"

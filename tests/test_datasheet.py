@@ -163,16 +163,17 @@ def test_supply_figures_parsed(tmp_path):
     assert read_supply_figures(log) == {"ip_on_ua": pytest.approx(13.98), "ip_off_ua": pytest.approx(0.021083)}
 
 
-def test_supply_figures_absent_are_not_measured(tmp_path):
-    print("a supply log without the row's figures gives none")
+def test_supply_figures_absent_refused(tmp_path):
+    print("a supply log without the row's figures is refused")
     log = write(tmp_path / "run.log", "idd_ua = 1.6580090000e+01\n")
-    assert read_supply_figures(log) == {"ip_on_ua": None, "ip_off_ua": None}
+    with pytest.raises(RecordError, match="no number for ip_on_ua, ip_off_ua"):
+        read_supply_figures(log)
 
 
 def test_supply_figure_garbled_refused(tmp_path):
     print("a garbled ip_off_ua is refused")
-    log = write(tmp_path / "run.log", "ip_off_ua = failed\n")
-    with pytest.raises(RecordError, match="not a number"):
+    log = write(tmp_path / "run.log", "ip_on_ua = 1.398e+01\nip_off_ua = failed\n")
+    with pytest.raises(RecordError, match="no number for ip_off_ua"):
         read_supply_figures(log)
 
 
@@ -243,15 +244,10 @@ def nominal(corner):
                       bias_ratio=1.0, gain_b=1.0, gain_c=1.0, gain_p=1.0, dark_current=0.0, source="test")
 
 
-def test_model_folder_absent_by_default(tmp_path):
-    print("no model folder yet gives no model profile")
-    assert read_models(tmp_path / "model", ["tt"], explicit=False) == {}
-
-
-def test_model_folder_named_but_absent_refused(tmp_path):
-    print("a model folder named on the command line must exist")
-    with pytest.raises(RecordError, match="--model-parameters"):
-        read_models(tmp_path / "model", ["tt"], explicit=True)
+def test_model_folder_absent_refused(tmp_path):
+    print("a sign-off without model parameters is refused")
+    with pytest.raises(RecordError, match="the model bench wrote no parameters"):
+        read_models(tmp_path / "model", ["tt"])
 
 
 def test_model_corner_missing_refused(tmp_path):
@@ -259,7 +255,7 @@ def test_model_corner_missing_refused(tmp_path):
     write(tmp_path / "model" / "tt" / "model_parameters.json", "")
     save_parameters(nominal("tt"), tmp_path / "model" / "tt" / "model_parameters.json")
     with pytest.raises(RecordError, match="no parameters at ss_cold"):
-        read_models(tmp_path / "model", ["tt", "ss_cold"], explicit=True)
+        read_models(tmp_path / "model", ["tt", "ss_cold"])
 
 
 def test_model_corner_mismatch_refused(tmp_path):
@@ -267,13 +263,13 @@ def test_model_corner_mismatch_refused(tmp_path):
     path = write(tmp_path / "model" / "tt" / "model_parameters.json", "")
     save_parameters(nominal("ff_hot"), path)
     with pytest.raises(RecordError, match="corner 'ff_hot', not tt"):
-        read_models(tmp_path / "model", ["tt"], explicit=False)
+        read_models(tmp_path / "model", ["tt"])
 
 
 def test_model_parameters_read(tmp_path):
     print("model parameters read for each corner")
     for corner in ("tt", "ss_cold"):
         save_parameters(nominal(corner), write(tmp_path / corner / "model_parameters.json", ""))
-    models = read_models(tmp_path, ["tt", "ss_cold"], explicit=True)
+    models = read_models(tmp_path, ["tt", "ss_cold"])
     assert sorted(models) == ["ss_cold", "tt"]
     assert models["tt"].alpha("wide")[0] == pytest.approx(16.0)

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.model import bench_body, segment_ratios, STEP
+from benches.model import STEP, segment_ratios
 from surround import ladder
-from surround.bench import impulse_inputs
+from surround.bench import bench_body, impulse_inputs
 from surround.fit import fit_space_constant
 from surround.ladder import NODES
 from surround.model import (Mismatch, ModelError, Parameters, Row, fixed_pattern_pct, load_mismatch,

@@ -64,7 +64,7 @@ At ss_cold the photodiode pin sat at 0.89 V at 100 nA on a 1.08 V supply, leavin
 
 ## Power-down under light
 
-With EN low nothing sank the photocurrent, so the ideal photodiode model drove each pin above VDD. The follower then lifted the mirror gates, and the copies drew about 86 uA from the output loads into VSN at ss_cold (start-up bench, operating point before the EN edge). That operating point needed ngspice's transient fallback, and the supply and start-up transients stopped soon after the EN edge with a time step too small. Each input node now has a power-down sink, three 0.3 um by 0.13 um NMOS devices in series on ENB, which dumps the photocurrent to VSS while EN is low. It conducts 39 pA at ff_hot when off (runs/leakage.csv). The supply and start-up benches also give every node 0.1 fF (ngspice's cshunt) and keep a 50 ns step, because at the 10 ns EN edge the sink's inner nodes have no capacitance of their own and ngspice stopped there. Start-up at tt moved from 44 us to about 75 us, because the pins now start from VSS.
+With EN low nothing sank the photocurrent, so the ideal photodiode model drove each pin above VDD. The follower then lifted the mirror gates, and the copies drew about 86 uA from the output loads into VSN at ss_cold (start-up bench, operating point before the EN edge). That operating point needed ngspice's transient fallback, and the supply and start-up transients stopped soon after the EN edge with a time step too small. Each input node now has a power-down sink, three 0.3 um by 0.13 um NMOS devices in series on ENB, which dumps the photocurrent to VSS while EN is low. It conducts 39 pA at ff_hot when off (runs/leakage.csv). The supply and start-up benches also give every node 0.1 fF (ngspice's cshunt) and keep a 50 ns step, because at the 10 ns EN edge the sink's inner nodes have no capacitance of their own and ngspice stopped there. Start-up at tt moved from 44 us to about 75 us, because the pins now start from VSS. A later trial without the shunts (signoff sim, start-up at every corner, supply at tt) showed that only the start-up bench at ss_cold still needs them: its EN-low operating point fell back to a transient, because the inner nodes of the off mirror stacks and some bias nodes are then held by leakage alone. The supply bench converged without them, and there they had added about 0.5 nA of shunt current to the 21 nA powered-down figure, so they were taken out of it.
 
 ## Fixed pattern on the extracted array
 
