@@ -55,7 +55,7 @@ The plan of JiaSurroundRow was reviewed before design work by reviewers who had 
    * - S2
      - The Python model gives zero fixed pattern for a uniform input whatever the alpha sigma, because no lateral current flows, so it cannot reproduce the fixed pattern.
      - medium
-     - The model carries per-pixel gains of copies b and c (with their correlation), of the PMOS copy and of the vertical, and per-segment alpha. The model_fpn bench measures their sigmas on 32 copies of each pixel block and two arrays in every sample, and compares the model's pattern at a uniform 10 nA with the row's in the same sample. The model reads 9.6% (narrow) and 7.1% (wide) below the row, as a mean over 10 samples.
+     - The model carries per-pixel gains of copies b and c (with their correlation), of the PMOS copy and of the vertical, and per-segment alpha. The model_fpn bench measures their sigmas on 32 copies of each pixel block and two arrays in every sample, and compares the model's pattern at a uniform 10 nA with the row's in the same sample. The model reads 9.6% (narrow) and 7.1% (wide) below the row, as a mean over 10 samples (sign-off run of 08:07 UTC, extracted array).
      - model_fpn_narrow and model_fpn_wide rows (own, 10 samples at tt, within 15%)
 
 Review of the layout and model plan
@@ -85,7 +85,7 @@ A second review read the Layout, Model and Run time parts of the plan against th
    * - L3
      - The first planned model fault sat in the drawn array, where the extracted netlist never sees a patch to the schematic.
      - high
-     - The model fault is the bias pair's IBR diode typed at 65 fingers instead of 130, in the bias generator, which is never drawn. It replaces the planned wide-group fault, which could move no model figure. The transistors' alpha doubles while the model keeps the array's width ratio times IBR/IBG, so the model's space constant is off by 29% (narrow) and 30% (wide) at tt.
+     - The model fault is the bias pair's IBR diode typed at 65 fingers instead of 130, in the bias generator, which is never drawn. It replaces the planned wide-group fault, which could move no model figure. The transistors' alpha doubles while the model keeps the array's width ratio times IBR/IBG, so the model's space constant is off by 29% (narrow) and 30% (wide) at tt (model bench on a patched copy, extracted array).
      - faults ibr_diode_half_wide and ibr_diode_half_narrow on the model_wide and model_narrow rows, at every corner
    * - L4
      - The run-time estimate rested on the stability bench, which holds no array, while every other bench grows about threefold once each finger is its own device.

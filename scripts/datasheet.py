@@ -94,6 +94,7 @@ class Datasheet:
     row: SignOff
     array: SignOff
     results: list = field(default_factory=list)
+    output_extent: tuple = None     # lowest and highest OUTn of the range bench, and its run
 
 
 # small readers
@@ -476,9 +477,11 @@ def dark_offset_section(sheet, offsets, view):
 def range_section(sheet, plots):
     figure, (narrow_axes, wide_axes) = plots.figure(columns=2)
     folders = run_folders_all(sheet, "range")
+    extent = []
     for colour, corner in zip(COLOURS, sheet.corners):
         points = load_points(required(folders[corner] / "range.raw", "the range bench wrote no raw file"), 18)
         check_ranges(points, [False] * 9 + [True] * 9)
+        extent += [point.outputs for point in points]
         for axes, sweep in ((narrow_axes, points[:9]), (wide_axes, points[9:])):
             zero, pulses = sweep[0], sweep[1:]
             amplitudes = [pulse.photocurrent for pulse in pulses]
@@ -493,6 +496,7 @@ def range_section(sheet, plots):
     view = bench_view(list(folders.values()), "schematic")
     name = plots.save(figure, "lambda_input.png", "Space constant against input current",
                       f"{sheet.row.label}, bench range", view)
+    sheet.output_extent = (float(np.min(extent)), float(np.max(extent)), f"{sheet.row.label}, bench range, view {view}")
     return [
         "### Space constant against input current",
         "",
@@ -724,7 +728,7 @@ def layout_section(sheet, markdown_path):
 
 # document
 
-def pin_section(ports, corners, load, bias):
+def pin_section(ports, corners, load, bias, extent):
     if ports != PORTS:
         raise RecordError(f"the surround_row ports are {' '.join(ports)}, and the pin table lists "
                           f"{' '.join(PORTS)}; update the table in scripts/datasheet.py")
@@ -737,13 +741,16 @@ def pin_section(ports, corners, load, bias):
         "positive supply |",
         "| VSS | supply | 0 V | ground and substrate |",
         "| IPH1 to IPH16 | input | 0 to 300 nA | photocurrent sourced into the pin, one per pixel |",
-        f"| OUT1 to OUT16 | output | about -100 to +100 nA | centre-surround current of each pixel into a load "
-        f"held at {load:g} V |",
+        f"| OUT1 to OUT16 | output | {extent[0] * 1e9:.3g} to {extent[1] * 1e9:+.3g} nA | centre-surround "
+        f"current of each pixel into a load held at {load:g} V |",
         f"| IBG | input | {bias * 1e6:g} uA | vertical bias current sourced into the pin |",
         f"| IBR | input | {bias * 1e6:g} uA | lateral bias current sourced into the pin, whose ratio to IBG sets "
         "the space constant |",
         "| RANGE | input | VSS or VDD | low selects the narrow range, high the wide range |",
         "| EN | input | VSS or VDD | high runs the row, low powers it down and sinks each photocurrent to VSS |",
+        "",
+        f"The output range is the lowest and highest OUTn over the range bench's node 1 impulses from 0 to 300 nA "
+        f"at every corner ({extent[2]}).",
         "",
         "## Output current",
         "",
@@ -937,7 +944,7 @@ def build(args):
         "",
     ]
     text += design_section()
-    text += pin_section(ports, row_config["corner"], load, bias)
+    text += pin_section(ports, row_config["corner"], load, bias, sheet.output_extent)
     text += conditions_section(row_config["corner"], load, bias, diode, drive)
     text += results_section(sheet, corners)
     text += supply_section(sheet, supply_figures)

@@ -23,7 +23,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA and a power-down sink on the pin |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA (schematic, standalone deck, see the design notes) and a power-down sink on the pin |
 | diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
 | output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (6 um by 8 um), cascoded PMOS copy to OUTn |
 | bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching |
@@ -35,7 +35,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V | supply, substrate at VSS |
 | IPH1 to IPH16 | 0 to 300 nA | photocurrent sourced into the pin |
-| OUT1 to OUT16 | about -100 to +100 nA | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load |
+| OUT1 to OUT16 | -73 to +234 nA over the range bench (node 1 impulses up to 300 nA, every corner) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load |
 | IBG, IBR | 0.5 uA each | bias currents sourced into the pins |
 | RANGE | VSS or VDD | 0 narrow, 1 wide |
 | EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS |
@@ -50,7 +50,7 @@ The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2). Each no
 
 ## Results
 
-The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 05:44 UTC) and `signoff run signoff/surround_row.toml` (started 08:07 UTC), made every figure below. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 05:44 UTC) and `signoff run signoff/surround_row.toml` (started 08:52 UTC), made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (star
 | model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | -7.12 | | |
 | node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
 
-The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. It ends in SIGNOFF PASS. The row's run ends in SIGNOFF OPEN, which is not a sign-off: uniform_1n misses at ff_hot, where the output PMOS works near its leakage floor, and it is listed in signoff/pending. The planted faults are all caught: range_inverted (RANGE decoded inverted) by lambda_narrow, and the bias pair's IBR diode at 65 fingers by model_wide and model_narrow (28 to 30% at every corner). The uniform and model_fpn rows are the project's own: with all 16 inputs equal, every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 13.98 uA enabled and 0.021 uA with EN low (tt, supply bench).
+The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. It ends in SIGNOFF PASS. The row's run ends in SIGNOFF OPEN, which is not a sign-off: uniform_1n misses at ff_hot, where the output PMOS works near its leakage floor, and it is listed in signoff/pending. The planted faults are all caught: range_inverted (RANGE decoded inverted) by lambda_narrow, and the bias pair's IBR diode at 65 fingers by model_wide and model_narrow (28 to 30% at every corner, in the fault reruns of the same run). The uniform and model_fpn rows are the project's own: with all 16 inputs equal, every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 13.98 uA enabled and 0.0206 uA with EN low (tt, supply bench, schematic with the extracted array).
 
 runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples, and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
@@ -95,7 +95,7 @@ Rows not yet met, and every part of the specification not yet built, are listed 
 
 surround/model.py is the row in equations. Pixel n sinks b (In + Idark) from its diffusor node and c (In + Idark) from its output pin. The array solves the tridiagonal system (diag(v) + alpha L) u = b (I + Idark), each vertical carries Iv,n = v,n u,n, and the output pin sinks OUTn = c (In + Idark) - p Iv,n. Each segment's alpha is its width ratio times IBR/IBG, so the model follows the bias ratio that you set and not the transistors' own.
 
-Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 narrow and 15.2 wide at tt in the sign-off run of 08:07 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
+Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 narrow and 15.2 wide at tt, extracted array, in the sign-off run of 08:52 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
 
 ## Using it
 
