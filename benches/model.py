@@ -71,7 +71,7 @@ def pixel_deck(env, node_level, name):
 * input mirror, node held at the diffusor level
 IPD VDD IPH 0
 CPD IPH 0 200f
-XIN IPH IPH N OUT VCN VFN VSN VPB ENB VDD 0 input_mirror
+XIN IPH IPH N OUT VCN VFN VSN VPB VCP ENB VDD 0 input_mirror
 VN N 0 {node_level:.6f}
 VOUT OUT 0 0.6
 

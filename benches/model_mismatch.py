@@ -174,7 +174,7 @@ def copies_deck(settings, levels, drain_level):
              *bias_lines(), "",
              "* input mirrors, each N pin at the row's node level and OUT at the load level"]
     for k in range(1, PIXEL_COPIES + 1):
-        lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB ENB VDD 0 input_mirror",
+        lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB VCP ENB VDD 0 input_mirror",
                   f"IPD{k} VDD IPH{k} {UNIFORM:g}", f"CPD{k} IPH{k} 0 200f",
                   f"VNB{k} NB{k} 0 {row}", f"VOC{k} OC{k} 0 {LOAD_LEVEL}"]
     lines += ["", "* output mirrors, each D pin sunk by 10 nA"]

@@ -26,10 +26,17 @@ XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
-.subckt input_mirror IN FG N OUT VCN VFN VSN VPB ENB VDD VSS
+.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB VDD VSS
 
 * follower from the photodiode node to the gate line
-XMF VDD FG G VSS sg13_lv_nmos w=6u l=2u               ; gate FG joins IN at the top level; wide, so it stays near weak inversion at 3 x 300 nA and IN stays low
+XMF FD FG G VSS sg13_lv_nmos w=6u l=2u                ; gate FG joins IN at the top level; wide, so it stays near weak inversion at 3 x 300 nA and IN stays low
+
+* current limit and anti-blooming clamp
+* The limit starves the follower near 1 uA of input. Its drain FD then falls
+* from VDD, and the clamp, off with FD above the pin, drains the excess.
+XLM FD VCP VDD VDD sg13_lv_pmos w=3u l=2u              ; ten times the VCP replica: 3 uA, so the input clips near 0.95 uA
+XCL VSS FD IN VDD sg13_lv_pmos w=4u l=0.5u             ; clamp, to VSS and not VSN, so the shared level never carries the excess
+XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u          ; holds FD at VSS with EN low, when VCP turns the limit off
 
 * gate-line sinks
 XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback

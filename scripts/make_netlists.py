@@ -66,7 +66,7 @@ def top_netlist():
     lines.append("XBIAS VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB bias_gen")
     lines += ["", "* array", f"XARRAY {nodes} {drains} IBG IBR VRW VSS diffusor_array", "", "* pixels"]
     for i in range(1, PIXELS + 1):
-        lines.append(f"XIN{i} IPH{i} IPH{i} N{i} OUT{i} VCN VFN VSN VPB ENB VDD VSS input_mirror")
+        lines.append(f"XIN{i} IPH{i} IPH{i} N{i} OUT{i} VCN VFN VSN VPB VCP ENB VDD VSS input_mirror")
         lines.append(f"XOUT{i} D{i} OUT{i} VCP VDD VSS output_mirror")
 
     lines += ["", "* estimated wire loads of the routes outside the drawn array"]
