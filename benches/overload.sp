@@ -20,7 +20,8 @@ IPD6 VDD IPH6 {background}
 CPD6 IPH6 0 200f
 IPD7 VDD IPH7 {background}
 CPD7 IPH7 0 200f
-IPD8 VDD IPH8 DC {amp} PWL(0 10u 10u 10u 10.01u 10n)
+IPD8 VDD P8 DC {amp} PWL(0 10u 10u 10u 10.01u 10n)
+VMP8 P8 IPH8 0
 CPD8 IPH8 0 200f
 IPD9 VDD IPH9 {background}
 CPD9 IPH9 0 200f
@@ -77,13 +78,13 @@ set appendwrite
 foreach level 10n 1n 300n 1u 3u 10u
   alterparam amp = $level
   reset
-  save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMDD) v(VDD) v(IPH8) v(xdut.vsn) v(xdut.vcn) v(xdut.vfn) v(xdut.vpb) v(xdut.vcp) @n.xdut.xin8.xcl.nsg13_lv_pmos[ids]
+  save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMDD) i(VMP8) v(VDD) v(IPH1) v(IPH8) v(IPH16) v(xdut.vsn) v(xdut.vcn) v(xdut.vfn) v(xdut.vcp) v(xdut.xbias.vs) @n.xdut.xin8.xcl.nsg13_lv_pmos[ids] @n.xdut.xin8.xac.nsg13_lv_nmos[ids]
   op
   write overload.raw
 end
 alterparam background = 10u
 reset
-save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMDD) v(VDD) v(IPH8) v(xdut.vsn) v(xdut.vcn) v(xdut.vfn) v(xdut.vpb) v(xdut.vcp) @n.xdut.xin8.xcl.nsg13_lv_pmos[ids]
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMDD) i(VMP8) v(VDD) v(IPH1) v(IPH8) v(IPH16) v(xdut.vsn) v(xdut.vcn) v(xdut.vfn) v(xdut.vcp) v(xdut.xbias.vs) @n.xdut.xin8.xcl.nsg13_lv_pmos[ids] @n.xdut.xin8.xac.nsg13_lv_nmos[ids]
 op
 write overload.raw
 
@@ -91,7 +92,7 @@ write overload.raw
 alterparam amp = 10u
 alterparam background = 10n
 reset
-save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMDD) v(VDD) v(IPH8) v(xdut.vsn) v(xdut.vcn) v(xdut.vfn) v(xdut.vpb) v(xdut.vcp) @n.xdut.xin8.xcl.nsg13_lv_pmos[ids]
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMDD) i(VMP8) v(VDD) v(IPH1) v(IPH8) v(IPH16) v(xdut.vsn) v(xdut.vcn) v(xdut.vfn) v(xdut.vcp) v(xdut.xbias.vs) @n.xdut.xin8.xcl.nsg13_lv_pmos[ids] @n.xdut.xin8.xac.nsg13_lv_nmos[ids]
 tran 0.1u 130u 0 0.1u
 write overload.raw
 .endc

@@ -115,5 +115,19 @@ foreach row 1 0
     write stability.raw
   end
 end
+
+* one pixel overdriven in a dark row, so the clamp loop is in
+foreach level 1u 3u 10u
+  alterparam current = $level
+  alterparam background = 10p
+  reset
+  alter @VPROBE[acmag] = 1
+  ac dec 20 1 1g
+  write stability.raw
+  alter @VPROBE[acmag] = 0
+  alter @IPROBE[acmag] = 1
+  ac dec 20 1 1g
+  write stability.raw
+end
 .endc
 .end

@@ -29,14 +29,15 @@ XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB VDD VSS
 
 * follower from the photodiode node to the gate line
-XMF FD FG G VSS sg13_lv_nmos w=6u l=2u                ; gate FG joins IN at the top level; wide, so it stays near weak inversion at 3 x 300 nA and IN stays low
+XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at the top level; wide and short at 12 um2, so the pin sits low and stays below VDD at the limit
 
 * current limit and anti-blooming clamp
 * The limit starves the follower near 1 uA of input. Its drain FD then falls
-* from VDD, and the clamp, off with FD above the pin, drains the excess.
-XLM FD VCP VDD VDD sg13_lv_pmos w=3u l=2u              ; ten times the VCP replica: 3 uA, so the input clips near 0.95 uA
-XCL VSS FD IN VDD sg13_lv_pmos w=4u l=0.5u             ; clamp, to VSS and not VSN, so the shared level never carries the excess
-XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u          ; holds FD at VSS with EN low, when VCP turns the limit off
+* from VDD toward the gate line, and the clamp, which sits with its gate above
+* the pin until then, drains the excess photocurrent.
+XLM FD VCP VDD VDD sg13_lv_pmos w=2.4u l=2u            ; eight times the VCP replica: 2.4 uA of follower, so the input clips near 1 uA
+XCL VSS FD IN VDD sg13_lv_pmos w=80u l=0.13u ng=16     ; wide and short, so 10 uA keeps the pin below VDD at ss_cold; to VSS, so VSN never carries the excess
+XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; holds FD at VSS with EN low, when VCP turns the limit off
 
 * gate-line sinks
 XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback

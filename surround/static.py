@@ -103,6 +103,16 @@ def uniform_error_pct(outputs, level):
     return float(100.0 * abs(outputs[worst]) / level), worst + 1
 
 
+def containment_pct(reference, overdriven, floor):
+    """Largest change of an output from its reference, in % of |reference| or of floor if larger."""
+    reference, overdriven = _values(reference, "reference outputs"), _values(overdriven, "overdriven outputs")
+    if reference.shape != overdriven.shape:
+        raise MeasurementError(f"{reference.size} reference outputs against {overdriven.size} overdriven")
+    if not np.isfinite(floor) or floor <= 0:
+        raise MeasurementError(f"floor must be positive, got {floor!r}")
+    return float(100.0 * np.max(np.abs(overdriven - reference) / np.maximum(np.abs(reference), floor)))
+
+
 def expected_alpha(ratio, wide):
     """Lateral gain for a bias ratio IBR/IBG in one range."""
     if not np.isfinite(ratio) or ratio <= 0:

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from surround import FitError, RawFileError, alpha_for_space_constant, outputs, space_constant
-from surround.static import (MeasurementError, check_currents, check_ranges, expected_alpha, uniform_error_pct,
+from surround.static import (MeasurementError, check_currents, check_ranges, containment_pct, expected_alpha,
+                             uniform_error_pct,
                              flatness_pct, impulse_space_constant, load_points, spread_pct,
                              sum_error_pct, superposition_error_pct, worst_tracking_pct)
 
@@ -321,3 +322,28 @@ def test_uniform_error_scales_with_the_input():
 def test_uniform_error_bad_input_refused(outputs, level):
     with pytest.raises(MeasurementError):
         uniform_error_pct(outputs, level)
+
+
+# Containment of the other outputs under one overdriven pixel
+
+def test_containment_judges_large_outputs_on_themselves():
+    assert containment_pct([-50e-9, -20e-9], [-55e-9, -21e-9], 10e-9) == pytest.approx(10.0)
+
+
+def test_containment_judges_small_outputs_on_the_floor():
+    assert containment_pct([2e-9, -50e-9], [3.5e-9, -50e-9], 10e-9) == pytest.approx(15.0)
+
+
+def test_containment_of_unchanged_outputs_is_zero():
+    assert containment_pct([-40e-9, 0.0], [-40e-9, 0.0], 10e-9) == 0.0
+
+
+def test_containment_refuses_mismatched_rows():
+    with pytest.raises(MeasurementError, match="2 reference outputs against 3"):
+        containment_pct([1e-9, 2e-9], [1e-9, 2e-9, 3e-9], 10e-9)
+
+
+@pytest.mark.parametrize("floor", [0.0, -1e-9, float("nan")])
+def test_containment_refuses_a_bad_floor(floor):
+    with pytest.raises(MeasurementError, match="floor must be positive"):
+        containment_pct([1e-9], [1e-9], floor)
