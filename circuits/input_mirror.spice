@@ -36,7 +36,7 @@ XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at th
 * from VDD toward the gate line, and the clamp, which sits with its gate above
 * the pin until then, drains the excess photocurrent.
 XLM FD VCP VDD VDD sg13_lv_pmos w=2.4u l=2u            ; eight times the VCP replica: 2.4 uA of follower, so the input clips near 1 uA
-XCL VSS FD IN VDD sg13_lv_pmos w=80u l=0.13u ng=16     ; wide and short, so 10 uA keeps the pin below VDD at ss_cold; to VSS, so VSN never carries the excess
+XCL IN FD VSS VDD sg13_lv_pmos w=60u l=0.13u ng=12     ; wide and short, so 10 uA keeps the pin 28 mV below VDD at ss_cold; the pin on the inner diffusions for less input capacitance; to VSS, so VSN never carries the excess
 XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; holds FD at VSS with EN low, when VCP turns the limit off
 
 * gate-line sinks
