@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of JiaSurroundRow was reviewed before design work by reviewers who had no part in it, and a second list of cases was raised later against the same plan. The table keeps each finding with its failing case, its severity, the fix that went into the design (or the reason for none) and the test or run that covers it. Runs named here are made by ``make bench`` or by ``signoff run signoff/surround_row.toml``, on the schematic unless stated.
+The plan of JiaSurroundRow was reviewed before design work by reviewers who had no part in it, and further lists of cases were raised later against the same plan. The table keeps each finding with its failing case, its severity, the fix that went into the design (or the reason for none) and the test or run that covers it. Runs named here are made by ``make bench`` or by ``signoff run signoff/surround_row.toml``, on the schematic unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +108,64 @@ A second review read the Layout, Model and Run time parts of the plan against th
      - A dense VCP replica at 300 nA, a wider PMOS cascode, and VS moved up by about 60 mV (design notes). The row holds 10 and 100 nA at every corner. At 1 nA it misses at ff_hot (5.24%), listed with three attempts. The 300 nA point is a stretch row.
      - uniform_1n, uniform_10n, uniform_100n and uniform_300n rows at every corner
 
+Review of the pixel and overload plan
+------------------------------------
+
+A third review read the plan for finishing the pixel (margins, overload, output modes and the drawn pixel) against the as-built schematics and the design notes. The modes and the drawn pixel are later steps, so their cases are listed here without a covering run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In the SMOOTH and RAW modes the dark level (0.42 to 0.69 nA) stays on every output, and a copy cut off at its cascode gate keeps leaking into OUTn at ff_hot.
+     - high
+     - Not built yet. Each copy is to be steered to its rail through a second cascode, and the mode rows judge the gain with the all-dark row subtracted.
+     - none yet (the output modes are a later step)
+   * - P2
+     - Drawing the pixel cannot win fixed-pattern margin in simulation, because the kit's mismatch is an independent draw per device, and adding area to diode a and copy c grows the gate line.
+     - high
+     - Gate area moved at a fixed W/L from copy b to diode a and copy c (design notes, fixed pattern of the pixel). The merged extracted netlist of the drawn pixel is not built yet.
+     - fpn rows; ``make mismatch SEEDS=20`` before and after (runs/mismatch.txt); the drawn pixel is a later step
+   * - P3
+     - Per-finger extraction of the pixel would about triple every whole-row bench and overrun CI.
+     - high
+     - Not built yet. The drawn pixel is to be signed off on a merged extracted netlist, one device per schematic device.
+     - none yet (the drawn pixel is a later step)
+   * - P4
+     - A narrow PMOS pair for the uniform field at 1 nA takes the vertical out of saturation at 100 nA at ss_cold.
+     - medium
+     - The pair is sized at W/L 0.26 (3.2 um by 12.5 um), which keeps about 0.1 V across the vertical at 100 nA at ss_cold, and the PMOS cascode is 3 um wide to cut its junction leakage into OUTn (design notes, uniform field at 1 nA at ff_hot).
+     - uniform_1n at ff_hot; range and uniform_100n rows at ss_cold
+   * - P5
+     - An own row of a drawn output mirror on Dn against a limit taken from the settling row cannot fail.
+     - medium
+     - Not built yet. Each drawn block's own row is to hold its schematic figure plus the wire load that extraction replaces.
+     - none yet (the drawn pixel is a later step)
+   * - O1
+     - No passive clamp fits between the pin at 300 nA (0.93 V at ss_cold) and VDD, and a clamp with gain is a loop on the pin that no row sees.
+     - high
+     - A limit on the input follower near 1 uA of input, and a clamp from the pin to VSS gated by the follower's drain, with no standing current and off the gate line (design notes, one bright pixel corrupting the row and clamp window at ss_cold).
+     - overload_pin at 1, 3 and 10 uA, overload_vsn and overload_containment at every corner; stability row at 1 uA and stability_clamp (gain margin) at 3 and 10 uA; fault limit_left_out
+   * - O2
+     - A clamp that steals current at 300 nA would pass every binding row.
+     - medium
+     - The clamp's own branch current is read on the schematic pixel.
+     - clamp_leakage_300n and clamp_leakage_1n at every corner
+   * - O3
+     - A recovery row at 1% of each output's final value asks for 0.1 pA.
+     - high
+     - Every output within 0.1 nA of its 10 nA operating point by 100 us after the step back.
+     - overload_recovery at ss_cold
+
 Earlier open items
 ------------------
 
-- R4 (output PMOS leakage) stays open. The PMOS pair still conducts 76 pA at VGS = 0 at ff_hot, and it is now the cause of the unmet uniform row at 1 nA at ff_hot.
+- R4 (output PMOS leakage) stays open. The PMOS pair still conducts about 30 pA at VGS = 0 at ff_hot against the 5 pA bound, but the uniform row at 1 nA at ff_hot is now met, because that miss came from drain-voltage error rather than leakage (case P4).
 - Dark pixel: a pixel with no light now carries 0.42 to 0.69 nA from its dark-level source, so its input node has a DC level at every corner. runs/dark_pixel.txt records the all-dark operating point and the settling of one pixel that steps from dark to 1 nA and to 10 nA at ss_cold.
 - Photodiode pin: at ss_cold the pin sits at 0.85 V at 100 nA and 0.93 V at 300 nA on 1.08 V, so the photodiode keeps more than 0.2 V at 100 nA. The crossing and corner runs of runs/corners.md record the highest pin voltage of the range and edge benches.

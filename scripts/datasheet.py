@@ -26,7 +26,7 @@ from surround import model  # noqa: E402
 from surround.bench import load_runs, pin_waveforms  # noqa: E402
 from surround.fit import FitError, fit_space_constant  # noqa: E402
 from surround.ladder import NODES, space_constant  # noqa: E402
-from surround.rawfile import RawFileError, read_raw, vector  # noqa: E402
+from surround.rawfile import RawFileError, last_plot, read_raw, vector  # noqa: E402
 from surround.static import (NOMINAL_ALPHA, MeasurementError, check_ranges,  # noqa: E402
                              impulse_space_constant, load_points)
 
@@ -653,6 +653,71 @@ def settling_section(sheet, plots, settled_us):
     ]
 
 
+OVERLOAD_FIGURES = (
+    ("clip_na", "clip level, diode a with pixel 8 at 10 uA (nA)"),
+    ("pin_10u_v", "pin of pixel 8 at 10 uA (V)"),
+    ("vsn_shift_mv", "move of VSN, pixel 8 at 10 uA against 10 nA (mV)"),
+    ("recovery_us", "recovery to within 0.1 nA after the step back to 10 nA (us)"),
+    ("idd_row_ua", "VDD pin of the row, every input at 10 nA (uA)"),
+    ("idd_one_ua", "VDD pin of the row, pixel 8 at 10 uA (uA)"),
+    ("idd_all_ua", "VDD pin of the row, every input at 10 uA (uA)"),
+    ("pin_all_v", "highest pin of pixels 1, 8 and 16, every input at 10 uA (V)"),
+)
+
+
+def overload_section(sheet, plots):
+    folders = run_folders_all(sheet, "overload")
+    printed = {corner: read_printed(folder / "post.log") for corner, folder in folders.items()}
+    for corner, figures in printed.items():
+        missing = [name for name, _ in OVERLOAD_FIGURES if name not in figures]
+        if missing:
+            raise RecordError(f"{folders[corner] / 'post.log'} holds no number for {', '.join(missing)}")
+    view = bench_view(list(folders.values()), "schematic")
+
+    # Plot the step back at the slow corner
+    folder = folders["ss_cold"]
+    transient = last_plot(required(folder / "overload.raw", "the overload bench wrote no raw file"), "transient")
+    seconds = vector(transient, "time").real
+    outputs = pin_waveforms(transient).real
+    figure, axes = plots.figure()
+    for n in range(NODES):
+        if n != 7:
+            axes.plot(seconds * 1e6, outputs[n] * 1e9, color="grey", linewidth=0.6,
+                      label="other outputs" if n == 0 else None)
+    axes.plot(seconds * 1e6, outputs[7] * 1e9, color="tab:red", linewidth=1.2, label="OUT8")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("OUTn (nA)")
+    axes.set_yscale("symlog", linthresh=1)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6)
+    name = plots.save(figure, "overload.png", "Pixel 8 from 10 uA back to 10 nA at 10 us, wide range, ss_cold",
+                      f"{sheet.row.label}, bench overload", view)
+
+    lines = [
+        "### Overload",
+        "",
+        "Each pixel limits the current of its input follower, so its input clips near 1 uA (the clip level "
+        "below), and a clamp from the pin to VSS takes the rest of the photocurrent once the limit is reached. The bench drives pixel 8 "
+        "at 10 nA, 1, 3 and 10 uA over a 10 nA row in the wide range, then every pixel at 10 uA, and then steps "
+        f"pixel 8 from 10 uA back to 10 nA ({sheet.row.label}, bench overload, view {view}). The overload rows "
+        "of the results table judge the pin, VSN, the other outputs, the clamp's own current and the recovery.",
+        "",
+        "| Figure | " + " | ".join(sheet.corners) + " |",
+        "|---|" + "---|" * len(sheet.corners),
+    ]
+    for key, label in OVERLOAD_FIGURES:
+        lines.append(f"| {label} | " + " | ".join(f"{printed[corner][key]:.3g}" for corner in sheet.corners) + " |")
+    lines += [
+        "",
+        "With every input at 10 uA the whole row clips, each pixel's clamp carries about 9 uA, and the outputs "
+        "are no longer a centre-surround image.",
+        "",
+        f"![overload recovery]({name})",
+        "",
+    ]
+    return lines
+
+
 def read_mismatch(path):
     """Samples, run and view of the fixed-pattern record."""
     text = required(path, "write it with make mismatch SEEDS=20").read_text()
@@ -931,6 +996,7 @@ def build(args):
     figures = (impulse_text + range_section(sheet, plots) + ratio_section(sheet, plots) + edge_section(sheet, plots)
                + uniform_section(sheet, plots, limits["uniform_1n"]["max"], by_name["uniform_1n"])
                + settling_section(sheet, plots, settled)
+               + overload_section(sheet, plots)
                + fpn_section(plots, Path(args.mismatch), limits["fpn_narrow"]["max"],
                              sample_values(sheet.row, "fpn_narrow"))
                + layout_section(sheet, out))

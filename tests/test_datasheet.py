@@ -8,8 +8,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from datasheet import (EXTRACTED_MARK, RecordError, SignOff, read_supply_figures, read_mismatch,  # noqa: E402
-                       read_models, read_table, results, spice_number, step_time, worst)
+from datasheet import (EXTRACTED_MARK, Datasheet, RecordError, SignOff, overload_section,  # noqa: E402
+                       read_supply_figures, read_mismatch, read_models, read_table, results, spice_number,
+                       step_time, worst)
 
 from surround.model import Parameters, save_parameters  # noqa: E402
 
@@ -273,3 +274,23 @@ def test_model_parameters_read(tmp_path):
     models = read_models(tmp_path, ["tt", "ss_cold"])
     assert sorted(models) == ["ss_cold", "tt"]
     assert models["tt"].alpha("wide")[0] == pytest.approx(16.0)
+
+
+# overload figures
+
+def test_overload_figure_missing_refused(tmp_path):
+    print("an overload post.log without the recovery time is refused")
+    run = make_run(tmp_path, folders=["overload/tt"])
+    write(tmp_path / "spec" / "overload" / "tt" / "post.log",
+          "clip_na = 1075\npin_10u_v = 0.93\nvsn_shift_mv = 5.4\nidd_row_ua = 5.8\nidd_one_ua = 12.4\n"
+          "idd_all_ua = 86.6\npin_all_v = 1.18\n")
+    sheet = Datasheet(corners=["tt"], row=run, array=run)
+    with pytest.raises(RecordError, match="no number for recovery_us"):
+        overload_section(sheet, plots=None)
+
+
+def test_overload_run_missing_refused(tmp_path):
+    print("a sign-off run without the overload bench is refused")
+    sheet = Datasheet(corners=["tt"], row=make_run(tmp_path, folders=[]), array=None)
+    with pytest.raises(RecordError, match="bench overload has no run at tt"):
+        overload_section(sheet, plots=None)

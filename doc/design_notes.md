@@ -52,7 +52,9 @@ At 1 nA and ff_hot the uniform row stays unmet. The output PMOS diode there sits
 | 2 | output PMOS pair 2 um by 8 um instead of 4 um by 4 um (mirror alone) | 2.9% from the PMOS pair alone, but its VSG at 300 nA at ss_cold rose to 0.55 V, which leaves the vertical 0.06 V, so it was not kept |
 | 3 | dark-level source of the entry below (0.9 nA per pixel at ff_hot) | 6.45% (4.40% at 1.08 V) |
 
-With the output pair later enlarged to 6 um by 8 um for matching (see below), the sign-off run gives 5.24%. The row is listed in signoff/pending with that figure. Closing it needs an output mirror with far less leakage than the kit's lv PMOS gives at a size that still fits the headroom at ss_cold.
+With the output pair later enlarged to 6 um by 8 um for matching (see below), the sign-off run gave 5.24%.
+
+A fourth attempt metered every device of pixel 8 at 1 nA at ff_hot (uniform deck, schematic with the extracted array). Of the 51.9 pA on OUT8, 25.2 pA came from the PMOS copy running above its diode, 20.4 pA from the junctions of the 10 um PMOS cascode, which leak about 2 pA per um of width into OUTn at ff_hot, and 8.2 pA from leakage on Dn and the node. Diode a's cascode was not a cause: it has only 2 mV across it, so diode a carries 3% less than copies b and c, but that error is common to both copies and cancels in OUTn. The diode ran at only about 4.3 UT of VSD, and leakage was not the main term. The PMOS pair is now long and narrow at W/L 0.26 (3.2 um by 12.5 um), which gives the diode about 5.5 UT at 1 nA at ff_hot and still leaves the vertical about 0.1 V below Dn at 100 nA at ss_cold, and the PMOS cascode is 3 um wide. The pair's area went from 48 to 40 um2, which brought Dn from 243 to 215 fF and kept the settling row within its earlier margin. A cascode whose gate follows Dn was also tried and not kept, because with its gate on Dn the copy keeps only about UT ln(1 + the width ratio of cascode to copy) of VSD and ran 4 to 5% low. The uniform row at 1 nA at ff_hot is now met (uniform bench, schematic with the extracted array). The price is paid at the stretch point: the largest output at 300 nA at ff_hot rose from 5.04% to about 5.5%, and at 100 nA at ff_hot from 1.47% to 1.81%, still within the 3% of that row.
 
 ## Dark pixels without a defined level
 
@@ -83,3 +85,17 @@ Each .noise analysis solves its own operating point, which took about ten second
 A plain op in ngspice ran in a loop without end twice on the deck of block copies of the model_fpn bench (samples 6 and 4 of two trials, inside ngspice's own code). That deck now solves one operating point and reaches every other point by a DC sweep of the node rails from there. The row decks of every bench still solve each point from scratch and have not hung, but a hang there would end in signoff's time-out, which fails the run.
 
 The model's fixed pattern sits 9.6% (narrow) and 7.1% (wide) below the row's, as a mean over the 10 samples of the model_fpn bench (sign-off run of 08:07 UTC, extracted array). The model takes the sigmas of copies b and c at the total current, so the dark-level source is in them. Effects it does not carry are the node and drain voltage of each pixel acting through its cascodes and the sharing of VSN. They were not measured separately.
+
+## One bright pixel corrupting the row
+
+A trial with pixel 8 overdriven over a 10 nA row (wide range, extracted array, every corner) showed the row clipping gracefully up to 3 uA and breaking at 10 uA. That pixel's follower sink and mirror copies poured about 60 uA into the shared level VSN, which rose from 0.13 V to 0.33 V (ss_cold), 0.43 V (tt) and 0.53 V (ff_hot), and at ff_hot every other output read the same +8 nA. The ideal photodiode drove the pin to about 2 V, about 0.8 V above VDD.
+
+Each pixel now limits the current of its input follower. The follower's drain FD is fed by a PMOS on the VCP line, eight times the bias generator's 300 nA replica, so the input clips near 1 uA. A clamp from the pin to VSS has FD as its gate. While the follower gets its current, FD sits near VDD and the clamp has a reverse VGS, so it draws no standing current. Once the limit starves the follower, FD falls toward the gate line and the clamp drains the excess photocurrent. The clamp goes to VSS, so VSN never carries the excess, and it stays off the gate line. With pixel 8 at 10 uA, VSN now moves by 4 to 8 mV and the other outputs change by less than 0.1% against their values at 3 uA (overload bench, every corner).
+
+## Clamp window at ss_cold
+
+The first clamp, 4 um by 0.5 um beside the 6 um by 2 um follower, left the pin at 1.119 V at 3 uA at ss_cold, above the 1.08 V supply. The clamp's gate cannot fall below the gate line, about 0.63 V at ss_cold with diode a at its clip current, so the clamp has only about 0.4 V of VSG there. A wider clamp alone was not enough, because an 80 um by 0.13 um clamp still left the pin at 1.076 V at 10 uA. The follower is now 16 um by 0.75 um, the same 12 um2, which lowers the pin by 35 to 60 mV at every current, and the limit is 2.4 uA instead of 3 uA. A 60 um by 0.13 um clamp then holds the pin at 1.053 V at 10 uA at ss_cold. The pin sits on the clamp's inner diffusions, because its junctions add to the input node (54 fF before the clamp, 81 fF with it, about 0.2 us of settling). The wider follower also raised the smallest phase margin of the stability row from 49.2 to about 54 degrees, and it brought the pin at 300 nA at ss_cold from 0.92 to 0.86 V.
+
+## Clamp loop below unity
+
+When the stability bench first swept one pixel at 3 and 10 uA, its post stopped, because the loop gain at the follower gate was below unity at 1 Hz. Above the limit the follower is starved, and the loop through the clamp has a gain of at most 0.38 at any frequency, so it has no phase margin to measure. Those two points are now judged by their gain margin in an own row (at least 6 dB), and the point at 1 uA, where the loop still crosses unity, joins the phase-margin row.
