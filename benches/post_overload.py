@@ -67,6 +67,7 @@ report("idd_row_ua", 1e6 * meter(points[FLOOR], "i(vmdd)"))
 report("idd_one_ua", 1e6 * meter(points[10e-6], "i(vmdd)"))
 report("idd_all_ua", 1e6 * meter(everything, "i(vmdd)"))
 report("pin_all_v", max(meter(everything, f"v(iph{n})") for n in (1, 8, 16)))
+report("vsn_all_v", meter(everything, "v(xdut.vsn)"))
 
 # recovery after pixel 8 steps back to 10 nA, against the 10 nA operating point
 time = vector(transient, "time").real

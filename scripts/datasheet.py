@@ -662,6 +662,7 @@ OVERLOAD_FIGURES = (
     ("idd_one_ua", "VDD pin of the row, pixel 8 at 10 uA (uA)"),
     ("idd_all_ua", "VDD pin of the row, every input at 10 uA (uA)"),
     ("pin_all_v", "highest pin of pixels 1, 8 and 16, every input at 10 uA (V)"),
+    ("vsn_all_v", "VSN, every input at 10 uA (V)"),
 )
 
 
@@ -709,8 +710,10 @@ def overload_section(sheet, plots):
         lines.append(f"| {label} | " + " | ".join(f"{printed[corner][key]:.3g}" for corner in sheet.corners) + " |")
     lines += [
         "",
-        "With every input at 10 uA the whole row clips, each pixel's clamp carries about 9 uA, and the outputs "
-        "are no longer a centre-surround image.",
+        "The row is built to contain one overdriven pixel. With every input at 10 uA the whole row clips, the "
+        "limited followers and mirrors of all 16 pixels load VSN with about 80 uA, more than its sink in the bias "
+        "generator is sized for, and VSN rises. The outputs are then no longer a centre-surround image, and at "
+        "ss_cold the pins pass VDD.",
         "",
         f"![overload recovery]({name})",
         "",
