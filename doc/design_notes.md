@@ -99,3 +99,13 @@ The first clamp, 4 um by 0.5 um beside the 6 um by 2 um follower, left the pin a
 ## Clamp loop below unity
 
 When the stability bench first swept one pixel at 3 and 10 uA, its post stopped, because the loop gain at the follower gate was below unity at 1 Hz. Above the limit the follower is starved, and the loop through the clamp has a gain of at most 0.38 at any frequency, so it has no phase margin to measure. Those two points are now judged by their gain margin in an own row (at least 6 dB), and the point at 1 uA, where the loop still crosses unity, joins the phase-margin row.
+
+## Fixed pattern of the pixel
+
+Diode a's error is common to copies b and c and reaches the output almost in full, while copy b reaches it only through the smoothing weights, so moving gate area from copy b to diode a and copy c at a fixed W/L should lower the fixed pattern. Three splits of the twelve-segment stacks (37 um2 each) were tried on the schematic with the extracted array, each over 20 fixed-seed samples of the fpn bench at tt and over a second draw of 20. None was kept, for three reasons.
+
+- Finger width. With b at 8 segments of 16 um in four fingers (4 um fingers against 6.5 um in a and c), copy b carried 23% less than copy c at tt and every uniform row read about 25%. At a fixed W/L the kit's model changes the current strongly with finger width (19% less at 4 um than at 6 um), so every stack must keep 6 um fingers.
+- Segment count. With equal fingers, a stack of fewer segments still carries more current, because the drain-end segment counts as only about half a segment through its drain-induced barrier lowering. At 9 segments for b against 15 for c the ratio b/c moved by 0.9% at 1 nA, 0.5% at 10 nA and not at all at 100 nA, which no width trim can cancel, and the uniform row at 1 nA at tt rose from 0.04% to 1.6%.
+- Stability. Lengthening diode a to 15 segments took the smallest phase margin to 43.2 degrees at tt, below the 45 degree row. Keeping a at 12 segments and moving area only from b to c (split E) cost 0.16 degrees, but lowered the mean fixed pattern by only about 2% (wide) and not at all (narrow).
+
+The stacks therefore stay equal. Over 40 samples the best split lowered the mean by 5 to 8% at most, less than the change of the worst sample between two draws of the same circuit. Note that every device added to the row changes the random draw of the devices after it, so the worst sample of a record moves whenever the netlist changes. Compare records by their means.
