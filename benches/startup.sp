@@ -68,11 +68,6 @@ RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 PWL(0 0 1u 0 1.01u {vdd})
 REN EN_DRV EN 1k
 
-* Give every node 0.1 fF and 1 TOhm: with EN low the inner nodes of the off
-* mirror stacks and several bias nodes are held by leakage alone, and without
-* the shunts the EN-low operating point at ss_cold falls back to a transient.
-.option cshunt=1e-16 rshunt=1e12
-
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(EN)
 * Keep the step at 50 ns: with 0.2 us the start-up at ss_cold stopped with a time

@@ -52,4 +52,12 @@ XOFW VRW ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XOFF VFN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XOFC VCN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XOFP VCP EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* hold the inner bias nodes
+* XN is pulled to VDD, not to VSS, so XN2 holds VSN and with it every mirror
+* stack of the row at VSS. Without these two, VSN and VPB are set by leakage
+* alone, and the EN-low operating point at ss_cold needs ngspice's transient
+* fallback. Long PMOS devices leak least here: 22 pA each at ff_hot.
+XOFX XN EN VDD VDD sg13_lv_pmos w=0.3u l=2u
+XOFB VPB EN VDD VDD sg13_lv_pmos w=0.3u l=2u
 .ends
