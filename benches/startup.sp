@@ -70,8 +70,7 @@ REN EN_DRV EN 1k
 
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(EN)
-* Keep the step at 50 ns: with 0.2 us the start-up at ss_cold stopped with a time
-* step too small while the bias lines came up.
+* Keep the 50 ns step of the supply bench, so both see the EN edge alike.
 tran 0.1u 400u 0 0.05u
 write startup.raw
 .endc

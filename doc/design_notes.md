@@ -68,6 +68,8 @@ At ss_cold the photodiode pin sat at 0.89 V at 100 nA on a 1.08 V supply, leavin
 
 With EN low nothing sank the photocurrent, so the ideal photodiode model drove each pin above VDD. The follower then lifted the mirror gates, and the copies drew about 86 uA from the output loads into VSN at ss_cold (start-up bench, operating point before the EN edge). That operating point needed ngspice's transient fallback, and the supply and start-up transients stopped soon after the EN edge with a time step too small. Each input node now has a power-down sink, three 0.3 um by 0.13 um NMOS devices in series on ENB, which dumps the photocurrent to VSS while EN is low. It conducts 39 pA at ff_hot when off (runs/leakage.csv). The supply and start-up benches also give every node 0.1 fF (ngspice's cshunt) and keep a 50 ns step, because at the 10 ns EN edge the sink's inner nodes have no capacitance of their own and ngspice stopped there. Start-up at tt moved from 44 us to about 75 us, because the pins now start from VSS. A later trial without the shunts (signoff sim, start-up at every corner, supply at tt) showed that only the start-up bench at ss_cold still needs them: its EN-low operating point fell back to a transient, because the inner nodes of the off mirror stacks and some bias nodes are then held by leakage alone. The supply bench converged without them, and there they had added about 0.5 nA of shunt current to the 21 nA powered-down figure, so they were taken out of it.
 
+With EN low, the nodes held by leakage alone were XN, VSN and VPB in the bias generator: in the state that ngspice's fallback reached at ss_cold, VSN sat at 0.10 V and VPB at 0.78 V, both still moving. Two PMOS switches on EN now pull XN and VPB to VDD while EN is low. With XN high, XN2 holds VSN, and with it every mirror stack of the row, at VSS. The switches are 0.3 um by 2 um, because in this kit the PMOS leaks least when long (22 pA each at ff_hot with EN high). A first trial with 0.3 um by 0.5 um NMOS switches on VS and VRN as well leaked 1.7 to 2.1 nA into those lines at ff_hot and moved VSN by 1.35 mV, and those two nodes do not need a switch, because they are diode nodes within 20 mV of VSS. The start-up bench now runs without the shunts at every corner with no transient fallback. Start-up became 0.2 to 1.4 us slower, because VPB and XN now start from VDD, and the powered-down current of the row's VDD pin went from 18.3 to 15.0 nA at tt (start-up and supply benches, schematic with the extracted array). Inside the off pixels a few nodes (N, Dn, and the drains and inner nodes of copies b and c) are still set by leakage, but they converge, and a switch there would sit on the signal path.
+
 ## Fixed pattern on the extracted array
 
 On the extracted array, one device per finger, the fixed-pattern rows missed in one sample of ten (6.18% narrow and 6.46% wide at tt, sample 1), where the schematic gave a worst sample near 5.5%. Each finger of the extracted array carries its own mismatch, and the sample mean rose from about 4.1% to about 4.5%. Two fixes went in. The dark-level source was two 0.15 um by 10 um devices, whose spread alone added about 1.6 %2 to the output variance at 10 nA; it is now two 0.3 um by 20 um devices, which carry 0.42 nA (ss_cold), 0.52 nA (tt) and 0.69 nA (ff_hot) from an ideal 50 nA reference in a standalone deck. The output PMOS pair went from 4 um by 4 um to 6 um by 8 um (48 um2 each), which also lowers its leakage at ff_hot from 93 to 76 pA. On the extracted array the worst sample of ten is then 5.48% narrow and 5.83% wide (mean 4.05% and 4.22%), and settling at ss_cold rose from 14.5 to 17.3 us, because the Dn node grew from 89 to 243 fF. A pair of 8 um by 8 um gave 5.70% but 19.3 us, too close to the 20 us row. The margin on the fixed-pattern row stays small. The plan's budget of 4.0% sigma is not met on the extracted array.
