@@ -17,15 +17,16 @@ Every block is sg13_lv transistors. The diffusor array is drawn, passes the kit'
                 ---Nn--- lateral (VR, VRW) ---Nn+1 ...          [diffusor_array]
 
  IBG, IBR, RANGE, EN --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN, VPB, ENB
+                          (VCP also sets each pixel's current limit)
 ```
 
 The vertical device of node n carries Iv,n, and the lateral current from node n to n+1 is alpha (Iv,n - Iv,n+1). A decay ratio r per node solves r + 1/r = 2 + 1/alpha, and the space constant is -1/ln r. Alpha is the lateral-to-vertical width ratio (9 or 64 unit fingers over 4) times IBR/IBG.
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA (schematic, standalone deck, see the design notes) and a power-down sink on the pin |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA (schematic, standalone deck, see the design notes), a power-down sink on the pin, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above about 1 uA |
 | diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
-| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (6 um by 8 um), cascoded PMOS copy to OUTn |
+| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn |
 | bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching |
 | surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads of the routes outside the array (typed out by scripts/make_netlists.py) |
 
@@ -34,7 +35,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 | Pin | Range | Function |
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V | supply, substrate at VSS |
-| IPH1 to IPH16 | 0 to 300 nA | photocurrent sourced into the pin |
+| IPH1 to IPH16 | 0 to 300 nA, up to 10 uA on one pixel | photocurrent sourced into the pin; above about 1 uA the pixel clips and its clamp sinks the rest to VSS |
 | OUT1 to OUT16 | -73 to +234 nA over the range bench (node 1 impulses up to 300 nA, every corner) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load |
 | IBG, IBR | 0.5 uA each | bias currents sourced into the pins |
 | RANGE | VSS or VDD | 0 narrow, 1 wide |
@@ -110,6 +111,8 @@ make model RANGE=narrow INPUT=edge NOISE=1
 make datasheet
 make check
 ```
+
+On a fresh machine `make bench` and `make test` do their own set-up: like every target that runs Python, they first install the packages the project imports (numpy, scipy, matplotlib, pytest, klayout) with pip, as CI does, and stop with a message when ngspice, signoff, klayout or $PDK_ROOT is missing. They also run with an empty or unset HOME.
 
 `make layout` draws the array and runs the kit's LVS on it. `make extract` writes Magic's netlist of the array to build/extracted/diffusor_array.spice, and `make rules` measures the kit rules on the GDS.
 
