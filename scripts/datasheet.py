@@ -615,6 +615,18 @@ def uniform_section(sheet, plots, limit, lowest):
     ]
 
 
+def plot_pixel_8(axes, transient):
+    """OUT8 in colour over the other 15 outputs in grey, against time."""
+    seconds = vector(transient, "time").real * 1e6
+    outputs = pin_waveforms(transient).real * 1e9
+    for n in range(NODES):
+        if n != 7:
+            axes.plot(seconds, outputs[n], color="grey", linewidth=0.6, label="other outputs" if n == 0 else None)
+    axes.plot(seconds, outputs[7], color="tab:red", linewidth=1.2, label="OUT8")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("OUTn (nA)")
+
+
 def settling_section(sheet, plots, settled_us):
     folder = run_folders(sheet.row, "settling", "ss_cold")[0]
     deck = folder / "run.sp"
@@ -623,19 +635,11 @@ def settling_section(sheet, plots, settled_us):
     transient = [plot for plot in plots_in_raw if "transient" in plot.plotname.lower()]
     if len(transient) != 1:
         raise RecordError(f"{folder / 'settling.raw'} holds {len(transient)} transient plots, expected one")
-    seconds = vector(transient[0], "time").real
-    outputs = pin_waveforms(transient[0]).real
     figure, axes = plots.figure()
-    for n in range(NODES):
-        if n != 7:
-            axes.plot(seconds * 1e6, outputs[n] * 1e9, color="grey", linewidth=0.6,
-                      label="other outputs" if n == 0 else None)
-    axes.plot(seconds * 1e6, outputs[7] * 1e9, color="tab:red", linewidth=1.2, label="OUT8")
+    plot_pixel_8(axes, transient[0])
     axes.axvline(step * 1e6, color="black", linestyle=":", linewidth=0.8, label="step")
     axes.axvline((step + settled_us * 1e-6) * 1e6, color="tab:blue", linestyle="--", linewidth=0.8,
                  label=f"settled, {settled_us:.2f} us")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("OUTn (nA)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6)
     view = bench_view([folder], "schematic")
@@ -678,16 +682,8 @@ def overload_section(sheet, plots):
     # Plot the step back at the slow corner
     folder = folders["ss_cold"]
     transient = last_plot(required(folder / "overload.raw", "the overload bench wrote no raw file"), "transient")
-    seconds = vector(transient, "time").real
-    outputs = pin_waveforms(transient).real
     figure, axes = plots.figure()
-    for n in range(NODES):
-        if n != 7:
-            axes.plot(seconds * 1e6, outputs[n] * 1e9, color="grey", linewidth=0.6,
-                      label="other outputs" if n == 0 else None)
-    axes.plot(seconds * 1e6, outputs[7] * 1e9, color="tab:red", linewidth=1.2, label="OUT8")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("OUTn (nA)")
+    plot_pixel_8(axes, transient)
     axes.set_yscale("symlog", linthresh=1)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6)
