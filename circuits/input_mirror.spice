@@ -48,6 +48,7 @@ XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: l
 * node has a defined level. It adds equally to every pixel and cancels in the output.
 XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=20u           ; two in series: 1/133 of the 50 nA reference unit, 12 um2 so its spread stays small
 XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=20u
+XDKO dk ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u           ; ties dk to the pin with EN low, when VPB turns both devices off and dk would float
 
 * power-down sink
 * With EN low the photocurrent is dumped to VSS, so the pin, the follower and the

@@ -68,7 +68,7 @@ At ss_cold the photodiode pin sat at 0.89 V at 100 nA on a 1.08 V supply, leavin
 
 With EN low nothing sank the photocurrent, so the ideal photodiode model drove each pin above VDD. The follower then lifted the mirror gates, and the copies drew about 86 uA from the output loads into VSN at ss_cold (start-up bench, operating point before the EN edge). That operating point needed ngspice's transient fallback, and the supply and start-up transients stopped soon after the EN edge with a time step too small. Each input node now has a power-down sink, three 0.3 um by 0.13 um NMOS devices in series on ENB, which dumps the photocurrent to VSS while EN is low. It conducts 39 pA at ff_hot when off (runs/leakage.csv). The supply and start-up benches also give every node 0.1 fF (ngspice's cshunt) and keep a 50 ns step, because at the 10 ns EN edge the sink's inner nodes have no capacitance of their own and ngspice stopped there. Start-up at tt moved from 44 us to about 75 us, because the pins now start from VSS. A later trial without the shunts (signoff sim, start-up at every corner, supply at tt) showed that only the start-up bench at ss_cold still needs them: its EN-low operating point fell back to a transient, because the inner nodes of the off mirror stacks and some bias nodes are then held by leakage alone. The supply bench converged without them, and there they had added about 0.5 nA of shunt current to the 21 nA powered-down figure, so they were taken out of it.
 
-With EN low, the nodes held by leakage alone were XN, VSN and VPB in the bias generator: in the state that ngspice's fallback reached at ss_cold, VSN sat at 0.10 V and VPB at 0.78 V, both still moving. Two PMOS switches on EN now pull XN and VPB to VDD while EN is low. With XN high, XN2 holds VSN, and with it every mirror stack of the row, at VSS. The switches are 0.3 um by 2 um, because in this kit the PMOS leaks least when long (22 pA each at ff_hot with EN high). A first trial with 0.3 um by 0.5 um NMOS switches on VS and VRN as well leaked 1.7 to 2.1 nA into those lines at ff_hot and moved VSN by 1.35 mV, and those two nodes do not need a switch, because they are diode nodes within 20 mV of VSS. The start-up bench now runs without the shunts at every corner with no transient fallback. Start-up became 0.2 to 1.4 us slower, because VPB and XN now start from VDD, and the powered-down current of the row's VDD pin went from 18.3 to 15.0 nA at tt (start-up and supply benches, schematic with the extracted array). Inside the off pixels a few nodes (N, Dn, and the drains and inner nodes of copies b and c) are still set by leakage, but they converge, and a switch there would sit on the signal path.
+With EN low, the nodes held by leakage alone were XN, VSN and VPB in the bias generator: in the state that ngspice's fallback reached at ss_cold, VSN sat at 0.10 V and VPB at 0.78 V, both still moving. Two PMOS switches on EN now pull XN and VPB to VDD while EN is low. With XN high, XN2 holds VSN, and with it every mirror stack of the row, at VSS. The switches are 0.3 um by 2 um, because in this kit the PMOS leaks least when long (22 pA each at ff_hot with EN high). A first trial with 0.3 um by 0.5 um NMOS switches on VS and VRN as well leaked 1.7 to 2.1 nA into those lines at ff_hot and moved VSN by 1.35 mV, and those two nodes do not need a switch, because they are diode nodes within 20 mV of VSS. The start-up bench now runs without the shunts at every corner with no transient fallback. Start-up became 0.2 to 1.4 us slower, because VPB and XN now start from VDD, and the powered-down current of the row's VDD pin went from 18.3 to 15.0 nA at tt (start-up and supply benches, schematic with the extracted array). With the pixel's clamp and the narrower PMOS pair in, the start-up bench at ss_cold fell back to a transient once more. The node between the two devices of the dark-level source then floated, because VPB at VDD turns both off, and ngspice's fallback left it at 1.23 V, above VDD. A 0.3 um by 0.13 um NMOS on ENB now ties that node to the pin while EN is low. With EN high it is off, and its leakage only adds to the dark level, which cancels in the output. Inside the off pixels a few nodes (N, Dn, and the drains and inner nodes of copies b and c) are still set by leakage, but they converge, and a switch there would sit on the signal path.
 
 ## Fixed pattern on the extracted array
 
