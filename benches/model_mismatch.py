@@ -177,6 +177,10 @@ def copies_deck(settings, levels, drain_level):
         lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB VCP ENB VDD 0 input_mirror",
                   f"IPD{k} VDD IPH{k} {UNIFORM:g}", f"CPD{k} IPH{k} 0 200f",
                   f"VNB{k} NB{k} 0 {row}", f"VOC{k} OC{k} 0 {LOAD_LEVEL}"]
+    # Start each follower drain at VDD, where the current limit holds it below
+    # the clamp's onset. A sample whose drains started elsewhere hung ngspice.
+    lines += ["", "* follower drains start at VDD",
+              *(f".nodeset v(xin{k}.fd)={vdd:.6f}" for k in range(1, PIXEL_COPIES + 1))]
     lines += ["", "* output mirrors, each D pin sunk by 10 nA"]
     for k in range(1, PIXEL_COPIES + 1):
         lines += [f"XOUT{k} DP{k} OP{k} VCP VDD 0 output_mirror",
