@@ -117,4 +117,5 @@ def test_decks_hold_every_copy():
     assert sum(line.startswith("XOUT") for line in copies.splitlines()) == PIXEL_COPIES
     assert sum(line.startswith("XA") for line in copies.splitlines()) == ARRAY_COPIES
     assert "BEVEN NEVEN 0 V = pwl(V(SW), 0, 0.510000, 1, 0.484000, 2, 0.536000, 3, 0.484000, 4, 0.484000)" in copies
-    assert "\ndc VSW 0 4 0.05\n" in copies
+    assert "\ndc VSW 0 4 0.025\n" in copies
+    assert copies.count(".nodeset v(xin") == PIXEL_COPIES

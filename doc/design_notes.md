@@ -84,7 +84,7 @@ The first reduction of the array-alone run stepped only the odd nodes, and the s
 
 Each .noise analysis solves its own operating point, which took about ten seconds on the extracted row, so the 32 analyses of one corner took 3.4 minutes. The model bench now solves both ranges' operating points once and starts every .noise analysis from them with .nodeset lines, which brings the whole bench to about 2.5 minutes per corner. Note that the noise input source needs an AC value, or ngspice aborts the analysis and leaves no spectrum.
 
-A plain op in ngspice ran in a loop without end twice on the deck of block copies of the model_fpn bench (samples 6 and 4 of two trials, inside ngspice's own code). That deck now solves one operating point and reaches every other point by a DC sweep of the node rails from there. The row decks of every bench still solve each point from scratch and have not hung, but a hang there would end in signoff's time-out, which fails the run.
+A plain op in ngspice ran in a loop without end twice on the deck of block copies of the model_fpn bench (samples 6 and 4 of two trials, inside ngspice's own code). That deck now solves one operating point and reaches every other point by a DC sweep of the node rails from there. The row decks of every bench still solve each point from scratch and have not hung, but a hang there would end in signoff's time-out, which fails the run. With the pixel's current limit and clamp in, the first point of that sweep hung once more, in sample 4 of the sign-off run, until signoff's 30 minute time-out. The deck now starts every follower drain at VDD with a .nodeset, which is where the limit holds it below the clamp's onset. With that, sample 8 hung instead, in the sweep after its operating point. The sweep now takes 40 steps between points instead of 20, and every one of the 10 samples then finished in 35 to 150 s (copies decks of the sign-off run, rerun alone).
 
 The model's fixed pattern sits 9.6% (narrow) and 7.1% (wide) below the row's, as a mean over the 10 samples of the model_fpn bench (sign-off run of 08:07 UTC, extracted array). The model takes the sigmas of copies b and c at the total current, so the dark-level source is in them. Effects it does not carry are the node and drain voltage of each pixel acting through its cascodes and the sharing of VSN. They were not measured separately.
 
