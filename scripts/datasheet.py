@@ -703,7 +703,7 @@ def overload_section(sheet, plots):
         "|---|" + "---|" * len(sheet.corners),
     ]
     for key, label in OVERLOAD_FIGURES:
-        lines.append(f"| {label} | " + " | ".join(f"{printed[corner][key]:.3g}" for corner in sheet.corners) + " |")
+        lines.append(f"| {label} | " + " | ".join(number(printed[corner][key]) for corner in sheet.corners) + " |")
     lines += [
         "",
         "The row is built to contain one overdriven pixel. With every input at 10 uA the whole row clips, the "

@@ -51,40 +51,47 @@ The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2). Each no
 
 ## Results
 
-The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 05:44 UTC) and `signoff run signoff/surround_row.toml` (started 08:52 UTC), made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 13:10 UTC) and `signoff run signoff/surround_row.toml` (started 14:33 UTC), made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lambda_narrow (nodes) | 1.275 to 1.725 | 1.489 | 1.513 | 1.461 |
-| lambda_wide (nodes) | 3.2 to 4.8 | 3.906 | 3.967 | 3.833 |
-| flat_narrow, 1 to 100 nA (%) | 15 | 0.10 | 0.04 | 1.27 |
-| flat_wide, 1 to 100 nA (%) | 15 | 0.22 | 0.19 | 0.88 |
-| flat_narrow_300n, stretch (%) | 15 | 0.62 | 0.56 | 1.32 |
-| flat_wide_300n, stretch (%) | 15 | 1.08 | 0.94 | 0.88 |
-| superposition_narrow (% of peak) | 3 | 0.011 | | |
-| superposition_wide (% of peak) | 3 | 0.005 | | |
-| fpn_narrow, worst of 10 (% of input) | 6 | 5.48 | | |
-| fpn_wide, worst of 10 (% of input) | 6 | 5.83 | | |
-| settling (us) | 20 | | 17.34 | |
-| supply_current (uA) | 18 | 16.58 | | |
-| ratio_tracking (%) | 15 | 2.83 | | |
-| edge_balance_narrow (% of total input) | 3 | 0.09 | 0.03 | 1.20 |
-| edge_balance_wide (% of total input) | 3 | 0.07 | 0.07 | 0.50 |
-| stability (degrees, at least) | 45 | 49.7 | 49.2 | 50.9 |
-| startup (us) | 200 | 74.4 | 92.0 | 51.4 |
-| uniform_1n (% of input) | 3 | 0.04 | 0.005 | 5.24, unmet |
-| uniform_10n (% of input) | 3 | 0.09 | 0.10 | 0.19 |
-| uniform_100n (% of input) | 3 | 0.96 | 0.78 | 1.47 |
-| uniform_300n, stretch (% of input) | 3 | 3.05 | 1.94 | 5.04 |
-| model_narrow, model against transistors (%) | 5 | 0.12 | 0.007 | 0.79 |
-| model_wide, model against transistors (%) | 5 | 0.25 | 0.12 | 0.81 |
-| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | -9.55 | | |
-| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | -7.12 | | |
+| lambda_narrow (nodes) | 1.275 to 1.725 | 1.492 | 1.517 | 1.442 |
+| lambda_wide (nodes) | 3.2 to 4.8 | 3.913 | 3.979 | 3.775 |
+| flat_narrow, 1 to 100 nA (%) | 15 | 0.39 | 0.41 | 3.94 |
+| flat_wide, 1 to 100 nA (%) | 15 | 0.46 | 0.19 | 4.56 |
+| flat_narrow_300n, stretch (%) | 15 | 0.39 | 1.15 | 4.18 |
+| flat_wide_300n, stretch (%) | 15 | 0.46 | 0.34 | 4.56 |
+| superposition_narrow (% of peak) | 3 | 0.008 | | |
+| superposition_wide (% of peak) | 3 | 0.006 | | |
+| fpn_narrow, worst of 10 (% of input) | 6 | 4.64 | | |
+| fpn_wide, worst of 10 (% of input) | 6 | 5.00 | | |
+| settling (us) | 20 | | 16.91 | |
+| supply_current (uA) | 18 | 16.60 | | |
+| ratio_tracking (%) | 15 | 2.66 | | |
+| edge_balance_narrow (% of total input) | 3 | 0.004 | 0.13 | 0.66 |
+| edge_balance_wide (% of total input) | 3 | 0.16 | 0.16 | 0.03 |
+| stability (degrees, at least) | 45 | 52.2 | 51.9 | 53.6 |
+| startup (us) | 200 | 59.5 | 86.1 | 42.3 |
+| uniform_1n (% of input) | 3 | 0.07 | 0.05 | 1.71 |
+| uniform_10n (% of input) | 3 | 0.19 | 0.22 | 0.18 |
+| uniform_100n (% of input) | 3 | 1.20 | 0.96 | 1.81 |
+| uniform_300n, stretch (% of input) | 3 | 3.32 | 2.19 | 5.53 |
+| model_narrow, model against transistors (%) | 5 | 0.11 | 0.14 | 0.18 |
+| model_wide, model against transistors (%) | 5 | 0.28 | 0.08 | 0.27 |
+| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 7.97 | | |
+| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 9.76 | | |
+| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 77.3 | 97.5 | 59.7 |
+| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 5.4 | 4.2 | 7.7 |
+| overload_containment, 10 uA against 3 uA (%) | 10 | 0.020 | 0.029 | 0.014 |
+| overload_recovery (us) | 100 | | 14.8 | |
+| stability_clamp, gain margin at 3 and 10 uA (dB, at least) | 6 | 11.9 | 14.0 | 10.5 |
+| clamp_leakage_300n (pA) | 300 | 0.0006 | 0.022 | 0.00006 |
+| clamp_leakage_1n (pA) | 10 | < 0.001 | < 0.001 | < 0.001 |
 | node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
 
-The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. It ends in SIGNOFF PASS. The row's run ends in SIGNOFF OPEN, which is not a sign-off: uniform_1n misses at ff_hot, where the output PMOS works near its leakage floor, and it is listed in signoff/pending. The planted faults are all caught: range_inverted (RANGE decoded inverted) by lambda_narrow, and the bias pair's IBR diode at 65 fingers by model_wide and model_narrow (28 to 30% at every corner, in the fault reruns of the same run). The uniform and model_fpn rows are the project's own: with all 16 inputs equal, every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 13.98 uA enabled and 0.0206 uA with EN low (tt, supply bench, schematic with the extracted array).
+Both runs end in SIGNOFF PASS. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. The row's planted faults are all caught: range_inverted (RANGE decoded inverted) by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn. The uniform, model_fpn, overload, stability_clamp and clamp_leakage rows are the project's own: with all 16 inputs equal every output must stay within 3% of the input, the model's fixed pattern must stay within 15% of the row's, and with one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.0 uA enabled and 0.0146 uA with EN low (tt, supply bench, schematic with the extracted array).
 
-runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples, and runs/dark_pixel.txt the settling of one pixel that steps from dark.
+runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.43% narrow and 3.71% wide, worst 4.64% and 5.00%), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
 The profile of a 10 nA impulse on node 1 at tt, fitted with the finite 16-node ladder, from the first schematic (runs 20261225-013430-narrow-impulse-n1-tt and 20261225-013440-wide-impulse-n1-tt, made by `make bench` and `make fit RUN=last`; the run is named in each title):
 
@@ -131,5 +138,5 @@ Other targets: `make leakage` rewrites runs/leakage.csv (VGS = 0 drain current o
 ## Documents
 
 - doc/datasheet.md: the datasheet, generated by `make datasheet`, with every figure's view and run.
-- doc/design_review.rst: the design review of the plan and of the layout and model plan, with the fix and the covering run for each case.
+- doc/design_review.rst: the design review of the plan, of the layout and model plan and of the pixel and overload plan, with the fix and the covering run for each case.
 - doc/design_notes.md: each design failure met while building the row, with its cause and fix.

@@ -58,7 +58,7 @@ A fourth attempt metered every device of pixel 8 at 1 nA at ff_hot (uniform deck
 
 ## Dark pixels without a defined level
 
-The dark-pixel record (`make dark`, schematic) showed that a pixel with no current at all has no DC level at ss_cold: the operating point of an all-dark row fell back to ngspice's transient, and the dark row was still drifting after 3 ms. The benches had hidden this with 10 pA of dark current per photodiode and a relative tolerance of 1e-3. Each input node now has its own small source from VDD, two 0.15 um by 10 um PMOS devices in series on the reference line VPB, which carries 0.24 nA (ss_cold), 0.43 nA (tt) and 0.88 nA (ff_hot). It adds the same current to every pixel, so it cancels in the output. With it, every operating point of the benches converges without dark current and at the project's tolerance of 1e-4, in the sign-off run and in runs/corners.md at every corner and both crossings, and every bench post now refuses a run whose log shows the transient fallback. A pixel stepping from dark to 1 nA at ss_cold now settles in 65 us instead of 362 us (runs/dark_pixel.txt, extracted array).
+The dark-pixel record (`make dark`, schematic) showed that a pixel with no current at all has no DC level at ss_cold: the operating point of an all-dark row fell back to ngspice's transient, and the dark row was still drifting after 3 ms. The benches had hidden this with 10 pA of dark current per photodiode and a relative tolerance of 1e-3. Each input node now has its own small source from VDD, two 0.15 um by 10 um PMOS devices in series on the reference line VPB, which carries 0.24 nA (ss_cold), 0.43 nA (tt) and 0.88 nA (ff_hot). It adds the same current to every pixel, so it cancels in the output. With it, every operating point of the benches converges without dark current and at the project's tolerance of 1e-4, in the sign-off run and in runs/corners.md at every corner and both crossings, and every bench post now refuses a run whose log shows the transient fallback. A pixel stepping from dark to 1 nA at ss_cold then settled in 65 us instead of 362 us (dark-pixel record of 06:02 UTC, extracted array), and it settles in 61 us with the finished pixel (runs/dark_pixel.txt, 14:49 UTC).
 
 ## Photodiode pin headroom
 
@@ -96,7 +96,7 @@ Each pixel now limits the current of its input follower. The follower's drain FD
 
 ## Clamp window at ss_cold
 
-The first clamp, 4 um by 0.5 um beside the 6 um by 2 um follower, left the pin at 1.119 V at 3 uA at ss_cold, above the 1.08 V supply. The clamp's gate cannot fall below the gate line, about 0.63 V at ss_cold with diode a at its clip current, so the clamp has only about 0.4 V of VSG there. A wider clamp alone was not enough, because an 80 um by 0.13 um clamp still left the pin at 1.076 V at 10 uA. The follower is now 16 um by 0.75 um, the same 12 um2, which lowers the pin by 35 to 60 mV at every current, and the limit is 2.4 uA instead of 3 uA. A 60 um by 0.13 um clamp then holds the pin at 1.053 V at 10 uA at ss_cold. The pin sits on the clamp's inner diffusions, because its junctions add to the input node (54 fF before the clamp, 81 fF with it, about 0.2 us of settling). The wider follower also raised the smallest phase margin of the stability row from 49.2 to about 54 degrees, and it brought the pin at 300 nA at ss_cold from 0.92 to 0.86 V. It has a cost at ff_hot. The lower pin leaves diode a less drain voltage at 1 nA, where its cascode was already short of headroom, so the space constant at 1 nA falls about 4% below its 10 nA value: the flat_narrow and flat_wide rows at ff_hot went from 1.27% and 0.88% to 3.9% and 4.6%, against 15% (range bench, with the earlier and with the new output mirror alike). The stability bench's new point at 1 uA, where the follower is not yet starved, is the lowest of the sweep at the crossing ss_cold at 1.32 V (47.9 degrees, runs/corners.md).
+The first clamp, 4 um by 0.5 um beside the 6 um by 2 um follower, left the pin at 1.119 V at 3 uA at ss_cold, above the 1.08 V supply. The clamp's gate cannot fall below the gate line, about 0.63 V at ss_cold with diode a at its clip current, so the clamp has only about 0.4 V of VSG there. A wider clamp alone was not enough, because an 80 um by 0.13 um clamp still left the pin at 1.076 V at 10 uA. The follower is now 16 um by 0.75 um, the same 12 um2, which lowers the pin by 35 to 60 mV at every current, and the limit is 2.4 uA instead of 3 uA. A 60 um by 0.13 um clamp then holds the pin at 1.053 V at 10 uA at ss_cold. The pin sits on the clamp's inner diffusions, because its junctions add to the input node (54 fF before the clamp, 81 fF with it, about 0.2 us of settling). The wider follower also raised the smallest phase margin of the stability row from 49.2 to about 54 degrees, and it brought the pin at 300 nA at ss_cold from 0.92 to 0.86 V. It also raised the current of the row's VDD pin at tt by 20 nA (13.98 to 14.00 uA, operating points of the supply bench with either follower), which takes the supply_current row from 16.58 to 16.60 uA. It has a cost at ff_hot. The lower pin leaves diode a less drain voltage at 1 nA, where its cascode was already short of headroom, so the space constant at 1 nA falls about 4% below its 10 nA value: the flat_narrow and flat_wide rows at ff_hot went from 1.27% and 0.88% to 3.9% and 4.6%, against 15% (range bench, with the earlier and with the new output mirror alike). The stability bench's new point at 1 uA, where the follower is not yet starved, is the lowest of the sweep at the crossing ss_cold at 1.32 V (47.9 degrees, runs/corners.md).
 
 ## Clamp loop below unity
 
