@@ -55,11 +55,6 @@ RVR VRD VR 1
 IPROBE_NODE 0 N8 DC 0 AC 0
 IPROBE_VR 0 VR DC 0 AC 0
 
-* Shunt every node with 1 TOhm: the extracted array's operating point failed
-* gmin and source stepping at tt and ss_cold without it. It takes about 0.6 pA
-* of the 1 nA at a node.
-.option rshunt=1e12
-
 .control
 set appendwrite
 save v(N8) v(VR) v(VG) v(VRW) v(VS)

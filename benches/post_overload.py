@@ -8,7 +8,7 @@ import numpy as np
 from surround import NODES, read_raw, vector
 from surround.bench import pin_outputs, pin_waveforms, report, run_dir
 from surround.dynamic import settling_time
-from surround.static import containment_pct
+from surround.static import check_currents, containment_pct
 
 LEVELS = (10e-9, 1e-9, 300e-9, 1e-6, 3e-6, 10e-6)   # pixel 8, in overload.sp order
 BRIGHT = 8
@@ -34,10 +34,8 @@ points = dict(zip(LEVELS, plots))
 everything, transient = plots[len(LEVELS)], plots[-1]
 
 # check the planned currents of pixel 8
+check_currents([meter(plot, "i(vmp8)") for plot in points.values()], LEVELS)
 for level, plot in points.items():
-    found = meter(plot, "i(vmp8)")
-    if not np.isclose(found, level, rtol=1e-3, atol=1e-15):
-        sys.exit(f"pixel 8 carried {found:.4g} A where {level:.4g} A was planned")
     print(f"pixel 8 at {level * 1e9:g} nA: pin {meter(plot, 'v(iph8)'):.4f} V, "
           f"VSN {meter(plot, 'v(xdut.vsn)') * 1e3:.2f} mV, clamp {abs(meter(plot, CLAMP)) * 1e9:.4g} nA, "
           f"diode a {meter(plot, DIODE_A) * 1e9:.1f} nA, VDD pin {meter(plot, 'i(vmdd)') * 1e6:.2f} uA",

@@ -31,7 +31,7 @@ for (row, current), voltage_run, current_run in zip(cases, plots[0::2], plots[1:
 
     # With the follower starved, the loop through the clamp stays below unity
     # at every frequency, so it is judged by its gain margin.
-    if current in CLAMPED and row.endswith("clamp"):
+    if row.endswith("clamp") and current in CLAMPED:
         peak = float(np.max(np.abs(gain)))
         peaks.append(peak)
         print(f"{current:5d} nA, {row}: loop gain at most {peak:.3f}, "

@@ -91,7 +91,7 @@ The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (star
 
 Both runs end in SIGNOFF PASS. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. The row's planted faults are all caught: range_inverted (RANGE decoded inverted) by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn. The uniform, model_fpn, overload, stability_clamp and clamp_leakage rows are the project's own: with all 16 inputs equal every output must stay within 3% of the input, the model's fixed pattern must stay within 15% of the row's, and with one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.0 uA enabled and 0.0146 uA with EN low (tt, supply bench, schematic with the extracted array).
 
-runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.43% narrow and 3.71% wide, worst 4.64% and 5.00%), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
+runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.43% narrow and 3.71% wide, worst 4.64% and 5.00%, made at 13:12 UTC by `make mismatch SEEDS=20`, schematic pixel with the extracted array), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
 The profile of a 10 nA impulse on node 1 at tt, fitted with the finite 16-node ladder, from the first schematic (runs 20261225-013430-narrow-impulse-n1-tt and 20261225-013440-wide-impulse-n1-tt, made by `make bench` and `make fit RUN=last`; the run is named in each title):
 

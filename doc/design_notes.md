@@ -76,7 +76,7 @@ On the extracted array, one device per finger, the fixed-pattern rows missed in 
 
 ## Operating point of the extracted array alone
 
-The node capacitance bench of the drawn array lost its operating point at tt and ss_cold with the extracted array (one device per finger), with ideal 1 nA sinks at each node. Sinks made of long NMOS copies converged but carried about 6 nA at ff_hot. The deck now keeps the ideal sinks and shunts every node with 1 TOhm (ngspice's rshunt), which takes about 0.6 pA of the 1 nA.
+The node capacitance bench of the drawn array lost its operating point at tt and ss_cold with the extracted array (one device per finger), with ideal 1 nA sinks at each node. Sinks made of long NMOS copies converged but carried about 6 nA at ff_hot. The deck then kept the ideal sinks and shunted every node with 1 TOhm (ngspice's rshunt), which took about 0.6 pA of the 1 nA. Once the fingers of each group shared their diffusions, the operating point converged without the shunt at every corner with the same node capacitance (218.06 fF at tt, 221.08 fF at ss_cold, 215.46 fF at ff_hot, signoff sim of the bench on the extracted array, 15:15 UTC), so the shunt was taken out.
 
 ## Model block runs
 
@@ -92,15 +92,15 @@ The model's fixed pattern sits 9.6% (narrow) and 7.1% (wide) below the row's, as
 
 A trial with pixel 8 overdriven over a 10 nA row (wide range, extracted array, every corner) showed the row clipping gracefully up to 3 uA and breaking at 10 uA. That pixel's follower sink and mirror copies poured about 60 uA into the shared level VSN, which rose from 0.13 V to 0.33 V (ss_cold), 0.43 V (tt) and 0.53 V (ff_hot), and at ff_hot every other output read the same +8 nA. The ideal photodiode drove the pin to about 2 V, about 0.8 V above VDD.
 
-Each pixel now limits the current of its input follower. The follower's drain FD is fed by a PMOS on the VCP line, eight times the bias generator's 300 nA replica, so the input clips near 1 uA. A clamp from the pin to VSS has FD as its gate. While the follower gets its current, FD sits near VDD and the clamp has a reverse VGS, so it draws no standing current. Once the limit starves the follower, FD falls toward the gate line and the clamp drains the excess photocurrent. The clamp goes to VSS, so VSN never carries the excess, and it stays off the gate line. With pixel 8 at 10 uA, VSN now moves by 4 to 8 mV and the other outputs change by less than 0.1% against their values at 3 uA (overload bench, every corner).
+Each pixel now limits the current of its input follower. The follower's drain FD is fed by a PMOS on the VCP line, eight times the bias generator's 300 nA replica, so the input clips near 1 uA. A clamp from the pin to VSS has FD as its gate. While the follower gets its current, FD sits near VDD and the clamp has a reverse VGS, so it draws no standing current. Once the limit starves the follower, FD falls toward the gate line and the clamp drains the excess photocurrent. The clamp goes to VSS, so VSN never carries the excess, and it stays off the gate line. With pixel 8 at 10 uA, VSN now moves by 4 to 8 mV and the other outputs change by less than 0.1% against their values at 3 uA (overload bench, every corner, sign-off run of 14:33 UTC, schematic pixel with the extracted array).
 
 ## Clamp window at ss_cold
 
-The first clamp, 4 um by 0.5 um beside the 6 um by 2 um follower, left the pin at 1.119 V at 3 uA at ss_cold, above the 1.08 V supply. The clamp's gate cannot fall below the gate line, about 0.63 V at ss_cold with diode a at its clip current, so the clamp has only about 0.4 V of VSG there. A wider clamp alone was not enough, because an 80 um by 0.13 um clamp still left the pin at 1.076 V at 10 uA. The follower is now 16 um by 0.75 um, the same 12 um2, which lowers the pin by 35 to 60 mV at every current, and the limit is 2.4 uA instead of 3 uA. A 60 um by 0.13 um clamp then holds the pin at 1.053 V at 10 uA at ss_cold. The pin sits on the clamp's inner diffusions, because its junctions add to the input node (54 fF before the clamp, 81 fF with it, about 0.2 us of settling). The wider follower also raised the smallest phase margin of the stability row from 49.2 to about 54 degrees, and it brought the pin at 300 nA at ss_cold from 0.92 to 0.86 V. It also raised the current of the row's VDD pin at tt by 20 nA (13.98 to 14.00 uA, operating points of the supply bench with either follower), which takes the supply_current row from 16.58 to 16.60 uA. It has a cost at ff_hot. The lower pin leaves diode a less drain voltage at 1 nA, where its cascode was already short of headroom, so the space constant at 1 nA falls about 4% below its 10 nA value: the flat_narrow and flat_wide rows at ff_hot went from 1.27% and 0.88% to 3.9% and 4.6%, against 15% (range bench, with the earlier and with the new output mirror alike). The stability bench's new point at 1 uA, where the follower is not yet starved, is the lowest of the sweep at the crossing ss_cold at 1.32 V (47.9 degrees, runs/corners.md).
+The first clamp, 4 um by 0.5 um beside the 6 um by 2 um follower, left the pin at 1.119 V at 3 uA at ss_cold, above the 1.08 V supply (operating points of the overload deck, schematic pixel with the extracted array; the trials below are the same). The clamp's gate cannot fall below the gate line, about 0.63 V at ss_cold with diode a at its clip current, so the clamp has only about 0.4 V of VSG there. A wider clamp alone was not enough, because an 80 um by 0.13 um clamp still left the pin at 1.076 V at 10 uA. The follower is now 16 um by 0.75 um, the same 12 um2, which lowers the pin by 35 to 60 mV at every current, and the limit is 2.4 uA instead of 3 uA. A 60 um by 0.13 um clamp then holds the pin at 1.053 V at 10 uA at ss_cold (sign-off run of 14:33 UTC). The pin sits on the clamp's inner diffusions, because its junctions add to the input node (54 fF before the clamp, 81 fF with it, about 0.2 us of settling). The wider follower also raised the smallest phase margin of the stability row from 49.2 to about 54 degrees, and it brought the pin at 300 nA at ss_cold from 0.92 to 0.86 V. It also raised the current of the row's VDD pin at tt by 20 nA (13.98 to 14.00 uA, operating points of the supply bench with either follower), which takes the supply_current row from 16.58 to 16.60 uA. It has a cost at ff_hot. The lower pin leaves diode a less drain voltage at 1 nA, where its cascode was already short of headroom, so the space constant at 1 nA falls about 4% below its 10 nA value: the flat_narrow and flat_wide rows at ff_hot went from 1.27% and 0.88% to 3.9% and 4.6%, against 15% (range bench, with the earlier and with the new output mirror alike). The stability bench's new point at 1 uA, where the follower is not yet starved, is the lowest of the sweep at the crossing ss_cold at 1.32 V (47.9 degrees, runs/corners.md).
 
 ## Clamp loop below unity
 
-When the stability bench first swept one pixel at 3 and 10 uA, its post stopped, because the loop gain at the follower gate was below unity at 1 Hz. Above the limit the follower is starved, and the loop through the clamp has a gain of at most 0.38 at any frequency, so it has no phase margin to measure. Those two points are now judged by their gain margin in an own row (at least 6 dB), and the point at 1 uA, where the loop still crosses unity, joins the phase-margin row.
+When the stability bench first swept one pixel at 3 and 10 uA, its post stopped, because the loop gain at the follower gate was below unity at 1 Hz. Above the limit the follower is starved, and the loop through the clamp has a gain of at most 0.38 at any frequency (stability bench at ff_hot, schematic, signoff sim of the first clamp), so it has no phase margin to measure. Those two points are now judged by their gain margin in an own row (at least 6 dB), and the point at 1 uA, where the loop still crosses unity, joins the phase-margin row.
 
 ## Fixed pattern of the pixel
 
