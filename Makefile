@@ -15,35 +15,53 @@ ARRAY_CONFIG := signoff/diffusor_array.toml
 GDS := build/gds/diffusor_array.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_PACKAGES := numpy scipy matplotlib pytest klayout
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 export HOME := $(or $(HOME),$(shell mktemp -d))
 
-.PHONY: deps bench fit model datasheet check test signoff netlists leakage pending gds layout extract rules corners mismatch dark
+# Put the venv first on PATH, so that signoff's posts and benches find its python3
+VENV_BIN := $(CURDIR)/$(VENV)/bin
+SYSTEM_PATH := $(subst $(VENV_BIN):,,$(PATH))
+export PATH := $(VENV_BIN):$(SYSTEM_PATH)
 
-# Python packages and required tools, as CI installs and checks them
-deps:
+.PHONY: deps tools venv bench fit model datasheet check test signoff netlists leakage pending gds layout extract rules corners mismatch dark
+
+# Required tools and the Python packages, as CI checks and installs them
+deps: tools venv
+
+tools:
 	@for tool in ngspice signoff klayout; do command -v $$tool >/dev/null || { echo "required tool $$tool is missing"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT must point at the kits"; exit 1; }
-	python3 -m pip install -q --disable-pip-version-check --no-cache-dir $(PYTHON_PACKAGES)
+
+venv: $(VENV)/installed
+	@$(PYTHON) -c "" 2>/dev/null || { echo "$(VENV) is broken: remove it and run make again"; exit 1; }
+
+# Build the venv with the python3 that comes before it on PATH. The packages go
+# only into the venv, because a distribution Python refuses pip installs (PEP 668).
+$(VENV)/installed:
+	PATH="$(SYSTEM_PATH)" python3 -m venv --clear $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir $(PYTHON_PACKAGES)
+	echo $(PYTHON_PACKAGES) > $@
 
 bench: deps
-	python3 scripts/bench.py --range "$(RANGE)" --input "$(INPUT)" --node "$(NODE)" --corner "$(CORNER)" --view "$(VIEW)"
+	$(PYTHON) scripts/bench.py --range "$(RANGE)" --input "$(INPUT)" --node "$(NODE)" --corner "$(CORNER)" --view "$(VIEW)"
 
 fit: deps
-	python3 scripts/fit_run.py "$(RUN)"
+	$(PYTHON) scripts/fit_run.py "$(RUN)"
 
 # the row model alone, from the last block run at CORNER
 model: deps
-	python3 scripts/model_run.py --range "$(RANGE)" --input "$(INPUT)" --noise "$(NOISE)" --corner "$(CORNER)" --node "$(NODE)" --seed "$(SEED)" --mismatch "$(MISMATCH)"
+	$(PYTHON) scripts/model_run.py --range "$(RANGE)" --input "$(INPUT)" --noise "$(NOISE)" --corner "$(CORNER)" --node "$(NODE)" --seed "$(SEED)" --mismatch "$(MISMATCH)"
 
-netlists:
-	python3 scripts/make_netlists.py
+netlists: venv
+	$(PYTHON) scripts/make_netlists.py
 
 leakage: deps
-	python3 scripts/leakage.py
+	$(PYTHON) scripts/leakage.py
 
 # drawn array, then the kit's own LVS on it
-layout: gds
-	python3 scripts/kit_lvs.py $(GDS)
+layout: gds venv
+	$(PYTHON) scripts/kit_lvs.py $(GDS)
 
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_array.py
@@ -55,22 +73,22 @@ extract: $(GDS)
 $(GDS):
 	$(MAKE) layout
 
-rules: $(GDS)
-	python3 scripts/kit_rules.py $(GDS) --top diffusor_array
+rules: $(GDS) venv
+	$(PYTHON) scripts/kit_rules.py $(GDS) --top diffusor_array
 
 corners: deps
-	python3 scripts/corners.py
+	$(PYTHON) scripts/corners.py
 
 mismatch: deps
-	python3 scripts/mismatch.py --seeds "$(SEEDS)"
+	$(PYTHON) scripts/mismatch.py --seeds "$(SEEDS)"
 
 dark: deps
-	python3 scripts/dark_pixel.py
+	$(PYTHON) scripts/dark_pixel.py
 
 test: deps
-	python3 -m pytest -v tests
+	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 	signoff run $(ARRAY_CONFIG)
 
@@ -81,4 +99,4 @@ check:
 	bash .ci/run
 
 datasheet: deps
-	python3 scripts/datasheet.py $(if $(MODEL_PARAMETERS),--model-parameters "$(MODEL_PARAMETERS)")
+	$(PYTHON) scripts/datasheet.py $(if $(MODEL_PARAMETERS),--model-parameters "$(MODEL_PARAMETERS)")

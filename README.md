@@ -107,7 +107,7 @@ Its parameters come from block runs at the same corner, made by the model bench 
 
 ## Using it
 
-You need ngspice and KLayout with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module, and `signoff`, the project's sign-off command, which is a required tool. The daily commands are:
+You need ngspice and KLayout with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 or newer with its venv module, and `signoff`, the project's sign-off command, which is a required tool. The daily commands are:
 
 ```
 make layout
@@ -119,7 +119,7 @@ make datasheet
 make check
 ```
 
-On a fresh machine `make bench` and `make test` do their own set-up: like every target that runs Python, they first install the packages the project imports (numpy, scipy, matplotlib, pytest, klayout) with pip, as CI does, and stop with a message when ngspice, signoff, klayout or $PDK_ROOT is missing. They also run with an empty or unset HOME.
+On a fresh machine `make bench` and `make test` do their own set-up. Like every target that runs Python, they first make a virtual environment in build/venv with the python3 on your PATH (once, then reused) and install the packages the project imports into it (numpy, scipy, matplotlib, pytest, klayout), as CI does, so a distribution Python that refuses pip installs will do. Every Python step runs from that environment, and make puts build/venv/bin first on PATH for the bench scripts that signoff calls. To run a script or `signoff` by hand, put build/venv/bin first on your own PATH. The targets stop with a message when ngspice, signoff, klayout or $PDK_ROOT is missing, and they run with an empty or unset HOME.
 
 `make layout` draws the array and runs the kit's LVS on it. `make extract` writes Magic's netlist of the array to build/extracted/diffusor_array.spice, and `make rules` measures the kit rules on the GDS.
 
@@ -131,7 +131,7 @@ On a fresh machine `make bench` and `make test` do their own set-up: like every 
 
 `make corners` runs the impulse, range, edge, stability and start-up benches at every corner and crossing and writes runs/corners.md. `make mismatch SEEDS=20` runs the fixed-pattern bench on 20 fixed-seed samples at tt and writes runs/mismatch.txt. `make dark` writes runs/dark_pixel.txt. Each record names its run and view, and keeps failures.
 
-`make check` is the CI (.ci/run). It installs the Python packages, checks that the netlists match their generator, draws the array and runs the kit's LVS and rule script on it, runs the tests with `make test`, then runs `signoff run` whole on signoff/diffusor_array.toml and signoff/surround_row.toml, runs `make model` and the datasheet script (into build/datasheet/) on those runs, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` means signed off. OPEN means that every failure is listed as pending, and FAIL means that something failed that is not.
+`make check` is the CI (.ci/run). It makes the Python environment with `make deps`, checks that the netlists match their generator, draws the array and runs the kit's LVS and rule script on it, runs the tests with `make test`, then runs `signoff run` whole on signoff/diffusor_array.toml and signoff/surround_row.toml, runs `make model` and the datasheet script (into build/datasheet/) on those runs, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` means signed off. OPEN means that every failure is listed as pending, and FAIL means that something failed that is not.
 
 Other targets: `make leakage` rewrites runs/leakage.csv (VGS = 0 drain current of the mirror candidates at ff_hot), `make netlists` types out the generated netlists, `make signoff` runs both sign-offs alone.
 
