@@ -51,7 +51,7 @@ def value(plot, name):
 def bias_lines(env, ibr="IBR", wide="0"):
     return f"""
 VDD VDD 0 {{vdd}}
-XBIAS VDD 0 IBG {ibr} RANGE EN VRW VCN VCP VFN VSN VPB ENB bias_gen
+XBIAS VDD 0 IBG {ibr} RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB bias_gen
 IBG VDD IBG 0.5u
 CBG IBG 0 200f
 IBR VDD {ibr} 0.5u
@@ -71,7 +71,7 @@ def pixel_deck(env, node_level, name):
 * input mirror, node held at the diffusor level
 IPD VDD IPH 0
 CPD IPH 0 200f
-XIN IPH IPH N OUT VCN VFN VSN VPB VCP ENB VDD 0 input_mirror
+XIN IPH IPH N OUT VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
 VN N 0 {node_level:.6f}
 VOUT OUT 0 0.6
 

@@ -170,11 +170,11 @@ def copies_deck(settings, levels, drain_level):
     lines = ["JiaSurroundRow model mismatch, block copies",
              *header_lines(settings), "",
              "VDD VDD 0 {vdd}",
-             "XBIAS VDD 0 IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB bias_gen", "",
+             "XBIAS VDD 0 IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB bias_gen", "",
              *bias_lines(), "",
              "* input mirrors, each N pin at the row's node level and OUT at the load level"]
     for k in range(1, PIXEL_COPIES + 1):
-        lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB VCP ENB VDD 0 input_mirror",
+        lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror",
                   f"IPD{k} VDD IPH{k} {UNIFORM:g}", f"CPD{k} IPH{k} 0 200f",
                   f"VNB{k} NB{k} 0 {row}", f"VOC{k} OC{k} 0 {LOAD_LEVEL}"]
     # Start each follower drain at VDD, where the current limit holds it below

@@ -11,8 +11,7 @@ from surround.dynamic import loop_gain, phase_margin
 
 ROWS = ("uniform row", "dark row")          # order of the loops in stability.sp
 CURRENTS = (1, 3, 10, 20, 50, 100, 300)       # nA
-OVERLOAD = (1000, 3000, 10000)                # nA, one pixel in a dark row, at and above the limit
-CLAMPED = (3000, 10000)                       # nA, follower starved and clamp on
+OVERLOAD = (1000, 3000, 10000)                # nA, one pixel in a dark row, above the clip
 
 folder = run_dir()
 plots = read_raw(folder / "stability.raw")
@@ -31,7 +30,7 @@ for (row, current), voltage_run, current_run in zip(cases, plots[0::2], plots[1:
 
     # With the follower starved, the loop through the clamp stays below unity
     # at every frequency, so it is judged by its gain margin.
-    if row.endswith("clamp") and current in CLAMPED:
+    if row.endswith("clamp"):
         peak = float(np.max(np.abs(gain)))
         peaks.append(peak)
         print(f"{current:5d} nA, {row}: loop gain at most {peak:.3f}, "

@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB
+.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB
 
 * enable and range inverters
 XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -24,7 +24,7 @@ XN3 VRN VRN VSS VSS sg13_lv_nmos w=0.3u l=6u           ; narrow: its VGS at 50 n
 XN3B VRN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XN1 XN VRN VSN VSS sg13_lv_nmos w=8u l=2u ng=2          ; VSN about 0.13 V, which keeps the photodiode pin below 0.88 V at 100 nA at ss_cold
 XN1B XN VPB VDD VDD sg13_lv_pmos w=2u l=2u
-XN2 VSN XN VSS VSS sg13_lv_nmos w=2u l=2u              ; sinks every mirror of the row, up to 20 uA; weak, so XN1 stays saturated at light load
+XN2 VSN XN VSS VSS sg13_lv_nmos w=1u l=0.13u           ; short, so its high threshold keeps XN1 saturated at light load at ff_hot, and still sinks 16 clipped pixels (about 45 uA) at ss_cold
 
 * follower floor, 150 nA in each pixel
 XFD VFN VFN VSS VSS sg13_lv_nmos w=2u l=1u            ; the pixel floor XFL is 1.5 times this diode
@@ -44,6 +44,20 @@ XCPB VCP VFN VSS VSS sg13_lv_nmos w=6u l=1u           ; 300 nA, three times the 
 XRWN IBR RANGE VRW VSS sg13_lv_nmos w=2u l=0.13u
 XRWP IBR RGB VRW VDD sg13_lv_pmos w=2u l=0.13u
 XRWD VRW RGB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* start-up precharge window
+* PREB is low from EN rising until the reference line has charged TW past the
+* inverter threshold. TW charges only once VPB carries current, so the window
+* lasts until the bias lines are up, about 25 to 45 us over the corners.
+XTC TW VPB VDD VDD sg13_lv_pmos w=0.5u l=2u             ; a quarter of a reference unit
+XTK TW VSS cap_cmim w=20u l=20u                         ; 0.6 pF; a thin-oxide gate would leak about 25 nA at VDD
+XTR TW ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; empties TW while EN is low
+XTIP TWB TW VDD VDD sg13_lv_pmos w=0.3u l=1u            ; long, so the slow TW edge draws little
+XTIN TWB TW VSS VSS sg13_lv_nmos w=0.3u l=1u
+XPBP1 PREB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; PREB = not (EN and TWB)
+XPBP2 PREB TWB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPBN1 PREB EN pbn VSS sg13_lv_nmos w=0.3u l=0.13u
+XPBN2 pbn TWB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * power-down
 XOFG IBG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -26,7 +26,7 @@ XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
-.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB VDD VSS
+.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB PREB VDD VSS
 
 * follower from the photodiode node to the gate line
 XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at the top level; wide and short at 12 um2, so the pin sits low and stays below VDD at the limit
@@ -35,7 +35,7 @@ XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at th
 * The limit starves the follower near 1 uA of input. Its drain FD then falls
 * from VDD toward the gate line, and the clamp, which sits with its gate above
 * the pin until then, drains the excess photocurrent.
-XLM FD VCP VDD VDD sg13_lv_pmos w=2.4u l=2u            ; eight times the VCP replica: 2.4 uA of follower, so the input clips near 1 uA
+XLM FD VCP VDD VDD sg13_lv_pmos w=0.9u l=2u            ; 1.6 uA (ss_cold) to 2.3 uA (ff_hot) of follower, so the input clips at 390 to 590 nA, where the copies keep their headroom
 XCL IN FD VSS VDD sg13_lv_pmos w=60u l=0.13u ng=12     ; wide and short, so 10 uA keeps the pin 28 mV below VDD at ss_cold; the pin on the inner diffusions for less input capacitance; to VSS, so VSN never carries the excess
 XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; holds FD at VSS with EN low, when VCP turns the limit off
 
@@ -50,6 +50,12 @@ XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=20u           ; two in series: 1/133 o
 XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=20u
 XDKO dk ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u           ; ties dk to the pin with EN low, when VPB turns both devices off and dk would float
 
+* diffusor node with EN low
+* With EN low every device on N is off, and the operating point at ss_cold came
+* from ngspice's transient fallback. Tied to VSN rather than VSS, the switch sits
+* at 0.14 V of reverse VGS with EN high and leaks about 3 pA at ff_hot.
+XNO N ENB VSN VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * power-down sink
 * With EN low the photocurrent is dumped to VSS, so the pin, the follower and the
 * mirror gates stay low instead of the pin charging above VDD with the copies on.
@@ -57,12 +63,17 @@ XPD1 IN ENB pd1 VSS sg13_lv_nmos w=0.3u l=0.13u         ; three short segments: 
 XPD2 pd1 ENB pd2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD3 pd2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* start-up precharge
+* While PREB is low, for about 20 us after the bias lines come up, the pin is
+* charged from VDD, so a dark pixel does not refill 0.3 pF from its dark level.
+XPR IN PREB VDD VDD sg13_lv_pmos w=0.3u l=10u           ; narrow and long: near the clip current when on, little junction on the pin
+
 * mirror devices, sources on the raised level VSN
-XAC IN VCN na VSS sg13_lv_nmos w=4u l=0.5u             ; cascode a, matches the drains of a, b and c
+XAC IN VCN na VSS sg13_lv_nmos w=8u l=0.5u             ; cascode a, matches the drains of a, b and c; wide, so its VGS stays well below the replica's and the stacks keep their VDS up to the clip
 XA na G VSN VSS input_stack                            ; diode a, 37 um2
 XB nb G VSN VSS input_stack                            ; copy b, sinks IPHn from the diffusor node
-XBC N VCN nb VSS sg13_lv_nmos w=4u l=0.5u              ; cascode b
+XBC N VCN nb VSS sg13_lv_nmos w=8u l=0.5u              ; cascode b
 XC nc G VSN VSS input_stack                            ; copy c, sinks IPHn from OUTn
-XCC OUT VCN nc VSS sg13_lv_nmos w=4u l=0.5u            ; cascode c
+XCC OUT VCN nc VSS sg13_lv_nmos w=8u l=0.5u            ; cascode c
 
 .ends
