@@ -113,6 +113,22 @@ def containment_pct(reference, overdriven, floor):
     return float(100.0 * np.max(np.abs(overdriven - reference) / np.maximum(np.abs(reference), floor)))
 
 
+def worst_point(figures):
+    """Largest of the figures, given by point name, and the name of its point."""
+    if not isinstance(figures, dict) or not figures:
+        raise MeasurementError(f"need figures by point name, got {figures!r}")
+    values = {}
+    for name, value in figures.items():
+        try:
+            values[name] = float(value)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"figure of point {name} is {value!r}, not a number") from None
+        if not np.isfinite(values[name]):
+            raise MeasurementError(f"figure of point {name} is {value!r}")
+    name = max(values, key=values.get)
+    return values[name], name
+
+
 def expected_alpha(ratio, wide):
     """Lateral gain for a bias ratio IBR/IBG in one range."""
     if not np.isfinite(ratio) or ratio <= 0:

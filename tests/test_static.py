@@ -7,7 +7,7 @@ from surround import FitError, RawFileError, alpha_for_space_constant, outputs, 
 from surround.static import (MeasurementError, check_currents, check_ranges, containment_pct, expected_alpha,
                              uniform_error_pct,
                              flatness_pct, impulse_space_constant, load_points, spread_pct,
-                             sum_error_pct, superposition_error_pct, worst_tracking_pct)
+                             sum_error_pct, superposition_error_pct, worst_point, worst_tracking_pct)
 
 
 def impulse(node, amplitude=10e-9):
@@ -347,3 +347,39 @@ def test_containment_refuses_mismatched_rows():
 def test_containment_refuses_a_bad_floor(floor):
     with pytest.raises(MeasurementError, match="floor must be positive"):
         containment_pct([1e-9], [1e-9], floor)
+
+
+# Worst figure over named operating points
+
+def test_worst_point_known_answer():
+    print("VSN moves of 5.4, 12.5 and 8.1 mV: the worst is 12.5 mV at region8_10u")
+    assert worst_point({"region4_10u": 5.4, "region8_10u": 12.5, "flood_10u": 8.1}) == (12.5, "region8_10u")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_either_order(order):
+    print("two unequal figures, in both orders")
+    figures = dict(list({"region4": 0.02, "region8": 3.7}.items())[::order])
+    assert worst_point(figures) == (3.7, "region8")
+
+
+def test_worst_point_keeps_the_sign():
+    print("a negative figure is not taken by its magnitude")
+    assert worst_point({"low": -40.0, "high": 2.0}) == (2.0, "high")
+
+
+@pytest.mark.parametrize("figures", [{}, None, [1.0, 2.0], {"a": float("nan")}, {"a": 1.0, "b": float("inf")},
+                                     {"a": "fast"}, {"a": None}])
+def test_worst_point_missing_or_garbled_refused(figures):
+    print(f"figures {figures!r} are refused")
+    with pytest.raises(MeasurementError):
+        worst_point(figures)
+
+
+# Flooded row against the clip current
+
+def test_flood_error_known_answer():
+    print("a -30 nA output on node 16 with a 600 nA clip current is 5 %")
+    outputs = np.zeros(16)
+    outputs[15] = -30e-9
+    assert uniform_error_pct(outputs, 600e-9) == pytest.approx((5.0, 16))
