@@ -5,25 +5,21 @@ VDD VDD 0 {vdd}
 XDUT VDD 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
 
 * photodiodes, nodes 1 to 8 dark and nodes 9 to 16 at 10 nA
-* Nodes 1 to 8 carry 2 nA until 0.5 us and nothing from then on, because with
-* EN low and no current at all the operating point at ss_cold finds no DC
-* solution and falls back to a transient. The power-down sink holds those pins
-* at VSS either way.
-IPD1 VDD IPH1 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD1 VDD IPH1 0
 CPD1 IPH1 0 200f
-IPD2 VDD IPH2 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD2 VDD IPH2 0
 CPD2 IPH2 0 200f
-IPD3 VDD IPH3 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD3 VDD IPH3 0
 CPD3 IPH3 0 200f
-IPD4 VDD IPH4 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD4 VDD IPH4 0
 CPD4 IPH4 0 200f
-IPD5 VDD IPH5 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD5 VDD IPH5 0
 CPD5 IPH5 0 200f
-IPD6 VDD IPH6 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD6 VDD IPH6 0
 CPD6 IPH6 0 200f
-IPD7 VDD IPH7 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD7 VDD IPH7 0
 CPD7 IPH7 0 200f
-IPD8 VDD IPH8 PWL(0 2n 0.5u 2n 0.51u 0)
+IPD8 VDD IPH8 0
 CPD8 IPH8 0 200f
 IPD9 VDD IPH9 10n
 CPD9 IPH9 0 200f
@@ -74,9 +70,10 @@ REN EN_DRV EN 1k
 
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(EN) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)
-* A 1 us maximum step keeps the figure within 1 us of a 50 ns step at ss_cold
-* and runs about ten times faster.
-tran 0.1u 400u 0 1u
+* Keep a 0.5 us maximum step. It stays within 0.2 us of a 50 ns step at
+* ss_cold, and with 1 us ngspice stopped on a time step too small where the
+* start-up window closes.
+tran 0.1u 400u 0 0.5u
 write startup_dark.raw
 .endc
 .end

@@ -669,12 +669,25 @@ OVERLOAD_FIGURES = (
     ("vsn_all_v", "VSN, every input at 10 uA (V)"),
 )
 
+BRIGHT_POINTS = (
+    ("region4_3u", "pixels 7 to 10 at 3 uA"),
+    ("region4_10u", "pixels 7 to 10 at 10 uA"),
+    ("region8_3u", "pixels 5 to 12 at 3 uA"),
+    ("region8_10u", "pixels 5 to 12 at 10 uA"),
+    ("flood_1u5", "every pixel at 1.5 uA"),
+    ("flood_3u", "every pixel at 3 uA"),
+    ("flood_10u", "every pixel at 10 uA"),
+)
+BRIGHT_FIGURES = ("vsn_v", "pin_v", "idd_ua", "out_na")
+
 
 def overload_section(sheet, plots):
     folders = run_folders_all(sheet, "overload")
     printed = {corner: read_printed(folder / "post.log") for corner, folder in folders.items()}
     for corner, figures in printed.items():
-        missing = [name for name, _ in OVERLOAD_FIGURES if name not in figures]
+        wanted = [name for name, _ in OVERLOAD_FIGURES]
+        wanted += [f"{point}_{figure}" for point, _ in BRIGHT_POINTS for figure in BRIGHT_FIGURES]
+        missing = [name for name in wanted if name not in figures]
         if missing:
             raise RecordError(f"{folders[corner] / 'post.log'} holds no number for {', '.join(missing)}")
     view = bench_view(list(folders.values()), "schematic")
@@ -693,11 +706,12 @@ def overload_section(sheet, plots):
     lines = [
         "### Overload",
         "",
-        "Each pixel limits the current of its input follower, so its input clips near 1 uA (the clip level "
-        "below), and a clamp from the pin to VSS takes the rest of the photocurrent once the limit is reached. The bench drives pixel 8 "
-        "at 10 nA, 1, 3 and 10 uA over a 10 nA row in the wide range, then every pixel at 10 uA, and then steps "
-        f"pixel 8 from 10 uA back to 10 nA ({sheet.row.label}, bench overload, view {view}). The overload rows "
-        "of the results table judge the pin, VSN, the other outputs, the clamp's own current and the recovery.",
+        "Each pixel limits the current of its input follower, so its input clips a little above the top of the "
+        "input range (the clip level below), and a clamp from the pin to VSS takes the rest of the photocurrent "
+        "once the limit is reached. The bench drives pixel 8 at 10 nA, 1, 3 and 10 uA over a 10 nA row in the "
+        "wide range, then bright regions and a flooded row, and then steps pixel 8 from 10 uA back to 10 nA "
+        f"({sheet.row.label}, bench overload, view {view}). The overload, region and flood rows of the results "
+        "table judge the pin, VSN, the other outputs, the clamp's own current and the recovery.",
         "",
         "| Figure | " + " | ".join(sheet.corners) + " |",
         "|---|" + "---|" * len(sheet.corners),
@@ -706,10 +720,19 @@ def overload_section(sheet, plots):
         lines.append(f"| {label} | " + " | ".join(number(printed[corner][key]) for corner in sheet.corners) + " |")
     lines += [
         "",
-        "The row is built to contain one overdriven pixel. With every input at 10 uA the whole row clips, the "
-        "limited followers and mirrors of all 16 pixels load VSN with about 80 uA, more than its sink in the bias "
-        "generator is sized for, and VSN rises. The outputs are then no longer a centre-surround image, and at "
-        "ss_cold the pins pass VDD.",
+        "A bright region or a flooded row clips every pixel in it. Each clipped pixel sends its limited follower "
+        "current and its three mirror copies into VSN, whose sink holds it for all 16 pixels, and a flooded row "
+        "reads as a uniform field. The table gives each point over a 10 nA row, wide range, from the same run: "
+        "VSN, the highest of the 16 pins, the current of the row's own VDD pin, and the largest output.",
+        "",
+        "| Point | Corner | VSN (V) | Highest pin (V) | VDD pin (uA) | Largest output (nA) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for point, label in BRIGHT_POINTS:
+        for corner in sheet.corners:
+            cells = [number(printed[corner][f"{point}_{figure}"]) for figure in BRIGHT_FIGURES]
+            lines.append(f"| {label} | {corner} | " + " | ".join(cells) + " |")
+    lines += [
         "",
         f"![overload recovery]({name})",
         "",

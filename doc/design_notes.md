@@ -111,3 +111,23 @@ Diode a's error is common to copies b and c and reaches the output almost in ful
 - Stability. Lengthening diode a to 15 segments took the smallest phase margin to 43.2 degrees at tt, below the 45 degree row. Keeping a at 12 segments and moving area only from b to c (split E) cost 0.16 degrees, but lowered the mean fixed pattern by only about 2% (wide) and not at all (narrow).
 
 The stacks therefore stay equal. Over 40 samples the best split lowered the mean by 5 to 8% at most, less than the change of the worst sample between two draws of the same circuit. Note that every device added to the row changes the random draw of the devices after it, so the worst sample of a record moves whenever the netlist changes. Compare records by their means.
+
+## Bright regions and a flooded row
+
+With one overdriven pixel contained, a region of several bright pixels still corrupted the row (overload bench with its region and flood points, wide range, schematic pixel with the extracted array, signoff sim before the change). Four pixels at 10 uA moved VSN by 10 to 20 mV, eight moved it by 53 to 100 mV and put a pin at 1.099 V at ss_cold, and a flooded row moved VSN by 238 to 321 mV, put the pins at up to 1.274 V at ss_cold and read 25% (ss_cold) to 77% (ff_hot) of the clip current on its outputs, where a uniform field reads about zero. There were three causes.
+
+- VSN sink. A clipped pixel sends its limited follower current (through the diode sink XK) and its three mirror copies into VSN, about six times its clip current. XN2 (2 um by 2 um) could take about 20 uA before XN reached VDD. A wider long device is not a cure, because at light load at ff_hot it needs so little gate drive that XN1 leaves saturation (XN at 0.17 V with a 40 um by 2 um XN2 at ss_cold, VSN 8 mV low). XN2 is now a 1 um by 0.13 um device. Its short-channel threshold keeps XN at 0.37 V at light load at ff_hot (0.23 V of VDS for XN1, saturated), and it sinks a flooded row with XN at 0.73 to 0.88 V.
+- Clip level. The input clipped at 0.97 to 1.1 uA, where the copies have no headroom left. The limit XLM is now 0.9 um wide instead of 2.4 um, so the follower starves at 1.6 uA (ss_cold) to 2.3 uA (ff_hot) and the input clips at 400 nA (ss_cold), 480 nA (tt) and 590 nA (ff_hot). That also more than halves what a clipped pixel sends into VSN. The clip cannot go much lower, because at ss_cold the follower at 300 nA must stay clear of the limit: the clamp then carries 0.45 pA against the 300 pA of the clamp_leakage_300n row.
+- Copy headroom. At the clip every stack ran at 45 to 60 mV of VDS, because the cascodes, at 4 um, came close to the current density of the VCN replica and so close to its VGS. At ff_hot the flood then read 9.3% of the clip current even at a 530 nA clip, with copy b 13% below copy c. The three input cascodes are now 8 um wide, which keeps the stacks in saturation up to the clip: the uniform field at 300 nA at ff_hot went from 5.4% to 2.7% and the flood at ff_hot reads 5.6%.
+
+A diagnostic trial with a 40 um by 2 um XN2 (VSN held) and the old cascodes showed the clip effect alone: the flooded row read 4.1% at ss_cold with a 514 nA clip against 11.4% at the 960 nA clip. The lower clip also lowers the pin at overload (1.025 V at 10 uA at ss_cold, from 1.053 V), because the gate line sits lower when the follower starves. The stability bench's point at 1 uA is now above the clip at every corner, so it is judged with the 3 and 10 uA points by its gain margin.
+
+## Dark start
+
+With EN low the power-down sink and the clamp hold every pin at VSS. After EN rises a dark pixel refills its pin (about 0.3 pF) from its dark level alone, 0.42 nA at ss_cold, so with pixels 1 to 8 dark and 9 to 16 at 10 nA the outputs settled within 80 pA only after 418 us at ss_cold (startup_dark bench, a copy run to 800 us). Every pin is now precharged from VDD through a 0.3 um by 10 um PMOS while the line PREB is low. The bias generator drives PREB low from EN rising until a quarter reference unit from VPB has charged a 0.6 pF MIM capacitor past an inverter threshold, about 25 us (ff_hot) to 45 us (ss_cold) after EN. The pins clip during the window and fall to their operating points after it, which a dark pixel does through diode a in tens of us rather than by charging up on its dark level. The startup_dark figure is now 65 us (tt), 77 us (ss_cold) and 48 us (ff_hot), and the start-up row's edge input settles in 52, 66 and 42 us (from 59.5, 86.1 and 42.3 us). The first trial used an NMOS gate capacitor, whose thin oxide leaks about 25 nA at VDD, as much as the charging current, so TW stopped below the inverter threshold at tt and the window never closed.
+
+The startup_dark deck uses a 0.5 us maximum step. With 1 us, ngspice stopped on a time step too small where the window closes, at 46 us at ss_cold.
+
+## Operating point with EN low
+
+The lower limit took the EN-low operating point at ss_cold (start-up bench) back to ngspice's transient fallback, although nothing on the follower's drain changes with EN low. A comparison of the two solutions showed the cause in the array: with EN low every device on the diffusor nodes N is off, and N sat at 0 V in one solution and 0.11 V in the other. A limit 1.8 um wide converged and 1.2 um did not, so the margin was small before. Each pixel now has a 0.3 um by 0.13 um NMOS on ENB from N to VSN. With EN low it holds N at VSN, which XN2 holds at VSS. With EN high its gate sits 0.14 V below its source, and it leaks about 3 pA from N at ff_hot (1.3 pA with two in series, which would leave a node between them held by leakage alone).
