@@ -163,6 +163,51 @@ A third review read the plan for finishing the pixel (margins, overload, output 
      - Every output within 0.1 nA of its 10 nA operating point by 100 us after the step back.
      - overload_recovery at ss_cold
 
+Review of the pixel as built
+----------------------------
+
+A fourth review read the landed pixel (input mirror with its limit and clamp, output mirror, bias generator), the overload and start-up benches and the design notes, and measured each finding with runs of the landed row (wide range, schematic pixel with the extracted array). B5 and B6 came from the review of that landing. B3 and B4 belong to the output modes, which are not built yet, so they have no covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A bright region corrupts the row. Each clipped pixel sent about 5 uA into VSN, whose sink took about 20 uA: eight pixels at 10 uA moved VSN by 53 to 100 mV and put a pin at 1.099 V at ss_cold, and a flooded row read 25 to 77% of the clip current on every output.
+     - high
+     - A short, high-threshold VSN sink that keeps its follower saturated at light load, a clip lowered to 400 to 590 nA, which halves what a clipped pixel sends into VSN, and 8 um input cascodes, which keep the stacks in saturation up to the clip (design notes, bright regions and a flooded row).
+     - region_vsn, region_pin, region_containment and flood_uniform at every corner; fault vsn_sink_former
+   * - B2
+     - A dark pixel starts slowly: after EN rises it refills about 0.3 pF from its dark level alone, and with half the row dark the outputs settled only after 418 us at ss_cold.
+     - medium
+     - A start-up window from the bias generator precharges every pin from VDD until a timer charged from VPB closes it, with no current into the pin after that (design notes, dark start).
+     - startup_dark at every corner; startup
+   * - B3
+     - A RANGE change from narrow to wide settles in 42 us at ss_cold, because VRW takes its charge from the IBR line.
+     - medium
+     - Not built yet. It belongs to the output modes and pin changes.
+     - none yet (the modes are a later step)
+   * - B4
+     - Mode lines made from VCP or VCN by pass gates would disturb every pixel's limit and cascodes when a mode changes.
+     - high
+     - Not built yet. The mode lines are to come from replicas of their own.
+     - none yet (the modes are a later step)
+   * - B5
+     - The wider follower lowered the pin, so diode a had no drain headroom at 1 nA at ff_hot, and flat_narrow and flat_wide at ff_hot went from 1.27% and 0.88% to 3.94% and 4.56%.
+     - medium
+     - B5FIX
+     - flat_narrow and flat_wide at ff_hot
+   * - B6
+     - ``make deps`` installed into the system Python with pip, which a distribution Python refuses (PEP 668), so the README's first command failed on a fresh Debian or Ubuntu machine.
+     - medium
+     - The make targets create and use a virtual environment in build/venv, and CI puts it first on PATH.
+     - ``make bench`` and ``make test`` from a clean clone with an empty HOME and the distribution's python3 (3.13) first on PATH
+
 Earlier open items
 ------------------
 

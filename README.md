@@ -16,7 +16,7 @@ Every block is sg13_lv transistors. The diffusor array is drawn, passes the kit'
  [input_mirror n]  active NMOS diode, cascoded copy b sinks Nn, copy c sinks OUTn
                 ---Nn--- lateral (VR, VRW) ---Nn+1 ...          [diffusor_array]
 
- IBG, IBR, RANGE, EN --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN, VPB, ENB
+ IBG, IBR, RANGE, EN --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN, VPB, ENB, PREB
                           (VCP also sets each pixel's current limit)
 ```
 
@@ -24,10 +24,10 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA (schematic, standalone deck, see the design notes), a power-down sink on the pin, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above about 1 uA |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA (schematic, standalone deck, see the design notes), a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (400 nA at ss_cold to 590 nA at ff_hot) |
 | diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
 | output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn |
-| bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching |
+| bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level with a sink for a flooded row, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching, and the start-up window PREB |
 | surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads of the routes outside the array (typed out by scripts/make_netlists.py) |
 
 ## Pins
@@ -35,11 +35,11 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 | Pin | Range | Function |
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V | supply, substrate at VSS |
-| IPH1 to IPH16 | 0 to 300 nA, up to 10 uA on one pixel | photocurrent sourced into the pin; above about 1 uA the pixel clips and its clamp sinks the rest to VSS |
+| IPH1 to IPH16 | 0 to 300 nA, up to 10 uA on any number of pixels | photocurrent sourced into the pin; above the clip (400 to 590 nA over the corners) the pixel clips and its clamp sinks the rest to VSS |
 | OUT1 to OUT16 | -73 to +234 nA over the range bench (node 1 impulses up to 300 nA, every corner) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load |
 | IBG, IBR | 0.5 uA each | bias currents sourced into the pins |
 | RANGE | VSS or VDD | 0 narrow, 1 wide |
-| EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS |
+| EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS; after EN rises every pin is precharged for 25 to 45 us |
 
 ## Layout
 
