@@ -131,3 +131,17 @@ The startup_dark deck uses a 0.5 us maximum step. With 1 us, ngspice stopped on 
 ## Operating point with EN low
 
 The lower limit took the EN-low operating point at ss_cold (start-up bench) back to ngspice's transient fallback, although nothing on the follower's drain changes with EN low. A comparison of the two solutions showed the cause in the array: with EN low every device on the diffusor nodes N is off, and N sat at 0 V in one solution and 0.11 V in the other. A limit 1.8 um wide converged and 1.2 um did not, so the margin was small before. Each pixel now has a 0.3 um by 0.13 um NMOS on ENB from N to the pin, which the power-down sink holds at VSS while EN is low. With EN high its source sits on the pin, so it has 0.2 V of reverse VGS at ff_hot and leaks about 0.7 pA from N. A first version to VSN leaked 3 pA and made the dark output offset at ff_hot about 3 pA larger (impulse bench, zero-input point). The 0.7 pA still moved the wide offset from 20.92 to 21.58 pA, so an equal device that is always off runs from OUTn to the pin and cancels it: the largest dark output at ff_hot is 57.55 pA narrow and 20.87 pA wide, as before the change (zero-input operating points, schematic pixel with the extracted array).
+
+## Space constant at 1 nA at ff_hot
+
+After the input follower went to 16 um by 0.75 um and the clamp to 60 um by 0.13 um, the flat_narrow and flat_wide rows at ff_hot read 3.94% and 4.56%, against 1.27% and 0.88% before. Two causes were metered in pixel 1 of the range deck at 1 nA at ff_hot (schematic pixel with the extracted array, pixel as it stood before the bright-region changes). The wide follower holds the pin only 16 mV above the gate line, at 0.210 V. Diode a's drain sits at the pin, because its cascode has only 0.4 mV across it, while copies b and c sit at 0.353 V. Diode a then carries 11% less than its copies at 1 nA and 1.6% less at 10 nA. The clamp's gate tunneling and source leakage and the follower's gate-drain overlap also feed about 0.42 nA from FD into the pin, and this current falls as the pin rises. A 1 nA step loses 21 pA of it, so diode a sees 97.8% of the step, against 99.2% at 10 nA.
+
+An ideal 0.15 V level between the follower and the gate line, used only for metering, brought the rows to 1.51% and 1.40%. With the clamp also cut to 6 um they read 0.89% and 0.58%, so drain headroom alone cannot reach 1.5%. Three fixes were tried on that pixel (signoff sim, 2026-12-25, 17:30 to 19:16 UTC):
+
+| Attempt | Change | flat_narrow / flat_wide at ff_hot (%) | Pin at 10 uA, ss_cold (V) | Phase margin, ff_hot / ss_cold (deg) |
+|---|---|---|---|---|
+| 1 | PMOS 10 um by 0.5 um, gate on VSS, between follower source and gate line | 0.98 / 0.59 | 1.068 | -20.7 / 6.3 |
+| 2 | XK drains the follower source, gate line fed through an NMOS diode 1 um by 1 um beside a PMOS 40 um by 0.5 um | 1.16 / 0.79 | 1.053 | -0.7 / 36.0 |
+| 3 | XK on the gate line, NMOS diode 2 um by 1 um beside the same PMOS | 1.21 / 0.97 | 1.057 | 16.0 / 36.7 |
+
+None was kept. A level that holds the pin still at low light leaves the gate line fed by a current source, whose pole then falls below the loop crossover. A level that keeps the gate line on a diode carries the follower's limit current at overload and adds its drop to the pin. The 8 um input cascodes of the bright-region fix brought the rows to 3.53% and 3.55% at ff_hot (range bench, signoff sim). The 1.5% aim stays unmet and is listed in signoff/pending. The rows' own limit of 15% is met.
