@@ -53,10 +53,8 @@ XDKO dk ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u           ; ties dk to the pin wi
 * diffusor node with EN low
 * With EN low every device on N is off, and the operating point at ss_cold came
 * from ngspice's transient fallback. XNO ties N to the pin, which the power-down
-* sink holds at VSS. With EN high it leaks about 0.7 pA from N at ff_hot, which
-* XNOD, always off at the same VGS, cancels on the output.
-XNO N ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u            ; source on the pin: 0.2 V of reverse VGS at ff_hot with EN high
-XNOD OUT VSS IN VSS sg13_lv_nmos w=0.3u l=0.13u         ; dummy of XNO from OUTn
+* sink holds at VSS.
+XNO N ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u            ; source on the pin: 0.2 V of reverse VGS at ff_hot with EN high, 0.7 pA
 
 * power-down sink
 * With EN low the photocurrent is dumped to VSS, so the pin, the follower and the

@@ -130,7 +130,7 @@ The startup_dark deck uses a 0.5 us maximum step. With 1 us, ngspice stopped on 
 
 ## Operating point with EN low
 
-The lower limit took the EN-low operating point at ss_cold (start-up bench) back to ngspice's transient fallback, although nothing on the follower's drain changes with EN low. A comparison of the two solutions showed the cause in the array: with EN low every device on the diffusor nodes N is off, and N sat at 0 V in one solution and 0.11 V in the other. A limit 1.8 um wide converged and 1.2 um did not, so the margin was small before. Each pixel now has a 0.3 um by 0.13 um NMOS on ENB from N to the pin, which the power-down sink holds at VSS while EN is low. With EN high its source sits on the pin, so it has 0.2 V of reverse VGS at ff_hot and leaks about 0.7 pA from N. A first version to VSN leaked 3 pA and made the dark output offset at ff_hot about 3 pA larger (impulse bench, zero-input point). The 0.7 pA still moved the wide offset from 20.92 to 21.58 pA, so an equal device that is always off runs from OUTn to the pin and cancels it: the largest dark output at ff_hot is 57.55 pA narrow and 20.87 pA wide, as before the change (zero-input operating points, schematic pixel with the extracted array).
+The lower limit took the EN-low operating point at ss_cold (start-up bench) back to ngspice's transient fallback, although nothing on the follower's drain changes with EN low. A comparison of the two solutions showed the cause in the array: with EN low every device on the diffusor nodes N is off, and N sat at 0 V in one solution and 0.11 V in the other. A limit 1.8 um wide converged and 1.2 um did not, so the margin was small before. Each pixel now has a 0.3 um by 0.13 um NMOS on ENB from N to the pin, which the power-down sink holds at VSS while EN is low. With EN high its source sits on the pin, so it has 0.2 V of reverse VGS at ff_hot and leaks about 0.7 pA from N. Three other ties were tried (EN-low operating point at ss_cold, schematic pixel with the extracted array). A PMOS on EN from N to VSS and an NMOS from N to OUTn left the fallback in place. An NMOS to VSN converged but leaked 3 pA and made the dark output offset at ff_hot about 3 pA larger. A dummy of the pin tie from OUTn to the pin, always off, cancelled the 0.7 pA on the output, but with it two overload points at ss_cold fell back to a transient, so it was taken out. The largest dark output at ff_hot (zero-input operating point, wide range) is therefore 21.58 pA against 20.92 pA before, which signoff/pending lists.
 
 ## Space constant at 1 nA at ff_hot
 
