@@ -70,10 +70,9 @@ REN EN_DRV EN 1k
 
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(EN) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)
-* Keep a 0.5 us maximum step. It stays within 0.2 us of a 50 ns step at
-* ss_cold, and with 1 us ngspice stopped on a time step too small where the
-* start-up window closes.
-tran 0.1u 400u 0 0.5u
+* Keep a 0.2 us maximum step. With 0.5 us and 1 us ngspice stopped on a time
+* step too small where the start-up window closes (tt and ss_cold).
+tran 0.1u 400u 0 0.2u
 write startup_dark.raw
 .endc
 .end

@@ -126,7 +126,7 @@ A diagnostic trial with a 40 um by 2 um XN2 (VSN held) and the old cascodes show
 
 With EN low the power-down sink and the clamp hold every pin at VSS. After EN rises a dark pixel refills its pin (about 0.3 pF) from its dark level alone, 0.42 nA at ss_cold, so with pixels 1 to 8 dark and 9 to 16 at 10 nA the outputs settled within 80 pA only after 418 us at ss_cold (startup_dark bench, a copy run to 800 us). Every pin is now precharged from VDD through a 0.3 um by 10 um PMOS while the line PREB is low. The bias generator drives PREB low from EN rising until a quarter reference unit from VPB has charged a 0.6 pF MIM capacitor past an inverter threshold, about 25 us (ff_hot) to 45 us (ss_cold) after EN. The pins clip during the window and fall to their operating points after it, which a dark pixel does through diode a in tens of us rather than by charging up on its dark level. The startup_dark figure is now 65 us (tt), 77 us (ss_cold) and 48 us (ff_hot), and the start-up row's edge input settles in 52, 66 and 42 us (from 59.5, 86.1 and 42.3 us). The first trial used an NMOS gate capacitor, whose thin oxide leaks about 25 nA at VDD, as much as the charging current, so TW stopped below the inverter threshold at tt and the window never closed.
 
-The startup_dark deck uses a 0.5 us maximum step. With 1 us, ngspice stopped on a time step too small where the window closes, at 46 us at ss_cold.
+The startup_dark deck uses a 0.2 us maximum step. With 1 us, and in one sign-off run with 0.5 us, ngspice stopped on a time step too small where the window closes (46 us at ss_cold, 34 us at tt). A stronger EN inverter did not change this, so it was left at its size. The start-up and supply benches keep their 50 ns step.
 
 ## Operating point with EN low
 
