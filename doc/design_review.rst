@@ -200,7 +200,7 @@ A fourth review read the landed pixel (input mirror with its limit and clamp, ou
    * - B5
      - The wider follower lowered the pin, so diode a had no drain headroom at 1 nA at ff_hot, and flat_narrow and flat_wide at ff_hot went from 1.27% and 0.88% to 3.94% and 4.56%.
      - medium
-     - Not reached. Three level shifters between the follower and the gate line were tried and each lost the stability row or raised the overload pin, and the clamp's own leakage into the pin holds the rows near 1.5% even with full headroom (design notes, space constant at 1 nA at ff_hot). The 8 um input cascodes of B1 brought the rows to 3.53% and 3.55%.
+     - Not reached. Three level shifters between the follower and the gate line were tried and each lost the stability row or raised the overload pin, and the clamp's own leakage into the pin holds the rows near 1.5% even with full headroom (design notes, space constant at 1 nA at ff_hot). With the changes of B1 and B2 the rows read 3.52% and 3.88%.
      - flat_narrow and flat_wide at ff_hot (limit 15%, met); the 1.5% aim is listed in signoff/pending
    * - B6
      - ``make deps`` installed into the system Python with pip, which a distribution Python refuses (PEP 668), so the README's first command failed on a fresh Debian or Ubuntu machine.

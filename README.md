@@ -51,47 +51,52 @@ The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2). Each no
 
 ## Results
 
-The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 13:10 UTC) and `signoff run signoff/surround_row.toml` (started 14:33 UTC), made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 20:19 UTC) and `signoff run signoff/surround_row.toml` (started 20:19 UTC), made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lambda_narrow (nodes) | 1.275 to 1.725 | 1.492 | 1.517 | 1.442 |
-| lambda_wide (nodes) | 3.2 to 4.8 | 3.913 | 3.979 | 3.775 |
-| flat_narrow, 1 to 100 nA (%) | 15 | 0.39 | 0.41 | 3.94 |
-| flat_wide, 1 to 100 nA (%) | 15 | 0.46 | 0.19 | 4.56 |
-| flat_narrow_300n, stretch (%) | 15 | 0.39 | 1.15 | 4.18 |
-| flat_wide_300n, stretch (%) | 15 | 0.46 | 0.34 | 4.56 |
+| lambda_narrow (nodes) | 1.275 to 1.725 | 1.492 | 1.518 | 1.447 |
+| lambda_wide (nodes) | 3.2 to 4.8 | 3.911 | 3.980 | 3.791 |
+| flat_narrow, 1 to 100 nA (%) | 15 | 0.41 | 0.59 | 3.52 |
+| flat_wide, 1 to 100 nA (%) | 15 | 0.49 | 0.16 | 3.88 |
+| flat_narrow_300n, stretch (%) | 15 | 0.63 | 1.85 | 3.52 |
+| flat_wide_300n, stretch (%) | 15 | 0.49 | 0.43 | 3.88 |
 | superposition_narrow (% of peak) | 3 | 0.008 | | |
-| superposition_wide (% of peak) | 3 | 0.006 | | |
-| fpn_narrow, worst of 10 (% of input) | 6 | 4.64 | | |
-| fpn_wide, worst of 10 (% of input) | 6 | 5.00 | | |
-| settling (us) | 20 | | 16.91 | |
-| supply_current (uA) | 18 | 16.60 | | |
-| ratio_tracking (%) | 15 | 2.66 | | |
-| edge_balance_narrow (% of total input) | 3 | 0.004 | 0.13 | 0.66 |
-| edge_balance_wide (% of total input) | 3 | 0.16 | 0.16 | 0.03 |
-| stability (degrees, at least) | 45 | 52.2 | 51.9 | 53.6 |
-| startup (us) | 200 | 59.5 | 86.1 | 42.3 |
-| uniform_1n (% of input) | 3 | 0.07 | 0.05 | 1.71 |
-| uniform_10n (% of input) | 3 | 0.19 | 0.22 | 0.18 |
-| uniform_100n (% of input) | 3 | 1.20 | 0.96 | 1.81 |
-| uniform_300n, stretch (% of input) | 3 | 3.32 | 2.19 | 5.53 |
-| model_narrow, model against transistors (%) | 5 | 0.11 | 0.14 | 0.18 |
-| model_wide, model against transistors (%) | 5 | 0.28 | 0.08 | 0.27 |
-| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 7.97 | | |
-| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 9.76 | | |
-| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 77.3 | 97.5 | 59.7 |
-| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 5.4 | 4.2 | 7.7 |
-| overload_containment, 10 uA against 3 uA (%) | 10 | 0.020 | 0.029 | 0.014 |
-| overload_recovery (us) | 100 | | 14.8 | |
-| stability_clamp, gain margin at 3 and 10 uA (dB, at least) | 6 | 11.9 | 14.0 | 10.5 |
-| clamp_leakage_300n (pA) | 300 | 0.0006 | 0.022 | 0.00006 |
+| superposition_wide (% of peak) | 3 | 0.003 | | |
+| fpn_narrow, worst of 10 (% of input) | 6 | 4.43 | | |
+| fpn_wide, worst of 10 (% of input) | 6 | 4.63 | | |
+| settling (us) | 20 | | 17.00 | |
+| supply_current (uA) | 18 | 16.50 | | |
+| ratio_tracking (%) | 15 | 2.71 | | |
+| edge_balance_narrow (% of total input) | 3 | 0.02 | 0.12 | 0.72 |
+| edge_balance_wide (% of total input) | 3 | 0.13 | 0.16 | 0.03 |
+| stability (degrees, at least) | 45 | 62.6 | 63.2 | 62.2 |
+| startup (us) | 200 | 52.0 | 66.3 | 41.9 |
+| startup_dark, half the row dark (us) | 200 | 64.8 | 77.2 | 48.6 |
+| uniform_1n (% of input) | 3 | 0.08 | 0.04 | 1.77 |
+| uniform_10n (% of input) | 3 | 0.16 | 0.21 | 0.11 |
+| uniform_100n (% of input) | 3 | 0.77 | 0.81 | 1.00 |
+| uniform_300n, stretch (% of input) | 3 | 1.73 | 1.46 | 2.71 |
+| model_narrow, model against transistors (%) | 5 | 0.12 | 0.14 | 0.36 |
+| model_wide, model against transistors (%) | 5 | 0.29 | 0.05 | 0.46 |
+| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 2.43 | | |
+| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 4.86 | | |
+| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 74.5 | 94.9 | 56.6 |
+| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 1.8 | 1.3 | 2.4 |
+| overload_containment, 10 uA against 3 uA (%) | 10 | 0.009 | 0.011 | 0.008 |
+| overload_recovery (us) | 100 | | 12.5 | |
+| stability_clamp, gain margin at 1, 3 and 10 uA (dB, at least) | 6 | 12.6 | 16.5 | 9.2 |
+| clamp_leakage_300n (pA) | 300 | 0.004 | 0.45 | 0.0003 |
 | clamp_leakage_1n (pA) | 10 | < 0.001 | < 0.001 | < 0.001 |
+| region_vsn, 4 or 8 pixels or every pixel at 10 uA (mV) | 20 | 7.4 | 5.7 | 9.6 |
+| region_pin, every region and flooded point (% of VDD) | 100 | 75.0 | 95.3 | 57.2 |
+| region_containment, 10 uA against 3 uA (%) | 10 | 0.008 | 0.010 | 0.008 |
+| flood_uniform, every pixel at 1.5, 3 and 10 uA (% of the clip current) | 10 | 2.84 | 1.90 | 5.63 |
 | node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
 
-Both runs end in SIGNOFF PASS. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. The row's planted faults are all caught: range_inverted (RANGE decoded inverted) by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn. The uniform, model_fpn, overload, stability_clamp and clamp_leakage rows are the project's own: with all 16 inputs equal every output must stay within 3% of the input, the model's fixed pattern must stay within 15% of the row's, and with one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.0 uA enabled and 0.0146 uA with EN low (tt, supply bench, schematic with the extracted array).
+The array's run ends in SIGNOFF PASS. The row's run met all 34 of its rows and caught 4 of its 5 planted faults. It ended in SIGNOFF FAIL, because the fault limit_left_out is no longer caught (design notes, planted limit fault without a DC solution at ss_cold). That fault is now listed in signoff/pending, so the row's sign-off reads OPEN until it is caught again. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. The row's planted faults range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, and vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn. Under limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) overload_vsn reads 26.2 mV at tt against 20 mV, but the overload bench finds no DC solution at ss_cold. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage and startup_dark rows are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 13.9 uA enabled and 0.016 uA with EN low (tt, supply bench, schematic with the extracted array).
 
-runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.43% narrow and 3.71% wide, worst 4.64% and 5.00%, made at 13:12 UTC by `make mismatch SEEDS=20`, schematic pixel with the extracted array), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
+runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.56% narrow and 3.81% wide, worst 4.43% and 4.65%, made at 19:48 UTC by `make mismatch SEEDS=20`, schematic pixel with the extracted array), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
 The profile of a 10 nA impulse on node 1 at tt, fitted with the finite 16-node ladder, from the first schematic (runs 20261225-013430-narrow-impulse-n1-tt and 20261225-013440-wide-impulse-n1-tt, made by `make bench` and `make fit RUN=last`; the run is named in each title):
 

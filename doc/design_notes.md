@@ -144,4 +144,8 @@ An ideal 0.15 V level between the follower and the gate line, used only for mete
 | 2 | XK drains the follower source, gate line fed through an NMOS diode 1 um by 1 um beside a PMOS 40 um by 0.5 um | 1.16 / 0.79 | 1.053 | -0.7 / 36.0 |
 | 3 | XK on the gate line, NMOS diode 2 um by 1 um beside the same PMOS | 1.21 / 0.97 | 1.057 | 16.0 / 36.7 |
 
-None was kept. A level that holds the pin still at low light leaves the gate line fed by a current source, whose pole then falls below the loop crossover. A level that keeps the gate line on a diode carries the follower's limit current at overload and adds its drop to the pin. The 8 um input cascodes of the bright-region fix brought the rows to 3.53% and 3.55% at ff_hot (range bench, signoff sim). The 1.5% aim stays unmet and is listed in signoff/pending. The rows' own limit of 15% is met.
+None was kept. A level that holds the pin still at low light leaves the gate line fed by a current source, whose pole then falls below the loop crossover. A level that keeps the gate line on a diode carries the follower's limit current at overload and adds its drop to the pin. With the bright-region and dark-start changes the rows read 3.52% and 3.88% at ff_hot (sign-off run of 20:19 UTC). The 1.5% aim stays unmet and is listed in signoff/pending. The rows' own limit of 15% is met.
+
+## Planted limit fault without a DC solution at ss_cold
+
+After the bright-region changes the fault limit_left_out (the input follower's drain on VDD, so the limit and the clamp never act) is no longer caught by the sign-off (run of 20:19 UTC). Under the fault a pixel at 10 uA has no path for its photocurrent, the ideal photodiode source drives the pin above VDD, and the overload operating points at 10 uA at ss_cold found no DC solution, while the recovery transient at ff_hot stopped on a time step too small. The overload_vsn row then has no value at those two corners, and at tt it reads 26.2 mV against its 20 mV, so the fault shows but the row is not measured everywhere. The stronger VSN sink also holds VSN far better under the fault than before (26 mV at tt against 155 to 329 mV). The stability bench under the same fault reads a clamp gain margin of -44.2 dB (tt) and -36.7 dB (ff_hot) but also finds no DC solution at ss_cold. The fault is listed in signoff/pending. A photodiode model with its junction to VDD in the benches, which would give the pin a path at any current, was not tried.
