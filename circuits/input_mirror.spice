@@ -32,11 +32,11 @@ XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at the top level; wide and short at 12 um2, so the pin sits low and stays below VDD at the limit
 
 * current limit and anti-blooming clamp
-* The limit starves the follower near 1 uA of input. Its drain FD then falls
+* The limit starves the follower at the clip. Its drain FD then falls
 * from VDD toward the gate line, and the clamp, which sits with its gate above
 * the pin until then, drains the excess photocurrent.
-XLM FD VCP VDD VDD sg13_lv_pmos w=0.9u l=2u            ; 1.6 uA (ss_cold) to 2.3 uA (ff_hot) of follower, so the input clips at 390 to 590 nA, where the copies keep their headroom
-XCL IN FD VSS VDD sg13_lv_pmos w=60u l=0.13u ng=12     ; wide and short, so 10 uA keeps the pin 28 mV below VDD at ss_cold; the pin on the inner diffusions for less input capacitance; to VSS, so VSN never carries the excess
+XLM FD VCP VDD VDD sg13_lv_pmos w=0.9u l=2u            ; 1.6 uA (ss_cold) to 2.3 uA (ff_hot) of follower, so the input clips at 400 to 590 nA, where the copies keep their headroom
+XCL IN FD VSS VDD sg13_lv_pmos w=60u l=0.13u ng=12     ; wide and short, so 10 uA keeps the pin 55 mV below VDD at ss_cold; the pin on the inner diffusions for less input capacitance; to VSS, so VSN never carries the excess
 XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; holds FD at VSS with EN low, when VCP turns the limit off
 
 * gate-line sinks
@@ -64,7 +64,7 @@ XPD2 pd1 ENB pd2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD3 pd2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up precharge
-* While PREB is low, for about 20 us after the bias lines come up, the pin is
+* While PREB is low, for 25 to 45 us after EN rises, the pin is
 * charged from VDD, so a dark pixel does not refill 0.3 pF from its dark level.
 XPR IN PREB VDD VDD sg13_lv_pmos w=0.3u l=10u           ; narrow and long: near the clip current when on, little junction on the pin
 
