@@ -2,7 +2,7 @@ JiaSurroundRow dark pixel bench
 .include ../circuits/surround_row.spice
 
 VDD VDD 0 {vdd}
-XDUT VDD 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
+XDUT VDD 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN SMOOTH RAW surround_row
 
 * photodiodes dark, with no dark current, node 8 steps to {step} at 500 us
 * The step waits 500 us because the dark row starts from a transient operating
@@ -71,6 +71,10 @@ VRANGE RANGE_DRV 0 {vdd}
 RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 {vdd}
 REN EN_DRV EN 1k
+VSMOOTH SMOOTH_DRV 0 0
+RSMOOTH SMOOTH_DRV SMOOTH 1k
+VRAW RAW_DRV 0 0
+RRAW RAW_DRV RAW 1k
 
 .control
 * The echo lines mark each analysis in run.log, so the operating-point notes

@@ -5,7 +5,7 @@ JiaSurroundRow step bench for make bench (INPUT=step)
 .param wide=0 node=1 amp=10n
 
 VDD VDD 0 {vdd}
-XDUT VDD 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
+XDUT VDD 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN SMOOTH RAW surround_row
 
 * photodiodes
 .param top1 = {node == 1 ? amp : 1n}
@@ -86,6 +86,10 @@ VRANGE RANGE_DRV 0 {wide*vdd}
 RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 {vdd}
 REN EN_DRV EN 1k
+VSMOOTH SMOOTH_DRV 0 0
+RSMOOTH SMOOTH_DRV SMOOTH 1k
+VRAW RAW_DRV 0 0
+RRAW RAW_DRV RAW 1k
 
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16)

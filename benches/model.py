@@ -51,7 +51,7 @@ def value(plot, name):
 def bias_lines(env, ibr="IBR", wide="0"):
     return f"""
 VDD VDD 0 {{vdd}}
-XBIAS VDD 0 IBG {ibr} RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB bias_gen
+XBIAS VDD 0 IBG {ibr} RANGE EN SMOOTH RAW VRW VCN VCP VFN VSN VPB ENB PREB VCNC CSTR VCPO PSTRB bias_gen
 IBG VDD IBG 0.5u
 CBG IBG 0 200f
 IBR VDD {ibr} 0.5u
@@ -60,6 +60,8 @@ VRANGE RANGE_DRV 0 {{wide*vdd}}
 RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 {{vdd}}
 REN EN_DRV EN 1k
+VSMOOTH SMOOTH 0 0
+VRAW RAW 0 0
 .param wide={wide}
 """
 
@@ -71,13 +73,13 @@ def pixel_deck(env, node_level, name):
 * input mirror, node held at the diffusor level
 IPD VDD IPH 0
 CPD IPH 0 200f
-XIN IPH IPH N OUT VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XIN IPH IPH N OUT VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 VN N 0 {node_level:.6f}
 VOUT OUT 0 0.6
 
 * output mirror, vertical current drawn from D
 ID D 0 {DARK_VERTICAL:g}
-XOUT D OUTP VCP VDD 0 output_mirror
+XOUT D OUTP VCPO PSTRB VDD 0 output_mirror
 VOUTP OUTP 0 0.6
 
 .control

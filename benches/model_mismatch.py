@@ -140,7 +140,8 @@ def bias_lines():
             "",
             "* range and enable through 1 kOhm",
             "RRANGE RANGE_DRV RANGE 1k",
-            "VEN EN_DRV 0 {vdd}", "REN EN_DRV EN 1k"]
+            "VEN EN_DRV 0 {vdd}", "REN EN_DRV EN 1k",
+            "VSMOOTH SMOOTH 0 0", "VRAW RAW 0 0"]
 
 
 def row_deck(settings):
@@ -170,11 +171,11 @@ def copies_deck(settings, levels, drain_level):
     lines = ["JiaSurroundRow model mismatch, block copies",
              *header_lines(settings), "",
              "VDD VDD 0 {vdd}",
-             "XBIAS VDD 0 IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB bias_gen", "",
+             "XBIAS VDD 0 IBG IBR RANGE EN SMOOTH RAW VRW VCN VCP VFN VSN VPB ENB PREB VCNC CSTR VCPO PSTRB bias_gen", "",
              *bias_lines(), "",
              "* input mirrors, each N pin at the row's node level and OUT at the load level"]
     for k in range(1, PIXEL_COPIES + 1):
-        lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror",
+        lines += [f"XIN{k} IPH{k} IPH{k} NB{k} OC{k} VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror",
                   f"IPD{k} VDD IPH{k} {UNIFORM:g}", f"CPD{k} IPH{k} 0 200f",
                   f"VNB{k} NB{k} 0 {row}", f"VOC{k} OC{k} 0 {LOAD_LEVEL}"]
     # Start each follower drain at VDD, where the current limit holds it below
@@ -183,7 +184,7 @@ def copies_deck(settings, levels, drain_level):
               *(f".nodeset v(xin{k}.fd)={vdd:.6f}" for k in range(1, PIXEL_COPIES + 1))]
     lines += ["", "* output mirrors, each D pin sunk by 10 nA"]
     for k in range(1, PIXEL_COPIES + 1):
-        lines += [f"XOUT{k} DP{k} OP{k} VCP VDD 0 output_mirror",
+        lines += [f"XOUT{k} DP{k} OP{k} VCPO PSTRB VDD 0 output_mirror",
                   f"IDP{k} DP{k} 0 {UNIFORM:g}", f"VOP{k} OP{k} 0 {LOAD_LEVEL}"]
 
     # Step through the points by continuation, one sweep from a single

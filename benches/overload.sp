@@ -3,7 +3,7 @@ JiaSurroundRow overload bench
 
 VDD VDD 0 {vdd}
 VMDD VDD VDDROW 0
-XDUT VDDROW 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
+XDUT VDDROW 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN SMOOTH RAW surround_row
 
 * photodiodes, pixel 8 overdriven and stepping back to 10 nA at 10 us,
 * pixels 7 to 10 and 5 to 12 as bright regions
@@ -70,6 +70,10 @@ VRANGE RANGE_DRV 0 {vdd}
 RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 {vdd}
 REN EN_DRV EN 1k
+VSMOOTH SMOOTH_DRV 0 0
+RSMOOTH SMOOTH_DRV SMOOTH 1k
+VRAW RAW_DRV 0 0
+RRAW RAW_DRV RAW 1k
 
 .param amp=10n near=10n outer=10n background=10n
 

@@ -6,7 +6,7 @@ JiaSurroundRow stability bench
 VDD VDD 0 {vdd}
 
 * bias generator and its lines, as at the top level
-XBIAS VDD 0 IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB bias_gen
+XBIAS VDD 0 IBG IBR RANGE EN SMOOTH RAW VRW VCN VCP VFN VSN VPB ENB PREB VCNC CSTR VCPO PSTRB bias_gen
 IBG VDD IBG 0.5u
 CBG IBG 0 200f
 IBR VDD IBR 0.5u
@@ -15,15 +15,21 @@ VRANGE RANGE_DRV 0 0
 RRANGE RANGE_DRV RANGE 1k
 VEN EN_DRV 0 {vdd}
 REN EN_DRV EN 1k
+VSMOOTH SMOOTH_DRV 0 0
+RSMOOTH SMOOTH_DRV SMOOTH 1k
+VRAW RAW_DRV 0 0
+RRAW RAW_DRV RAW 1k
 CWVCN VCN 0 500f
 CWVFN VFN 0 500f
 CWVSN VSN 0 500f
 CWVPB VPB 0 500f
 CWVCP VCP 0 500f
 CWENB ENB 0 500f
+CWVCNC VCNC 0 500f
+CWCSTR CSTR 0 500f
 
 * input mirror under test, follower gate split from the photodiode node
-XIN IN FG N OUT VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XIN IN FG N OUT VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPD VDD IN {current}
 CPD IN 0 200f
 CWI IN 0 20f
@@ -40,49 +46,49 @@ IPROBE 0 IN DC 0 AC 0
 
 * the other 15 pixels of the row, which load VSN
 * Their photodiode capacitors include the 20 fF pin wire.
-XC2 IC2 IC2 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC2 IC2 IC2 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC2 VDD IC2 {background}
 CPC2 IC2 0 220f
-XC3 IC3 IC3 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC3 IC3 IC3 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC3 VDD IC3 {background}
 CPC3 IC3 0 220f
-XC4 IC4 IC4 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC4 IC4 IC4 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC4 VDD IC4 {background}
 CPC4 IC4 0 220f
-XC5 IC5 IC5 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC5 IC5 IC5 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC5 VDD IC5 {background}
 CPC5 IC5 0 220f
-XC6 IC6 IC6 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC6 IC6 IC6 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC6 VDD IC6 {background}
 CPC6 IC6 0 220f
-XC7 IC7 IC7 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC7 IC7 IC7 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC7 VDD IC7 {background}
 CPC7 IC7 0 220f
-XC8 IC8 IC8 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC8 IC8 IC8 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC8 VDD IC8 {background}
 CPC8 IC8 0 220f
-XC9 IC9 IC9 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC9 IC9 IC9 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC9 VDD IC9 {background}
 CPC9 IC9 0 220f
-XC10 IC10 IC10 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC10 IC10 IC10 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC10 VDD IC10 {background}
 CPC10 IC10 0 220f
-XC11 IC11 IC11 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC11 IC11 IC11 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC11 VDD IC11 {background}
 CPC11 IC11 0 220f
-XC12 IC12 IC12 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC12 IC12 IC12 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC12 VDD IC12 {background}
 CPC12 IC12 0 220f
-XC13 IC13 IC13 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC13 IC13 IC13 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC13 VDD IC13 {background}
 CPC13 IC13 0 220f
-XC14 IC14 IC14 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC14 IC14 IC14 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC14 VDD IC14 {background}
 CPC14 IC14 0 220f
-XC15 IC15 IC15 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC15 IC15 IC15 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC15 VDD IC15 {background}
 CPC15 IC15 0 220f
-XC16 IC16 IC16 NC OC VCN VFN VSN VPB VCP ENB PREB VDD 0 input_mirror
+XC16 IC16 IC16 NC OC VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD 0 input_mirror
 IPC16 VDD IC16 {background}
 CPC16 IC16 0 220f
 VNC NC 0 0.5

@@ -3,7 +3,7 @@ JiaSurroundRow supply bench
 
 VDD VDD 0 {vdd}
 VIP VDD VDDIP 0
-XDUT VDDIP 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN surround_row
+XDUT VDDIP 0 IPH1 IPH2 IPH3 IPH4 IPH5 IPH6 IPH7 IPH8 IPH9 IPH10 IPH11 IPH12 IPH13 IPH14 IPH15 IPH16 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15 OUT16 IBG IBR RANGE EN SMOOTH RAW surround_row
 
 * photodiodes from VDD
 IPD1 VDD IPH1 100n
@@ -67,6 +67,10 @@ CBR IBR 0 200f
 RRANGE VDD RANGE 1k
 VEN EN_DRV 0 PWL(0 0 1u 0 1.01u {vdd} 150u {vdd} 150.01u 0)
 REN EN_DRV EN 1k
+VSMOOTH SMOOTH_DRV 0 0
+RSMOOTH SMOOTH_DRV SMOOTH 1k
+VRAW RAW_DRV 0 0
+RRAW RAW_DRV RAW 1k
 
 .control
 save i(VDD) i(VIP)

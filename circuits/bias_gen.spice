@@ -1,12 +1,24 @@
 * Bias generator
 
-.subckt bias_gen VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB
+.subckt bias_gen VDD VSS IBG IBR RANGE EN SMOOTH RAW VRW VCN VCP VFN VSN VPB ENB PREB VCNC CSTR VCPO PSTRB
 
 * enable and range inverters
 XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRGP RGB RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XRGN RGB RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* mode decode
+* SMOOTH steers copy c to VDD, RAW steers the PMOS copy to VSS, and both high
+* leave OUTn with neither copy
+XSMP SMB SMOOTH VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSMN SMB SMOOTH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRAP RWB RAW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XRAN RWB RAW VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRBP RWD RWB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XRBN RWD RWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPSP PSTRB RWD VDD VDD sg13_lv_pmos w=2u l=0.13u         ; low in RAW
+XPSN PSTRB RWD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * bias pair on level VS; IBG carries VG and IBR carries VR
 XMG IBG IBG VS VSS sg13_lv_nmos w=130u l=10u ng=130    ; array unit finger: Iv = 15 nA puts a node at VS
@@ -40,10 +52,91 @@ XCNB3 VCN VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=2u
 XCPB VCP VFN VSS VSS sg13_lv_nmos w=6u l=1u           ; 300 nA, three times the floor diode; off the VS level, which leaves no headroom at ss_cold
 
+* copy c cascode gate: its own replica of VCN, switched to VSS in SMOOTH
+* VCN and VCP never switch, because they also gate diode a, copy b and every limit.
+XCNR VCNC VCNC VSN VSS sg13_lv_nmos w=0.3u l=0.5u        ; same replica as XCN
+XCNRB1 cnf VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XCNRB2 cnf VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XCNRB3 cnf VPB VDD VDD sg13_lv_pmos w=2u l=2u
+XCNRS VCNC SMOOTH cnf VDD sg13_lv_pmos w=1u l=0.13u     ; cuts the feed in SMOOTH
+XCNRD VCNC SMOOTH VSS VSS sg13_lv_nmos w=1u l=0.13u     ; parks cascode c at VSS
+XOFCC VCNC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* steering cascode gate: a third replica of VCN, switched to VSS unless SMOOTH
+* The steering cascode then holds nc where cascode c held it, so copy c's
+* drain does not have to be discharged by a dark pixel's own current.
+XCSR CSTR CSTR VSN VSS sg13_lv_nmos w=0.3u l=0.5u        ; same replica as XCN
+XCSRB csf VPB VDD VDD sg13_lv_pmos w=6u l=2u             ; 150 nA
+XCSRS CSTR SMB csf VDD sg13_lv_pmos w=1u l=0.13u        ; feeds the replica in SMOOTH
+XCSRD CSTR SMB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; parks the steering cascodes at VSS
+XOFCS CSTR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* PMOS copy cascode gate: its own replica of VCP, switched to VDD in RAW
+XCPR VCPO VCPO VDD VDD sg13_lv_pmos w=0.3u l=2u         ; same replica as XCP
+XCPRB cpf VFN VSS VSS sg13_lv_nmos w=6u l=1u
+XCPRS VCPO RWB cpf VSS sg13_lv_nmos w=1u l=0.13u        ; cuts the sink in RAW
+XCPRU VCPO RWB VDD VDD sg13_lv_pmos w=1u l=0.13u        ; parks the PMOS cascode at VDD
+XOFPO VCPO EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
 * range switch: VRW follows VR in the wide range
-XRWN IBR RANGE VRW VSS sg13_lv_nmos w=2u l=0.13u
-XRWP IBR RGB VRW VDD sg13_lv_pmos w=2u l=0.13u
-XRWD VRW RGB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* The switch closes only after the boost window below, so IBR never has to
+* charge VRW (825 unit fingers of lateral gate) and VR does not sag.
+XRWN IBR SW VRW VSS sg13_lv_nmos w=2u l=0.13u
+XRWP IBR SWB VRW VDD sg13_lv_pmos w=2u l=0.13u
+XSWP1 SWB RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; SWB = not (RANGE and BSTB)
+XSWP2 SWB BSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSWN1 SWB RANGE sw1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSWN2 sw1 BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSWIP SW SWB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSWIN SW SWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSWK SW VSS cap_cmim w=25u l=25u                         ; 1 pF on each switch gate: with sharp edges the transient stopped on a time step too small as the switch closed
+XSWBK SWB VSS cap_cmim w=25u l=25u
+
+* narrow-range level of VRW
+* A follower holds VRW about 0.4 V below VR, where the wide laterals are off,
+* and a diode to VSS pulls it there after a change to narrow.
+XRWF rwf IBR VRW VSS sg13_lv_nmos w=0.3u l=10u           ; long and narrow: a large VGS at tens of nA
+XRWS rwf RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u         ; on in the narrow range only
+XRWD VRW RGB rwk VSS sg13_lv_nmos w=1u l=0.13u
+XRWK rwk rwk VSS VSS sg13_lv_nmos w=1u l=1u              ; strong well above its level, so VRW leaves VR within a few us
+
+* range boost window
+* BSTB is low for 5 to 8 us after RANGE rises, while the boost amplifier
+* drives VRW to VR and the range switch is still open.
+XBC BW VPB VDD VDD sg13_lv_pmos w=0.5u l=2u              ; a quarter of a reference unit
+XBK BW VSS cap_cmim w=10u l=10u                          ; 0.15 pF
+XBR1 BW RGB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; empties BW while RANGE is low
+XBR2 BW ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; and while EN is low
+XBIP BWI BW VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBIN BWI BW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBJP BWJ BWI VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; two more stages sharpen the window's end
+XBJN BWJ BWI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBKP BWK BWJ VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XBKN BWK BWJ VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBNP1 BSTB RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u     ; BSTB = not (RANGE and BWK and EN)
+XBNP2 BSTB BWK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBNP3 BSTB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBNN1 BSTB RANGE bn1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XBNN2 bn1 BWK bn2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XBNN3 bn2 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBSP BST BSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBSN BST BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* boost amplifier, a symmetrical OTA in unity gain from VR to VRW
+* Its output carries four times the 1 uA tail, so VRW slews at about 0.1 V/us.
+XOT ot VFN VSS VSS sg13_lv_nmos w=20u l=1u ng=2         ; 1 uA, ten floor diodes
+XOTS ots BST ot VSS sg13_lv_nmos w=2u l=0.13u
+XO1 o1 IBR ots VSS sg13_lv_nmos w=8u l=2u                ; input pair, 16 um2 each, for about 1 mV of offset
+XO2 o2 VRW ots VSS sg13_lv_nmos w=8u l=2u
+XOP1 o1 o1 VDD VDD sg13_lv_pmos w=8u l=2u                ; wide, so the pair keeps its drain headroom at ss_cold
+XOP2 o2 o2 VDD VDD sg13_lv_pmos w=8u l=2u
+XOP3 VRW o1 VDD VDD sg13_lv_pmos w=32u l=2u ng=4         ; sources 4 I1 into VRW
+XOP4 o4 o2 VDD VDD sg13_lv_pmos w=8u l=2u
+XON4 o4 o4 VSS VSS sg13_lv_nmos w=2u l=8u                ; long, so the sink copy holds its ratio at 0.8 V of drain
+XON5 VRW o4 VSS VSS sg13_lv_nmos w=7.6u l=8u ng=4         ; sinks 4 I2 from VRW, 5% narrow to offset its higher drain voltage
+XOU1 o1 BST VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; hold the amplifier off outside the window
+XOU2 o2 BST VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XOD4 o4 BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up precharge window
 * PREB is low from EN rising until the reference line has charged TW past the

@@ -26,7 +26,7 @@ XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
-.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB PREB VDD VSS
+.subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD VSS
 
 * follower from the photodiode node to the gate line
 XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at the top level; wide and short at 12 um2, so the pin sits low and stays below VDD at the limit
@@ -46,8 +46,8 @@ XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: l
 * dark level
 * A pixel with no light still carries about 0.4 to 0.7 nA from this source, so its input
 * node has a defined level. It adds equally to every pixel and cancels in the output.
-XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=20u           ; two in series: 1/133 of the 50 nA reference unit, 12 um2 so its spread stays small
-XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=20u
+XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=10u           ; two in series: 1/67 of the 50 nA reference unit; dark nodes settle at this current
+XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=10u
 XDKO dk ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u           ; ties dk to the pin with EN low, when VPB turns both devices off and dk would float
 
 * diffusor node with EN low
@@ -74,6 +74,7 @@ XA na G VSN VSS input_stack                            ; diode a, 37 um2
 XB nb G VSN VSS input_stack                            ; copy b, sinks IPHn from the diffusor node
 XBC N VCN nb VSS sg13_lv_nmos w=8u l=0.5u              ; cascode b
 XC nc G VSN VSS input_stack                            ; copy c, sinks IPHn from OUTn
-XCC OUT VCN nc VSS sg13_lv_nmos w=8u l=0.5u            ; cascode c
+XCC OUT VCNC nc VSS sg13_lv_nmos w=8u l=0.5u           ; cascode c, on its own line, parked at VSS in SMOOTH
+XCS VDD CSTR nc VSS sg13_lv_nmos w=8u l=0.5u             ; steers copy c to VDD in SMOOTH and holds nc where cascode c held it
 
 .ends

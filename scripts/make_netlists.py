@@ -60,14 +60,16 @@ def top_netlist():
     lines = ["* Surround row", HEADER,
              "* The leaf blocks (input_mirror, output_mirror, diffusor_array, bias_gen) come from",
              "* their own files, which every bench or signoff supplies.", "",
-             f".subckt surround_row VDD VSS {inputs} {outputs} IBG IBR RANGE EN", ""]
+             f".subckt surround_row VDD VSS {inputs} {outputs} IBG IBR RANGE EN SMOOTH RAW", ""]
 
     lines.append("* bias; the pair is diode-connected, so IBG carries VG and IBR carries VR")
-    lines.append("XBIAS VDD VSS IBG IBR RANGE EN VRW VCN VCP VFN VSN VPB ENB PREB bias_gen")
+    lines.append(("XBIAS VDD VSS IBG IBR RANGE EN SMOOTH RAW VRW VCN VCP VFN VSN VPB ENB PREB "
+                 "VCNC CSTR VCPO PSTRB bias_gen"))
     lines += ["", "* array", f"XARRAY {nodes} {drains} IBG IBR VRW VSS diffusor_array", "", "* pixels"]
     for i in range(1, PIXELS + 1):
-        lines.append(f"XIN{i} IPH{i} IPH{i} N{i} OUT{i} VCN VFN VSN VPB VCP ENB PREB VDD VSS input_mirror")
-        lines.append(f"XOUT{i} D{i} OUT{i} VCP VDD VSS output_mirror")
+        lines.append(f"XIN{i} IPH{i} IPH{i} N{i} OUT{i} VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD VSS "
+                     "input_mirror")
+        lines.append(f"XOUT{i} D{i} OUT{i} VCPO PSTRB VDD VSS output_mirror")
 
     lines += ["", "* estimated wire loads of the routes outside the drawn array"]
     for i in range(1, PIXELS + 1):
@@ -76,7 +78,7 @@ def top_netlist():
         lines.append(f"CWD{i} D{i} VSS {WIRE_DRAIN}f")
         lines.append(f"CWO{i} OUT{i} VSS {WIRE_OUT}f")
     # The gate lines VG (IBG), VR (IBR) and VRW run inside the drawn array, whose extraction carries them.
-    for line in ("VCN", "VCP", "VFN", "VSN", "VPB", "ENB", "PREB"):
+    for line in ("VCN", "VCP", "VFN", "VSN", "VPB", "ENB", "PREB", "VCNC", "CSTR", "VCPO", "PSTRB"):
         lines.append(f"CW{line} {line} VSS {WIRE_LINE}f")
     lines += [".ends", ""]
     return "\n".join(lines)

@@ -189,3 +189,22 @@ def _window(time, start, stop):
 
 def _shaped(values, signals):
     return values[0] if np.ndim(signals) == 1 else values
+
+
+def change_settling(time, signals, start, stop, tolerance, quiet):
+    """Settling time after a change at start, judged on the window up to stop.
+
+    The final value of each signal is its level over the last `quiet` seconds
+    before stop, where every signal must move by less than half the tolerance.
+    """
+    time, waves = _waveforms(time, signals)
+    if not time[0] <= start < stop - quiet <= time[-1]:
+        raise MeasureError(f"window {start:.3g} s to {stop:.3g} s with {quiet:.3g} s of steady level "
+                           "does not fit the waveform")
+    first = int(np.searchsorted(time, start, side="right")) - 1
+    last = int(np.searchsorted(time, stop, side="right"))
+    window_time, window = time[first:last], waves[:, first:last]
+    end = window_time[-1]
+    final = level(window_time, window, end - quiet, end)
+    check_steady(window_time, window, end - quiet, end, tolerance / 2)
+    return settling_time(window_time, window, start, tolerance, final)

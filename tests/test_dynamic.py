@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from surround.dynamic import (MeasureError, capacitance, check_steady, crossing_time, drift,
-                              level, loop_gain, phase_margin, settling_time)
+                              change_settling, level, loop_gain, phase_margin, settling_time)
 
 TIME = np.linspace(0, 100e-6, 20001)
 
@@ -270,3 +270,26 @@ def test_capacitance_refuses_resistive_or_inductive_nodes():
         capacitance(1e5, 2j * np.pi * 1e5 * 1e-3)
     with pytest.raises(MeasureError, match="nan"):
         capacitance(1e5, np.nan + 0j)
+
+
+# settling after a pin change
+
+def test_change_settling_judges_each_window_on_its_own():
+    first = step_response(4e-6, start=10e-6)
+    second = np.where(TIME < 50e-6, 0.0, -0.5 * (1 - np.exp(-(TIME - 50e-6) / 2e-6)))
+    wave = first + second
+    assert change_settling(TIME, wave, 10e-6, 50e-6, 0.01, 8e-6) == pytest.approx(
+        4e-6 * np.log(100), rel=1e-2)
+    assert change_settling(TIME, wave, 50e-6, 100e-6, 0.01, 8e-6) == pytest.approx(
+        2e-6 * np.log(50), rel=1e-2)
+
+
+def test_change_settling_refuses_a_window_still_moving():
+    wave = step_response(20e-6)
+    with pytest.raises(MeasureError, match="moves"):
+        change_settling(TIME, wave, 10e-6, 50e-6, 0.01, 8e-6)
+
+
+def test_change_settling_refuses_a_window_outside_the_waveform():
+    with pytest.raises(MeasureError, match="does not fit"):
+        change_settling(TIME, step_response(2e-6), 90e-6, 120e-6, 0.01, 8e-6)

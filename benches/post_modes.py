@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Output mode bench: smoothed space constant, mode gains and the off copy's leakage."""
+
+import numpy as np
+
+from surround.bench import impulse_inputs, report, run_dir
+from surround.ladder import NODES
+from surround.modes import gain_error_pct, off_copy_pa, smooth_space_constant
+from surround.static import check_currents, check_ranges, load_points
+
+IMPULSE = 10e-9
+LEVELS = {"1n": 1e-9, "10n": 10e-9, "100n": 100e-9}
+CASCODE_C = [f"i(@n.xdut.xin{n}.xcc.nsg13_lv_nmos[ide])" for n in range(1, NODES + 1)]
+CASCODE_P = [f"i(@n.xdut.xout{n}.xpcc.nsg13_lv_pmos[ide])" for n in range(1, NODES + 1)]
+MODES = ("v(smooth)", "v(raw)", "v(vdd)")
+
+# Read the eleven operating points
+points = load_points(run_dir() / "modes.raw", 11, meters=[*CASCODE_C, *CASCODE_P, *MODES])
+narrow_dark, narrow_pulse, wide_dark, wide_pulse, *rest = points
+smooth_levels, raw_dark, raw_levels = rest[:3], rest[3], rest[4:]
+check_ranges(points, [False, False] + [True] * 9)
+check_currents([point.photocurrent for point in points],
+               [0, IMPULSE, 0, IMPULSE] + [NODES * level for level in LEVELS.values()]
+               + [0] + [NODES * level for level in LEVELS.values()])
+
+
+def mode_of(point):
+    half = 0.5 * point.meters["v(vdd)"]
+    return (point.meters["v(smooth)"] > half, point.meters["v(raw)"] > half)
+
+
+expected = [(True, False)] * 7 + [(False, True)] * 4
+found = [mode_of(point) for point in points]
+if found != expected:
+    raise SystemExit(f"mode pins ran as {found}, expected {expected}")
+
+# Fit the smoothed impulse in both ranges
+inputs = impulse_inputs(1, IMPULSE)
+for label, dark, pulse in (("narrow", narrow_dark, narrow_pulse), ("wide", wide_dark, wide_pulse)):
+    fit = smooth_space_constant(dark.outputs, pulse.outputs, inputs)
+    print(f"smooth {label}: alpha {fit.alpha:.3f}, nodes {fit.nodes_used}, rms {fit.residual_rms:.3f}")
+    report(f"smooth_lambda_{label}", fit.space_constant)
+
+# Judge each mode's gain against its all-dark row
+for mode, dark, levels, sign in (("smooth", wide_dark, smooth_levels, -1), ("raw", raw_dark, raw_levels, 1)):
+    print(f"{mode} dark outputs: {' '.join(f'{value * 1e12:.1f}' for value in dark.outputs)} pA")
+    report(f"{mode}_dark_na", float(np.max(np.abs(dark.outputs))) * 1e9)
+    for (label, level), point in zip(LEVELS.items(), levels):
+        error, node = gain_error_pct(point.outputs - dark.outputs, sign * level)
+        print(f"{mode} {label}: largest gain error on OUT{node}")
+        report(f"{mode}_gain_{label}_pct", error)
+
+# Read the switched-off copy's current into each output
+smooth_points = [narrow_dark, narrow_pulse, wide_dark, wide_pulse, *smooth_levels]
+leak_c, where_c = off_copy_pa(smooth_points, CASCODE_C)
+leak_p, where_p = off_copy_pa([raw_dark, *raw_levels], CASCODE_P)
+print(f"off copy c in SMOOTH: {leak_c:.3g} pA on pixel {where_c}; PMOS copy in RAW: {leak_p:.3g} pA on pixel {where_p}")
+report("off_copy_smooth_pa", leak_c)
+report("off_copy_raw_pa", leak_p)
+report("off_copy_pa", max(leak_c, leak_p))
