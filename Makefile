@@ -9,6 +9,7 @@ RUN ?=
 NOISE ?= 0
 MISMATCH ?= 0
 SEED ?= 1
+MODE ?= surround
 SEEDS ?= 20
 CONFIG := signoff/surround_row.toml
 ARRAY_CONFIG := signoff/diffusor_array.toml
@@ -51,7 +52,7 @@ fit: deps
 
 # the row model alone, from the last block run at CORNER
 model: deps
-	$(PYTHON) scripts/model_run.py --range "$(RANGE)" --input "$(INPUT)" --noise "$(NOISE)" --corner "$(CORNER)" --node "$(NODE)" --seed "$(SEED)" --mismatch "$(MISMATCH)"
+	$(PYTHON) scripts/model_run.py --range "$(RANGE)" --input "$(INPUT)" --noise "$(NOISE)" --corner "$(CORNER)" --node "$(NODE)" --seed "$(SEED)" --mismatch "$(MISMATCH)" --mode "$(MODE)"
 
 netlists: venv
 	$(PYTHON) scripts/make_netlists.py

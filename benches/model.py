@@ -2,6 +2,7 @@
 """Model bench: block runs, then the model against the transistors."""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ from surround.bench import (BenchError, SimulationLogError, bench_body, command_
                             pin_outputs, report, run_deck)
 from surround.fit import FitError, fit_space_constant
 from surround.ladder import NODES
-from surround.model import IMPULSE, RANGES, ModelError, Parameters, save_parameters, space_constant
+from surround.model import IMPULSE, RANGES, ModelError, Parameters, Row, save_parameters, space_constant
 from surround.rawfile import RawFileError, read_raw, vector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -179,12 +180,34 @@ def row_impulse(folder, env):
                    + bench_body(IMPULSE_DECK) + control)
     runs = [pin_outputs(p) for p in plots(raw, 4)]
     inputs = impulse_inputs(1, IMPULSE)
-    lambdas = {}
+    lambdas, dark = {}, {}
     for name, (zero, pulse) in zip(RANGES, (runs[0:2], runs[2:4])):
         fit = fit_space_constant(pulse - zero, inputs, 1)
         print(f"transistors, {name}: alpha {fit.alpha:.4f}, nodes {fit.nodes_used}", flush=True)
         lambdas[name] = fit.space_constant
-    return lambdas
+        dark[name] = zero
+    return lambdas, dark
+
+
+# dark output offset
+
+def dark_offsets(parameters, dark_row):
+    """Each range's dark row of the transistors less the model's own, per pixel."""
+    offsets = {}
+    for name in RANGES:
+        row = np.asarray(dark_row[name], dtype=float)
+        if row.shape != (NODES,) or not np.all(np.isfinite(row)):
+            raise BenchError(f"the {name} dark row must be {NODES} finite outputs")
+        offsets[name] = row - Row(replace(parameters, dark_offset=None), name).outputs(np.zeros(NODES))
+    return offsets
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("need a non-empty list of finite values")
+    return float(values[np.argmax(np.abs(values))])
 
 
 # output noise, every input at 10 nA
@@ -277,10 +300,18 @@ def main():
                             gain_b=gains["b"], gain_c=gains["c"], gain_p=gains["p"],
                             dark_current=dark, noise_frequency=frequency, noise_density=density,
                             source=str(folder))
+
+    # transistors' impulse, whose first point in each range is the dark row
+    row, dark_row = row_impulse(folder, env)
+    parameters.dark_offset = dark_offsets(parameters, dark_row)
     save_parameters(parameters, folder / "model_parameters.json")
+    for name in RANGES:
+        offset = parameters.dark_offset[name]
+        print(f"{name} dark offsets (pA): " + " ".join(f"{x * 1e12:.2f}" for x in offset), flush=True)
+        report(f"dark_row_{name}_pa", 1e12 * largest(dark_row[name]))
+        report(f"dark_offset_{name}_pa", 1e12 * largest(offset))
 
     # model against the transistors
-    row = row_impulse(folder, env)
     for name in RANGES:
         model = space_constant(parameters, name)
         print(f"{name}: model lambda {model:.4f}, transistors {row[name]:.4f}", flush=True)

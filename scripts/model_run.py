@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from surround import ladder                                     # noqa: E402
 from surround.bench import impulse_inputs                       # noqa: E402
 from surround.ladder import NODES                               # noqa: E402
-from choices import problems as choice_problems                 # noqa: E402
+from choices import MODES, problems as choice_problems          # noqa: E402
 from surround.model import (BANDWIDTH, IMPULSE, ModelError, Row,  # noqa: E402
                             load_mismatch, load_parameters, noise_rms, space_constant, with_noise)
 
@@ -33,6 +33,7 @@ def arguments():
     parser.add_argument("--node", default="1")
     parser.add_argument("--seed", default="1")
     parser.add_argument("--mismatch", default="0")
+    parser.add_argument("--mode", default="surround")
     parser.add_argument("--parameters", help="a model_parameters.json to use instead of the last block run")
     parser.add_argument("--out", default=str(OWN_RUNS), help="folder for the PNG")
     args = parser.parse_args()
@@ -45,6 +46,8 @@ def arguments():
         problems.append(f"MISMATCH={args.mismatch} is not 0 or 1")
     if not args.seed.isdigit():
         problems.append(f"SEED={args.seed} is not a whole number")
+    if args.noise == "1" and args.mode in MODES and args.mode != "surround":
+        problems.append("NOISE=1 needs MODE=surround, because the .noise densities are of that output")
     if problems:
         sys.exit("make model: " + "; ".join(problems))
     return args
@@ -122,17 +125,27 @@ def main():
         print(f"parameters from {path} (corner {parameters.corner})", flush=True)
 
         # space constant of the 10 nA end-node impulse, and the ladder's for the mean alpha
-        row = Row(parameters, args.range)
+        row = Row(parameters, args.range, mode=args.mode)
         rng = np.random.default_rng(int(args.seed))
         alpha = row.alpha
         print(f"{args.range}: alpha {alpha.min():.4f} to {alpha.max():.4f}, "
               f"lambda {space_constant(parameters, args.range):.4f} nodes fitted, "
               f"{ladder.space_constant(alpha.mean()):.4f} nodes on the infinite ladder", flush=True)
 
+        # dark output offset, which the centre-surround output alone carries
+        if args.mode == "surround" and parameters.dark_offset is None:
+            print("these parameters hold no dark output offset, so none is added", flush=True)
+        elif args.mode == "surround":
+            offset = parameters.offset(args.range)
+            print(f"dark output offset from the block run, {offset.min() * 1e12:.2f} to "
+                  f"{offset.max() * 1e12:.2f} pA", flush=True)
+        else:
+            print(f"{args.mode} output, without the dark output offset", flush=True)
+
         # one seeded draw of the pixel gains and segment alphas
         if args.mismatch == "1":
             sigmas = mismatch_file()
-            row = Row.sampled(parameters, args.range, load_mismatch(sigmas), rng)
+            row = Row.sampled(parameters, args.range, load_mismatch(sigmas), rng, mode=args.mode)
             print(f"mismatch drawn with seed {args.seed} from the sigmas of {sigmas}", flush=True)
 
         # outputs, with the step shown as its change
@@ -163,8 +176,9 @@ def main():
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     name = (f"model-{parameters.corner}-{args.range}-{args.input}"
+            f"{'' if args.mode == 'surround' else '-' + args.mode}"
             f"{'-mismatch' if args.mismatch == '1' else ''}{'-noise' if noisy is not None else ''}.png")
-    title = (f"model, {args.range} range, {args.input} input, corner {parameters.corner}\n"
+    title = (f"model, {args.range} range, {args.mode} output, {args.input} input, corner {parameters.corner}\n"
              f"parameters: {path}")
     plot(folder / name, title, outputs, noisy)
     print(f"wrote {folder / name}")

@@ -10,12 +10,18 @@ alpha_k (u_k - u_k+1), so at every node
 which is the tridiagonal system (diag(v) + alpha L) u = b (I + I_dark).  The
 output mirror copies the vertical current, and the output pin sinks
 
-    OUT_n = c_n (I_n + I_dark) - p_n Iv_n
+    OUT_n = c_n (I_n + I_dark) - p_n Iv_n + D_n      centre-surround
+    OUT_n = c_n (I_n + I_dark)                       RAW high
+    OUT_n = -p_n Iv_n                                SMOOTH high
+
+where D_n is the dark output offset, the transistors' output with no input
+less the model's own.
 
 Each segment's alpha is its width ratio, measured on the array alone with
 VR = VG, times the bias ratio IBR/IBG.  Nominal gains b, c and p, the dark
-current and the output noise densities come from the block runs of the same
-corner; the mismatch sigmas come from the sampled copies at tt.
+current, the dark output offset and the output noise densities come from the
+block runs of the same corner; the mismatch sigmas come from the sampled
+copies at tt.
 """
 
 import json
@@ -31,6 +37,7 @@ from .ladder import NODES
 from .static import spread_pct
 
 RANGES = ("narrow", "wide")
+MODES = ("surround", "smooth", "raw")
 IMPULSE = 10e-9             # the transistors' impulse, on node 1
 UNIFORM = 10e-9             # the fixed-pattern rows' uniform input
 BANDWIDTH = 10e3            # readout bandwidth for the output noise, Hz
@@ -51,10 +58,16 @@ class Parameters:
     dark_current: float      # input-referred dark level of one pixel, A
     noise_frequency: np.ndarray = None   # Hz
     noise_density: dict = None   # range -> 16 x frequencies, A/sqrt(Hz), from .noise
+    dark_offset: dict = None     # range -> 16 dark outputs, transistors less model, A
     source: str = ""         # the block run that made them
 
     def alpha(self, range_name):
         return self.width_ratio[_range(range_name)] * self.bias_ratio
+
+    def offset(self, range_name):
+        if self.dark_offset is None:
+            return np.zeros(NODES)
+        return np.asarray(self.dark_offset[_range(range_name)], dtype=float)
 
 
 @dataclass
@@ -79,6 +92,8 @@ def save_parameters(parameters, path):
         "gains": {"b": parameters.gain_b, "c": parameters.gain_c, "p": parameters.gain_p},
         "dark_current": parameters.dark_current,
     }
+    if parameters.dark_offset is not None:
+        data["dark_offset"] = {name: list(map(float, parameters.dark_offset[name])) for name in RANGES}
     if parameters.noise_frequency is not None:
         data["noise"] = {"frequency": list(map(float, parameters.noise_frequency)),
                          **{name: np.asarray(parameters.noise_density[name]).tolist() for name in RANGES}}
@@ -98,6 +113,12 @@ def load_parameters(path):
             gain_p=_number(data["gains"]["p"], "gain p", positive=True),
             dark_current=_number(data["dark_current"], "dark current"),
             source=str(data.get("source", "")))
+
+        # dark output offset, where the run measured it
+        if "dark_offset" in data:
+            parameters.dark_offset = {
+                name: _array(data["dark_offset"][name], f"{name} dark offset", shape=(NODES,))
+                for name in RANGES}
 
         # noise densities, where the run made them
         if "noise" in data:
@@ -142,11 +163,13 @@ def load_mismatch(path):
 # the row
 
 class Row:
-    """One row in one range, with per-pixel gains and per-segment alpha."""
+    """One row in one range and output mode, with per-pixel gains and per-segment alpha."""
 
-    def __init__(self, parameters, range_name, b=None, c=None, p=None, vertical=None, alpha=None):
+    def __init__(self, parameters, range_name, b=None, c=None, p=None, vertical=None, alpha=None,
+                 mode="surround"):
         self.parameters = parameters
         self.range = _range(range_name)
+        self.mode = _mode(mode)
         self.alpha = parameters.alpha(self.range) if alpha is None else _array(
             alpha, "alpha", shape=(NODES - 1,), positive=True)
         self.b = _pixels(parameters.gain_b if b is None else b, "b")
@@ -155,7 +178,7 @@ class Row:
         self.vertical = _pixels(1.0 if vertical is None else vertical, "vertical")
 
     @classmethod
-    def sampled(cls, parameters, range_name, mismatch, rng):
+    def sampled(cls, parameters, range_name, mismatch, rng, mode="surround"):
         """A row whose gains and alphas are drawn with the measured sigmas."""
         name = _range(range_name)
         z_b, z_other = rng.standard_normal(NODES), rng.standard_normal(NODES)
@@ -166,7 +189,8 @@ class Row:
                    p=parameters.gain_p * (1.0 + mismatch.sigma_p * rng.standard_normal(NODES)),
                    vertical=1.0 + mismatch.sigma_vertical * rng.standard_normal(NODES),
                    alpha=parameters.alpha(name)
-                   * (1.0 + mismatch.sigma_lateral[name] * rng.standard_normal(NODES - 1)))
+                   * (1.0 + mismatch.sigma_lateral[name] * rng.standard_normal(NODES - 1)),
+                   mode=mode)
 
     def vertical_currents(self, inputs):
         # banded form of diag(v) + alpha L
@@ -181,11 +205,24 @@ class Row:
     def outputs(self, inputs):
         """Output pin currents, positive when the pin sinks current from its load."""
         inputs = _inputs(inputs)
-        return self.c * (inputs + self.parameters.dark_current) - self.p * self.vertical_currents(inputs)
+        raw = self.c * (inputs + self.parameters.dark_current)
+        if self.mode == "raw":
+            return raw
+        smooth = -self.p * self.vertical_currents(inputs)
+        if self.mode == "smooth":
+            return smooth
+        return raw + smooth + self.parameters.offset(self.range)
 
     def response(self, inputs):
         """Outputs with the dark row subtracted, as the impulse bench takes them."""
         return self.outputs(inputs) - self.outputs(np.zeros(NODES))
+
+
+def pin_mode(smooth, raw):
+    """The output mode that the SMOOTH and RAW pins select."""
+    if smooth and raw:
+        raise ModelError("SMOOTH and RAW are both high, which selects no mode")
+    return "smooth" if smooth else "raw" if raw else "surround"
 
 
 def space_constant(parameters, range_name):
@@ -230,6 +267,12 @@ def with_noise(outputs, rms, rng):
 def _range(name):
     if name not in RANGES:
         raise ModelError(f"range must be one of {', '.join(RANGES)}, got {name!r}")
+    return name
+
+
+def _mode(name):
+    if name not in MODES:
+        raise ModelError(f"mode must be one of {', '.join(MODES)}, got {name!r}")
     return name
 
 

@@ -108,7 +108,9 @@ Rows not yet met, and every part of the specification not yet built, are listed 
 
 surround/model.py is the row in equations. Pixel n sinks b (In + Idark) from its diffusor node and c (In + Idark) from its output pin. The array solves the tridiagonal system (diag(v) + alpha L) u = b (I + Idark), each vertical carries Iv,n = v,n u,n, and the output pin sinks OUTn = c (In + Idark) - p Iv,n. Each segment's alpha is its width ratio times IBR/IBG, so the model follows the bias ratio that you set and not the transistors' own.
 
-Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 narrow and 15.2 wide at tt, extracted array, in the sign-off run of 08:52 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
+The model has the row's three output modes. With SMOOTH and RAW low the pin carries the centre-surround output above, plus each pixel's dark output offset Dn. With RAW high it sinks c (In + Idark) alone, and with SMOOTH high it sources the smoothed current, OUTn = -p Iv,n. The model refuses both pins high. The dark output offset is the transistors' output with every input at zero less the model's own, and it is added in the centre-surround mode only, because the model knows the transistors' dark row in that mode alone. Note that the transistors' offset shrinks as the input rises, most in the wide range, while the model holds it at every input.
+
+Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 narrow and 15.2 wide at tt, extracted array, in the sign-off run of 08:52 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, the zero-input points of the bench's own impulse run give the dark output offset, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
 
 ## Using it
 
@@ -130,7 +132,7 @@ On a fresh machine `make bench` and `make test` do their own set-up. Like every 
 
 `make bench` runs one operating point or step of the whole row through `signoff sim` into its own folder under runs/. RANGE is narrow or wide, INPUT is impulse, edge, uniform or step, NODE is 1 to 16, CORNER is tt, ss_cold or ff_hot, and VIEW is schematic or extracted (defaults narrow, impulse, 1, tt, schematic). VIEW=extracted needs `make layout` first. Bad parameters stop with a message before anything runs. `make fit RUN=last` fits the newest impulse run, prints lambda and alpha, and writes a PNG of the profile beside it.
 
-`make model` runs the model alone from the parameters of the last model block run at CORNER (the sign-off's, or its own under build/model/, whichever is newer), and makes that block run first if there is none. It prints the outputs and the space constant and writes a PNG to build/model/. INPUT is impulse, edge (2 nA on nodes 1 to 8, 10 nA on nodes 9 to 16), uniform (10 nA) or step (NODE from 1 nA to 10 nA over 1 nA, shown as the change of the outputs, because the model is static). NOISE=1 adds one seeded draw of readout noise in a 10 kHz bandwidth from the .noise densities, SEED sets the draw, and MISMATCH=1 draws the pixel gains and segment alphas from the sigmas of the last sign-off's model_fpn run. Bad parameters or a garbled parameter file stop with a message.
+`make model` runs the model alone from the parameters of the last model block run at CORNER (the sign-off's, or its own under build/model/, whichever is newer), and makes that block run first if there is none. It prints the outputs and the space constant and writes a PNG to build/model/. INPUT is impulse, edge (2 nA on nodes 1 to 8, 10 nA on nodes 9 to 16), uniform (10 nA) or step (NODE from 1 nA to 10 nA over 1 nA, shown as the change of the outputs, because the model is static). NOISE=1 adds one seeded draw of readout noise in a 10 kHz bandwidth from the .noise densities, SEED sets the draw, and MISMATCH=1 draws the pixel gains and segment alphas from the sigmas of the last sign-off's model_fpn run. MODE is surround, smooth or raw (default surround), and NOISE=1 needs MODE=surround, because the .noise densities are those of the centre-surround output. Bad parameters or a garbled parameter file stop with a message.
 
 `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from the last sign-off runs in build/signoff/, the model parameters of those runs and runs/mismatch.txt. It stops when any of them is missing.
 
