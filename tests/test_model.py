@@ -374,3 +374,16 @@ def test_make_model_runs_the_smoothed_output(tmp_path):
                if line.split() and line.split()[0].isdigit()]
     assert np.allclose(outputs, -0.94 * 0.97 * 10.5, rtol=0, atol=1e-4)
     assert list(tmp_path.glob("model-tt-narrow-uniform-smooth.png"))
+
+
+def test_make_model_adds_the_dark_offset(tmp_path):
+    print("make model on a uniform input prints (c - p b)(I + Idark) plus each pixel's dark offset")
+    path = tmp_path / "model_parameters.json"
+    offset = -np.linspace(1e-12, 16e-12, NODES)
+    save_parameters(nominal(**GAINS, dark_offset={"narrow": offset, "wide": np.zeros(NODES)}), path)
+    result = run_model("--parameters", str(path), "--input", "uniform", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "dark output offset from the block run, -16.00 to -1.00 pA" in result.stdout
+    outputs = [float(line.split()[2]) for line in result.stdout.splitlines()
+               if line.split() and line.split()[0].isdigit()]
+    assert np.allclose(outputs, (1.03 - 0.94 * 0.97) * 10.5 + offset * 1e9, rtol=0, atol=1e-4)
