@@ -13,6 +13,8 @@ XRGN RGB RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * leave OUTn with neither copy
 XSMP SMB SMOOTH VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSMN SMB SMOOTH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSDP SMD SMB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSDN SMD SMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRAP RWB RAW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XRAN RWB RAW VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRBP RWD RWB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -58,8 +60,8 @@ XCNR VCNC VCNC VSN VSS sg13_lv_nmos w=0.3u l=0.5u        ; same replica as XCN
 XCNRB1 cnf VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XCNRB2 cnf VPB VDD VDD sg13_lv_pmos w=2u l=2u
 XCNRB3 cnf VPB VDD VDD sg13_lv_pmos w=2u l=2u
-XCNRS VCNC SMOOTH cnf VDD sg13_lv_pmos w=1u l=0.13u     ; cuts the feed in SMOOTH
-XCNRD VCNC SMOOTH VSS VSS sg13_lv_nmos w=1u l=0.13u     ; parks cascode c at VSS
+XCNRS VCNC SMD cnf VDD sg13_lv_pmos w=1u l=0.13u     ; cuts the feed in SMOOTH
+XCNRD VCNC SMD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; parks cascode c at VSS
 XOFCC VCNC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * steering cascode gate: a third replica of VCN, switched to VSS unless SMOOTH
@@ -72,8 +74,8 @@ XCSRD CSTR SMB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; parks the steering cas
 XOFCS CSTR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PMOS copy cascode gate: its own replica of VCP, switched to VDD in RAW
-XCPR VCPO VCPO VDD VDD sg13_lv_pmos w=0.3u l=2u         ; same replica as XCP
-XCPRB cpf VFN VSS VSS sg13_lv_nmos w=6u l=1u
+XCPR VCPO VCPO VDD VDD sg13_lv_pmos w=0.3u l=4u         ; XCP at half its length and half its current, so the same level
+XCPRB cpf VFN VSS VSS sg13_lv_nmos w=3u l=1u             ; 150 nA
 XCPRS VCPO RWB cpf VSS sg13_lv_nmos w=1u l=0.13u        ; cuts the sink in RAW
 XCPRU VCPO RWB VDD VDD sg13_lv_pmos w=1u l=0.13u        ; parks the PMOS cascode at VDD
 XOFPO VCPO EN VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -95,8 +97,7 @@ XSWBK SWB VSS cap_cmim w=25u l=25u
 * narrow-range level of VRW
 * A follower holds VRW about 0.4 V below VR, where the wide laterals are off,
 * and a diode to VSS pulls it there after a change to narrow.
-XRWF rwf IBR VRW VSS sg13_lv_nmos w=0.3u l=10u           ; long and narrow: a large VGS at tens of nA
-XRWS rwf RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u         ; on in the narrow range only
+XRWF VDD IBR VRW VSS sg13_lv_nmos w=0.3u l=10u           ; long and narrow: a large VGS at tens of nA, and a few pA at zero VGS in the wide range
 XRWD VRW RGB rwk VSS sg13_lv_nmos w=1u l=0.13u
 XRWK rwk rwk VSS VSS sg13_lv_nmos w=1u l=1u              ; strong well above its level, so VRW leaves VR within a few us
 
