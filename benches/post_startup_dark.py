@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
-from surround import NODES, last_plot, vector
+from surround import last_plot, vector
 from surround.bench import PIN_VOLTAGES, pin_waveforms, report, run_dir
-from surround.dynamic import check_steady, crossing_time, drift, level, settling_time
+from surround.dynamic import drift, startup_settling
 
 BAND = 80e-12       # settling band around the final outputs
 QUIET = 50e-6       # steady window at the end
@@ -16,8 +16,6 @@ PIN_DRIFT = 1e-3    # largest move of a photodiode pin over the steady window, i
 folder = run_dir()
 transient = last_plot(folder / "startup_dark.raw", "transient")
 time = vector(transient, "time").real
-enable = vector(transient, "v(en)").real
-outputs = pin_waveforms(transient).real
 pins = np.array([vector(transient, name).real for name in PIN_VOLTAGES])
 
 # check the pins have stopped
@@ -32,14 +30,9 @@ if moved[worst] > PIN_DRIFT:
     sys.exit(f"IPH{worst + 1} still moves by {moved[worst] * 1e3:.1f} mV over the last {QUIET * 1e6:g} us, "
              f"more than {PIN_DRIFT * 1e3:g} mV, so the row has not settled by the end of the run")
 
-# final outputs over the steady window
-final = level(time, outputs, end - QUIET, end)
-check_steady(time, outputs, end - QUIET, end, BAND / 2)
-print("final outputs, nA:", " ".join(f"{x * 1e9:.3f}" for x in final), flush=True)
-
-# time from the enable edge
-start = crossing_time(time, enable, 0.5 * (enable[0] + enable[-1]))
-each = [settling_time(time, outputs[n], start, BAND, final[n]) for n in range(NODES)]
-print(f"EN crosses half swing at {start * 1e6:.4f} us")
-print("per output, us:", " ".join(f"{x * 1e6:.1f}" for x in each), flush=True)
-report("time_us", settling_time(time, outputs, start, BAND, final) * 1e6)
+# settling within the band after EN rises
+startup = startup_settling(time, vector(transient, "v(en)").real, pin_waveforms(transient).real, BAND, QUIET)
+print("final outputs, nA:", " ".join(f"{x * 1e9:.3f}" for x in startup.final), flush=True)
+print(f"EN crosses half swing at {startup.enable * 1e6:.4f} us")
+print("per output, us:", " ".join(f"{x * 1e6:.1f}" for x in startup.each), flush=True)
+report("time_us", startup.settled * 1e6)

@@ -15,6 +15,14 @@ class Margin:
     frequency: float
 
 
+@dataclass
+class Startup:
+    final: np.ndarray       # each output's level over the steady window at the end
+    enable: float           # time of EN at half swing
+    each: np.ndarray        # settling time of each output from the enable time
+    settled: float          # settling time of the slowest output
+
+
 def level(time, signals, start, stop):
     """Time average of each signal over start <= t <= stop."""
     time, waves = _waveforms(time, signals)
@@ -66,6 +74,30 @@ def settling_time(time, signals, start, tolerance, final):
             fraction = excess[k] / (excess[k] - excess[k + 1])
             latest = max(latest, t[k] + fraction * (t[k + 1] - t[k]))
     return latest - start
+
+
+def startup_settling(time, enable, outputs, band, quiet):
+    """Time from EN at half swing until every output stays within band of its final level.
+
+    Each final level is the output's average over the last quiet seconds, over
+    which the output must move by at most half the band.
+    """
+    time = np.asarray(time, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError(f"time has shape {time.shape}: need a waveform")
+
+    # final levels over the steady window
+    end = time[-1]
+    final = np.atleast_1d(level(time, outputs, end - quiet, end))
+    check_steady(time, outputs, end - quiet, end, band / 2)
+
+    # settling from the enable edge
+    enable = np.asarray(enable, dtype=float)
+    start = crossing_time(time, enable, 0.5 * (enable[0] + enable[-1]))
+    waves = np.atleast_2d(outputs)
+    each = np.array([settling_time(time, wave, start, band, [value]) for wave, value in zip(waves, final)])
+    return Startup(final=final, enable=start, each=each, settled=settling_time(time, waves, start, band, final))
 
 
 def crossing_time(time, signal, threshold):

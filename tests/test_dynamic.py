@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from surround.dynamic import (MeasureError, capacitance, check_steady, crossing_time, drift,
-                              level, loop_gain, phase_margin, settling_time)
+                              level, loop_gain, phase_margin, settling_time, startup_settling)
 
 TIME = np.linspace(0, 100e-6, 20001)
 
@@ -118,6 +118,52 @@ def test_crossing_refuses_falling_or_missing_edges():
         crossing_time(TIME, 1.0 - TIME / TIME[-1], 0.5)
     with pytest.raises(MeasureError, match="never rises"):
         crossing_time(TIME, np.zeros_like(TIME), 0.5)
+
+
+# start-up
+
+ENABLE = np.clip((TIME - 10e-6) / 10e-9, 0, 1) * 1.2     # EN at half swing at 10.005 us
+
+
+def after_enable(tau, height):
+    return np.where(TIME < 10.005e-6, 0.0, height * (1 - np.exp(-(TIME - 10.005e-6) / tau)))
+
+
+@pytest.mark.parametrize("order", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_startup_known_answer(order):
+    print(f"outputs of 8 nA and -3 nA settling with time constants {order} after EN")
+    outputs = np.array([after_enable(order[0], 8e-9), after_enable(order[1], -3e-9)])
+    startup = startup_settling(TIME, ENABLE, outputs, 0.08e-9, 40e-6)
+    assert startup.enable == pytest.approx(10.005e-6, abs=1e-9)
+    assert startup.final == pytest.approx([8e-9, -3e-9], rel=1e-3)
+    band_of_each = [np.log(8e-9 / 0.08e-9), np.log(3e-9 / 0.08e-9)]
+    assert startup.each == pytest.approx([tau * band for tau, band in zip(order, band_of_each)], rel=1e-3)
+    assert startup.settled == pytest.approx(max(startup.each), rel=1e-9)
+
+
+def test_startup_of_one_output():
+    startup = startup_settling(TIME, ENABLE, after_enable(4e-6, 1.0), 0.01, 40e-6)
+    assert startup.settled == pytest.approx(4e-6 * np.log(100), rel=1e-3)
+    assert startup.final == pytest.approx([1.0], rel=1e-4)
+
+
+def test_startup_refuses_a_row_still_moving():
+    with pytest.raises(MeasureError, match="moves by"):
+        startup_settling(TIME, ENABLE, after_enable(30e-6, 1.0), 0.01, 40e-6)
+
+
+def test_startup_refuses_a_missing_or_garbled_enable():
+    outputs = after_enable(2e-6, 1.0)
+    with pytest.raises(MeasureError, match="already above"):
+        startup_settling(TIME, np.zeros_like(TIME), outputs, 0.01, 40e-6)
+    with pytest.raises(MeasureError, match="already above"):
+        startup_settling(TIME, ENABLE[::-1], outputs, 0.01, 40e-6)
+    with pytest.raises(MeasureError, match="nan or inf"):
+        startup_settling(TIME, np.where(TIME > 50e-6, np.nan, ENABLE), outputs, 0.01, 40e-6)
+    with pytest.raises(MeasureError, match="nan or inf"):
+        startup_settling(TIME, ENABLE, np.where(TIME > 20e-6, np.nan, outputs), 0.01, 40e-6)
+    with pytest.raises(MeasureError, match="need a waveform"):
+        startup_settling([], [], [], 0.01, 40e-6)
 
 
 # loop gain
