@@ -4,12 +4,19 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .bench import impulse_inputs, pin_outputs
+from .bench import impulse_inputs, pin_outputs, pin_waveforms
 from .fit import checked_nodes, fit_space_constant, tracking_error
+from .ladder import NODES
 from .rawfile import RawFileError, read_raw, vector
 
 NOMINAL_ALPHA = {"narrow": 2.25, "wide": 16.0}
 REFERENCE_AMPLITUDE = 10e-9
+
+# probes of the overload and regions benches
+BACKGROUND = 10e-9                                   # every input that is not overdriven
+VSN = "v(xdut.vsn)"
+DIODE_A = "i(@n.xdut.xin8.xac.nsg13_lv_nmos[ids])"   # cascode a of pixel 8, which carries diode a
+CLAMP = "i(@n.xdut.xin8.xcl.nsg13_lv_pmos[ids])"     # clamp branch of pixel 8, schematic pixel
 
 
 class MeasurementError(ValueError):
@@ -53,6 +60,44 @@ def check_currents(measured, expected, rel=1e-3):
     if measured.shape != expected.shape or not np.allclose(measured, expected, rtol=rel, atol=1e-15):
         raise MeasurementError(f"metered currents {measured.tolist()} differ from "
                                f"the planned {expected.tolist()}")
+
+
+def row_inputs(pixels, level, background=BACKGROUND):
+    """The 16 planned inputs: the given pixels at level, every other at the background."""
+    inputs = np.full(NODES, float(background))
+    inputs[np.asarray(list(pixels), dtype=int) - 1] = level
+    return inputs
+
+
+def sweep_points(plot, sources, planned, meters=(), rel=1e-3):
+    """Operating points of a DC sweep by name, each found by its metered input currents.
+
+    sources names the 16 metered inputs in node order, and planned gives the 16
+    planned inputs of each point. Each plan must be carried by one run of
+    consecutive points, of which the last is taken, so that a deck can solve a
+    point a second time from its first solution.
+    """
+    if len(sources) != NODES:
+        raise MeasurementError(f"need {NODES} metered inputs, got {len(sources)}")
+    currents = np.array([vector(plot, name).real for name in sources])
+    outputs = pin_waveforms(plot).real
+    readings = {name: vector(plot, name).real for name in ("v(vdd)", "v(range)", *meters)}
+    points = {}
+    for name, inputs in planned.items():
+        inputs = _values(inputs, f"planned inputs of {name}")
+        if inputs.size != NODES:
+            raise MeasurementError(f"{name} plans {inputs.size} inputs, expected {NODES}")
+        found = np.flatnonzero(np.all(np.isclose(currents, inputs[:, np.newaxis], rtol=rel, atol=1e-15), axis=0))
+        if not found.size:
+            raise MeasurementError(f"no point of the sweep in {plot.plotname!r} carries the inputs of {name}")
+        if np.any(np.diff(found) != 1):
+            raise MeasurementError(f"the inputs of {name} recur apart, at points {found.tolist()} of the sweep "
+                                   f"in {plot.plotname!r}")
+        k = found[-1]
+        meters_at = {meter: float(values[k]) for meter, values in readings.items()}
+        points[name] = OperatingPoint(outputs=outputs[:, k].copy(), photocurrent=float(inputs.sum()),
+                                      wide=bool(meters_at["v(range)"] > 0.5 * meters_at["v(vdd)"]), meters=meters_at)
+    return points
 
 
 def impulse_space_constant(zero, pulse, amplitude, node=1):

@@ -3,11 +3,11 @@
 import numpy as np
 import pytest
 
-from surround import FitError, RawFileError, alpha_for_space_constant, outputs, space_constant
+from surround import FitError, Plot, RawFileError, alpha_for_space_constant, outputs, space_constant
 from surround.static import (MeasurementError, check_currents, check_ranges, containment_pct, expected_alpha,
                              uniform_error_pct,
-                             flatness_pct, impulse_space_constant, load_points, spread_pct,
-                             sum_error_pct, superposition_error_pct, worst_point, worst_tracking_pct)
+                             flatness_pct, impulse_space_constant, load_points, row_inputs, spread_pct,
+                             sum_error_pct, superposition_error_pct, sweep_points, worst_point, worst_tracking_pct)
 
 
 def impulse(node, amplitude=10e-9):
@@ -75,6 +75,83 @@ def test_garbled_raw_refused(tmp_path):
     raw.write_text(raw.read_text().replace("0.00000000000000000e+00", "junk", 1))
     with pytest.raises(RawFileError, match="non-numeric"):
         load_points(raw, 1)
+
+
+# Points of a DC sweep
+
+SOURCES = tuple(f"i(@bpd{n}[i])" for n in range(1, 17))
+
+
+def sweep_plot(inputs, outputs, vsn, wide=True):
+    # The load source carries -OUTn, because OUTn is positive when the pin sinks current.
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    vectors = {name: inputs[:, n] for n, name in enumerate(SOURCES)}
+    vectors.update({f"i(vload{n + 1})": -outputs[:, n] for n in range(16)})
+    vectors.update({"v(vdd)": np.full(len(inputs), 1.2), "v(range)": np.full(len(inputs), 1.2 if wide else 0.0),
+                    "v(xdut.vsn)": np.asarray(vsn, dtype=float)})
+    return Plot(title="static test", plotname="DC transfer characteristic", flags="real", vectors=vectors)
+
+
+def test_row_inputs_known_answer():
+    print("pixels 7 to 10 at 3 uA over a 10 nA row")
+    inputs = row_inputs(range(7, 11), 3e-6)
+    assert inputs[6:10].tolist() == [3e-6] * 4
+    assert np.all(np.delete(inputs, range(6, 10)) == 10e-9)
+    assert np.all(row_inputs([], 1e-6) == 10e-9)
+
+
+def test_sweep_points_found_by_their_currents():
+    print("three points of a sweep, read back by their inputs in another order")
+    inputs = [row_inputs([8], level) for level in (1e-9, 1e-6, 10e-6)]
+    outputs = [np.linspace(-2e-9, 3e-9, 16) * k for k in (1, 2, 3)]
+    plot = sweep_plot(inputs, outputs, [0.130, 0.131, 0.133])
+    points = sweep_points(plot, SOURCES, {"top": row_inputs([8], 10e-6), "low": row_inputs([8], 1e-9)},
+                          ["v(xdut.vsn)"])
+    assert list(points) == ["top", "low"]
+    assert np.allclose(points["top"].outputs, outputs[2], rtol=1e-12, atol=0)
+    assert np.allclose(points["low"].outputs, outputs[0], rtol=1e-12, atol=0)
+    assert points["top"].meters["v(xdut.vsn)"] == 0.133 and points["low"].meters["v(xdut.vsn)"] == 0.130
+    assert points["top"].photocurrent == pytest.approx(15 * 10e-9 + 10e-6)
+    assert points["top"].wide and points["low"].wide
+
+
+def test_sweep_points_keep_a_narrow_range():
+    plot = sweep_plot([row_inputs([], 10e-9)], [np.zeros(16)], [0.13], wide=False)
+    assert not sweep_points(plot, SOURCES, {"row": row_inputs([], 10e-9)})["row"].wide
+
+
+def test_sweep_points_take_the_last_of_a_repeated_point():
+    print("a point solved twice in a row is read from its second solution")
+    inputs = [row_inputs([], 10e-9), row_inputs([8], 1e-6), row_inputs([8], 1e-6), row_inputs([8], 3e-6)]
+    outputs = [np.full(16, value) for value in (0.0, 1e-9, 2e-9, 3e-9)]
+    points = sweep_points(sweep_plot(inputs, outputs, [0.13] * 4), SOURCES, {"point": row_inputs([8], 1e-6)})
+    assert np.all(points["point"].outputs == 2e-9)
+
+
+@pytest.mark.parametrize("planned, message", [
+    (row_inputs([8], 3e-6), "no point"),                 # not on the sweep
+    (row_inputs([8], 0.5e-6), "no point"),               # halved by a slip
+    (row_inputs([], 10e-9), "recur apart"),              # visited twice, apart
+    (row_inputs([8], 1e-6)[:15], "plans 15 inputs"),      # one input short
+    ([np.nan] * 16, "nan"),                               # garbled plan
+])
+def test_sweep_points_off_plan_refused(planned, message):
+    print(f"a planned point the sweep cannot give: {message}")
+    inputs = [row_inputs([], 10e-9), row_inputs([8], 1e-6), row_inputs([], 10e-9)]
+    plot = sweep_plot(inputs, np.zeros((3, 16)), [0.13] * 3)
+    with pytest.raises(MeasurementError, match=message):
+        sweep_points(plot, SOURCES, {"point": planned})
+
+
+def test_sweep_points_missing_vectors_refused():
+    plot = sweep_plot([row_inputs([], 10e-9)], [np.zeros(16)], [0.13])
+    with pytest.raises(RawFileError, match="v\\(iph8\\)"):
+        sweep_points(plot, SOURCES, {"row": row_inputs([], 10e-9)}, ["v(iph8)"])
+    del plot.vectors["i(vload3)"]
+    with pytest.raises(RawFileError, match="vload3"):
+        sweep_points(plot, SOURCES, {"row": row_inputs([], 10e-9)})
+    with pytest.raises(MeasurementError, match="need 16 metered inputs"):
+        sweep_points(plot, SOURCES[:15], {"row": row_inputs([], 10e-9)})
 
 
 # Range and current checks
