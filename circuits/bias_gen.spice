@@ -110,6 +110,7 @@ XBR1 BW RGB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; empties BW while RANG
 XBR2 BW ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; and while EN is low
 XBIP BWI BW VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XBIN BWI BW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBH BW BWI VDD VDD sg13_lv_pmos w=0.3u l=1u               ; pulls BW up once BWI falls, so the window ends in one fast edge
 XBJP BWJ BWI VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; two more stages sharpen the window's end
 XBJN BWJ BWI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XBKP BWK BWJ VDD VDD sg13_lv_pmos w=0.5u l=0.13u
