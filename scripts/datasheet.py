@@ -4,6 +4,7 @@
 import argparse
 import hashlib
 import json
+import math
 import os
 import re
 import sys
@@ -21,7 +22,7 @@ from matplotlib.ticker import NullFormatter
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from corners import RecordError, limit_text, read_printed, read_values  # noqa: E402
+from corners import PRINTED, RecordError, limit_text, read_values  # noqa: E402
 from surround import model  # noqa: E402
 from surround.bench import load_runs, pin_waveforms  # noqa: E402
 from surround.fit import FitError, fit_space_constant  # noqa: E402
@@ -32,6 +33,7 @@ from surround.static import (NOMINAL_ALPHA, MeasurementError, check_ranges,  # n
 
 ROW_CONFIG = "signoff/surround_row.toml"
 ARRAY_CONFIG = "signoff/diffusor_array.toml"
+ROW_NETLIST = "circuits/surround_row.spice"
 BUILD = "build/signoff"
 MODEL_FOLDER = "surround_row/spec/model"
 MODEL_FILE = "model_parameters.json"
@@ -45,14 +47,27 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 NOT_MEASURED = "not measured"
 EXTRACTED_MARK = "* diffusor_array, extracted by Magic"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 SUPPLY_FIGURES = ("ip_on_ua", "ip_off_ua")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 SPICE_NUMBER = re.compile(rf"^({NUMBER})(meg|[fpnumkg])?[a-z]*$", re.I)
 PORTS = (["VDD", "VSS"] + [f"IPH{n}" for n in range(1, NODES + 1)]
-         + [f"OUT{n}" for n in range(1, NODES + 1)] + ["IBG", "IBR", "RANGE", "EN"])
+         + [f"OUT{n}" for n in range(1, NODES + 1)] + ["IBG", "IBR", "RANGE", "EN", "SMOOTH", "RAW"])
 RANGES = ("narrow", "wide")
 PLOT_LIMIT = 100_000
 COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")
+
+# The supply bench prints its figures in the deck's own log
+PRINTED_LOGS = {"supply": "run.log"}
+
+
+@dataclass
+class Source:
+    run: str
+    view: str
+
+    def __str__(self):
+        return f"{self.run}, view {self.view}"
 
 
 @dataclass
@@ -63,6 +78,11 @@ class SignOff:
     started: str
     verdict: str
     inputs: dict
+    table: dict = field(default_factory=dict)       # row description -> cells of table.md
+    values: list = field(default_factory=list)      # rows of values.csv
+    runs: dict = field(default_factory=dict)        # bench -> run name -> folder
+    views: dict = field(default_factory=dict)       # folder -> schematic or extracted
+    printed: dict = field(default_factory=dict)     # (bench, run name) -> log and its figures
 
     @property
     def label(self):
@@ -71,6 +91,48 @@ class SignOff:
     @property
     def short(self):
         return f"{self.name} sign-off"
+
+    def has(self, bench):
+        return bool(self.runs.get(bench))
+
+    def folders(self, bench, corner, samples=None):
+        """The run folders of one bench at one corner, one per sample when sampled."""
+        names = [corner] if not samples else [f"{corner}_sample_{n}" for n in range(1, samples + 1)]
+        found = self.runs.get(bench, {})
+        for name in names:
+            if name not in found:
+                raise RecordError(f"{self.folder / 'spec' / bench / name} is missing: bench {bench} has no run "
+                                  f"at {corner} in the {self.label}")
+        return [found[name] for name in names]
+
+    def view(self, folders, netlist="schematic"):
+        """Which view the runs in `folders` simulated."""
+        views = set()
+        for folder in folders:
+            if self.views[folder] == "schematic":
+                views.add("schematic")
+            elif netlist == "layout":
+                views.add("extracted array")
+            else:
+                views.add("schematic, extracted array")
+        if len(views) != 1:
+            raise RecordError(f"the runs {', '.join(str(f) for f in folders)} mix views: {', '.join(sorted(views))}")
+        return views.pop()
+
+    def source(self, bench, corners):
+        folders = [self.folders(bench, corner)[0] for corner in corners]
+        return Source(f"{self.label}, bench {bench}", self.view(folders))
+
+    def figures(self, bench, corner, names):
+        """Printed figures of one run, refused when one is missing."""
+        folder = self.folders(bench, corner)[0]
+        if (bench, corner) not in self.printed:
+            raise RecordError(f"{folder} has no printed figures: the configuration gives bench {bench} no post")
+        path, found = self.printed[bench, corner]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise RecordError(f"{path} holds no number for {', '.join(missing)}")
+        return {name: found[name] for name in names}
 
 
 @dataclass
@@ -99,6 +161,22 @@ class Datasheet:
 
 # small readers
 
+def number(value, signed=False):
+    """A figure to three significant digits, for example 16.5, 0.0451, 17.0 or 2090."""
+    if not math.isfinite(value):
+        raise RecordError(f"a figure is {value}")
+    sign = "+" if signed else ""
+    if value == 0:
+        return f"{sign}0"
+    rounded = float(f"{value:.2e}")
+    exponent = math.floor(math.log10(abs(rounded)))
+    if exponent < -4 or exponent > 5:
+        return f"{rounded:{sign}.2e}"
+    if exponent >= 4:
+        return f"{rounded:{sign},.0f}"
+    return f"{rounded:{sign}.{max(0, 2 - exponent)}f}"
+
+
 def spice_number(text):
     """A SPICE number with an optional scale suffix, for example 0.5u or 200f."""
     match = SPICE_NUMBER.match(text.strip())
@@ -119,6 +197,10 @@ def relative(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+def joined(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def read_config(path):
     """A signoff configuration with the files it includes, as one table of lists."""
     path = required(path, "the sign-off configuration cannot be read")
@@ -133,9 +215,56 @@ def read_config(path):
     return merged
 
 
-def sign_off(build, name, config):
-    """The last sign-off run of one configuration, with its start and verdict."""
-    folder = required(Path(build) / name, f"run `signoff run {config}` first")
+def read_table(path):
+    """Status of every row of a signoff table.md, by its description."""
+    path = required(path, "the sign-off run wrote no table")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise RecordError(f"{path} is empty")
+    rows = {}
+    for index, line in enumerate(lines, start=1):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if index == 1:
+            if cells != TABLE_HEADER:
+                raise RecordError(f"{path}: header {' | '.join(cells)!r} is not {' | '.join(TABLE_HEADER)!r}")
+            continue
+        if index == 2 and set(line) <= set("|-: "):
+            continue
+        if len(cells) != len(TABLE_HEADER):
+            raise RecordError(f"{path}, line {index}: {len(cells)} cells, expected {len(TABLE_HEADER)}")
+        rows[cells[0]] = dict(zip(TABLE_HEADER, cells))
+    return rows
+
+
+def read_figures(path, names=()):
+    """Figures printed as 'name = number' in a post.log or run.log, refused when a line is garbled."""
+    path = required(path, "the bench printed no figures")
+    figures = {}
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        printed = PRINTED.match(line)
+        if printed and math.isfinite(float(printed.group(2))):
+            figures[printed.group(1)] = float(printed.group(2))
+            continue
+        assigned = ASSIGNED.match(line)
+        if printed or (assigned and not re.fullmatch(NUMBER, assigned.group(2))):
+            name = (printed or assigned).group(1)
+            raise RecordError(f"{path}, line {index}: no number for {name} in {line.strip()!r}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RecordError(f"{path} holds no number for {', '.join(missing)}")
+    return figures
+
+
+def folder_view(folder):
+    """schematic, or extracted when the run simulated Magic's netlist of the array."""
+    cells = required(folder / "cells.spice", "the run does not say which netlists it simulated")
+    text = cells.read_text(errors="replace")
+    return "extracted" if ".subckt diffusor_array" in text.lower() and EXTRACTED_MARK in text else "schematic"
+
+
+def sign_off(build, name, config_path, config):
+    """The last sign-off run of one configuration, with everything the datasheet takes from it."""
+    folder = required(Path(build) / name, f"run `signoff run {config_path}` first")
     marker = required(folder / ".signoff", "the folder was not written by signoff run")
     report = required(folder / "report.json", "the sign-off run did not finish")
     try:
@@ -144,37 +273,27 @@ def sign_off(build, name, config):
     except (json.JSONDecodeError, KeyError, TypeError, ValueError):
         raise RecordError(f"{report} holds no verdict or input list") from None
     started = time.strftime("%Y-%m-%d %H:%M", time.gmtime(marker.stat().st_mtime))
-    return SignOff(name, config, folder, started, verdict, inputs)
+    return read_records(SignOff(name, config_path, folder, started, verdict, inputs), config)
 
 
-def read_table(path):
-    """Status of every row of a signoff table.md, by its description."""
-    path = required(path, "the sign-off run wrote no table")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path} is empty")
-    rows = {}
-    for number, line in enumerate(lines, start=1):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if number == 1:
-            if cells != TABLE_HEADER:
-                raise RecordError(f"{path}: header {' | '.join(cells)!r} is not {' | '.join(TABLE_HEADER)!r}")
-            continue
-        if number == 2 and set(line) <= set("|-: "):
-            continue
-        if len(cells) != len(TABLE_HEADER):
-            raise RecordError(f"{path}, line {number}: {len(cells)} cells, expected {len(TABLE_HEADER)}")
-        rows[cells[0]] = dict(zip(TABLE_HEADER, cells))
-    return rows
+def read_records(run, config):
+    """Table, values, run folders, views and printed figures of one sign-off, each read once."""
+    spec = run.folder / "spec"
+    run.table = read_table(spec / "table.md")
+    run.values = read_values(required(spec / "values.csv", "the sign-off run wrote no values"))
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        run.runs[bench.name] = {folder.name: folder for folder in sorted(bench.iterdir()) if folder.is_dir()}
+    for folders in run.runs.values():
+        for folder in folders.values():
+            run.views[folder] = folder_view(folder)
 
-
-def read_supply_figures(path):
-    """The row's own VDD pin current in uA, enabled and powered down, from a supply run.log."""
-    figures = read_printed(path)
-    missing = [name for name in SUPPLY_FIGURES if name not in figures]
-    if missing:
-        raise RecordError(f"{path} holds no number for {', '.join(missing)}")
-    return {name: figures[name] for name in SUPPLY_FIGURES}
+    # Read the figures of every bench with a post
+    posted = [bench["name"] for bench in config.get("bench", []) if "post" in bench]
+    for bench in posted:
+        log = PRINTED_LOGS.get(bench, "post.log")
+        for name, folder in run.runs.get(bench, {}).items():
+            run.printed[bench, name] = (folder / log, read_figures(folder / log))
+    return run
 
 
 def deck_lines(path):
@@ -213,37 +332,6 @@ def surround_ports(path):
 
 # results table
 
-def run_folders(sign_off_run, bench, corner, samples=None):
-    """The run folders of one bench at one corner, one per sample when sampled."""
-    spec = sign_off_run.folder / "spec" / bench
-    names = [corner] if not samples else [f"{corner}_sample_{n}" for n in range(1, samples + 1)]
-    folders = [spec / name for name in names]
-    for folder in folders:
-        if not folder.is_dir():
-            raise RecordError(f"{folder} is missing: bench {bench} has no run at {corner} "
-                              f"in the {sign_off_run.label}")
-    return folders
-
-
-def bench_view(folders, netlist):
-    """Which views the runs in `folders` simulated."""
-    views = set()
-    for folder in folders:
-        cells = required(folder / "cells.spice", "the run does not say which netlists it simulated")
-        text = cells.read_text(errors="replace")
-        if ".subckt diffusor_array" not in text.lower():
-            views.add("schematic")
-        elif EXTRACTED_MARK not in text:
-            views.add("schematic")
-        elif netlist == "layout":
-            views.add("extracted array")
-        else:
-            views.add("schematic, extracted array")
-    if len(views) != 1:
-        raise RecordError(f"the runs {', '.join(str(f) for f in folders)} mix views: {', '.join(sorted(views))}")
-    return views.pop()
-
-
 def worst(row, values):
     """The value of a sampled row with the least margin to its limit."""
     low, high = row.get("min"), row.get("max")
@@ -259,22 +347,15 @@ def missed_corners(result):
             if (result.low is not None and value < result.low) or (result.high is not None and value > result.high)]
 
 
-def joined(words):
-    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
-
-
-def number(value):
-    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
-
-
-def row_result(row, corners, values, table, sign_off_run):
+def row_result(row, corners, sign_off_run):
     """One line of the results table from the signoff table, values.csv and the run folders."""
     name, about = row["name"], row.get("about", row["name"])
+    table = sign_off_run.table
     if about not in table:
         raise RecordError(f"{sign_off_run.folder / 'spec' / 'table.md'} has no row {name} ({about!r}); "
                           "the sign-off run predates the row or stopped early")
     status = table[about]["Status"]
-    found = [value for value in values if value.row == name]
+    found = [value for value in sign_off_run.values if value.row == name]
     bench = row["figure"].split(".", 1)[0]
     run = f"{sign_off_run.short}, bench {bench}"
     result = Result(name=name, unit=table[about]["Unit"], limit=limit_text(row), cells={}, values={},
@@ -316,35 +397,52 @@ def row_result(row, corners, values, table, sign_off_run):
                 raise RecordError(f"values.csv holds {len(at_corner)} values of {name} at {corner}, expected one")
             result.values[corner] = at_corner[0]
             result.cells[corner] = number(at_corner[0])
-        folders += run_folders(sign_off_run, bench, corner, samples)
+        folders += sign_off_run.folders(bench, corner, samples)
 
     netlists = {value.netlist for value in found}
     if bench in MODEL_BENCHES:
-        result.view = f"model against transistors ({bench_view(folders, 'schematic')})"
+        result.view = f"model against transistors ({sign_off_run.view(folders)})"
     else:
-        result.view = bench_view(folders, "layout" if netlists == {"layout"} else "schematic")
+        result.view = sign_off_run.view(folders, "layout" if netlists == {"layout"} else "schematic")
     return result
 
 
 def results(config, sign_off_run):
-    spec = sign_off_run.folder / "spec"
-    table = read_table(spec / "table.md")
-    values = read_values(required(spec / "values.csv", "the sign-off run wrote no values"))
     corners = [corner["name"] for corner in config["corner"]]
-    return [row_result(row, corners, values, table, sign_off_run) for row in config["spec"]]
+    return [row_result(row, corners, sign_off_run) for row in config["spec"]]
 
 
 def sample_values(sign_off_run, name):
     """Every sample of one sampled row in values.csv, by sample number."""
-    values = read_values(required(sign_off_run.folder / "spec" / "values.csv", "the sign-off run wrote no values"))
     found = {}
-    for value in values:
+    for value in sign_off_run.values:
         match = re.match(r"^\S+ sample (\d+)$", value.where)
         if value.row == name and match:
             found[int(match.group(1))] = value.value
     if not found or sorted(found) != list(range(1, len(found) + 1)):
         raise RecordError(f"values.csv holds samples {sorted(found)} of {name}, expected 1 to N")
     return np.array([found[n] for n in sorted(found)])
+
+
+def bench_figures(run, bench, corners, names):
+    """Printed figures of one bench by corner, at every corner it ran."""
+    ran = [corner for corner in corners if corner in run.runs.get(bench, {})]
+    if run.has(bench) and not ran:
+        raise RecordError(f"bench {bench} of the {run.label} has no run at {joined(corners)}")
+    return {corner: run.figures(bench, corner, names) for corner in ran}
+
+
+def figure_table(rows, printed):
+    """Figures by corner, one line per figure."""
+    corners = list(printed)
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for key, label in rows:
+        lines.append(f"| {label} | " + " | ".join(number(printed[corner][key]) for corner in corners) + " |")
+    return lines
+
+
+def absent(run, bench, what):
+    return f"{what} not in the {run.label}, which has no run of bench {bench}."
 
 
 # plots
@@ -360,8 +458,16 @@ class Plots:
         FigureCanvasAgg(figure)
         return figure, figure.subplots(1, columns)
 
-    def save(self, figure, name, what, run, view):
-        figure.suptitle(f"{what}\n{run}\nview: {view}", fontsize=7)
+    def label(self, axes, xlabel, ylabel=None, grid="major", legend=True, **legend_options):
+        axes.set_xlabel(xlabel)
+        if ylabel:
+            axes.set_ylabel(ylabel)
+        axes.grid(True, which=grid, alpha=0.3)
+        if legend:
+            axes.legend(fontsize=6, **legend_options)
+
+    def save(self, figure, name, what, source):
+        figure.suptitle(f"{what}\n{source.run}\nview: {source.view}", fontsize=7)
         for axes in figure.axes:
             axes.xaxis.label.set_size(8)
             axes.yaxis.label.set_size(8)
@@ -376,6 +482,18 @@ class Plots:
         print(f"datasheet: wrote {relative(path)} ({size / 1000:.0f} kB)", flush=True)
         return f"{self.folder.name}/{name}"
 
+
+def plot_pixel_8(axes, transient):
+    """OUT8 in colour over the other 15 outputs in grey, against time."""
+    seconds = vector(transient, "time").real * 1e6
+    outputs = pin_waveforms(transient).real * 1e9
+    for n in range(NODES):
+        if n != 7:
+            axes.plot(seconds, outputs[n], color="grey", linewidth=0.6, label="other outputs" if n == 0 else None)
+    axes.plot(seconds, outputs[7], color="tab:red", linewidth=1.2, label="OUT8")
+
+
+# figures
 
 def read_models(folder, corners):
     """Model parameters by corner, from the model bench of the sign-off."""
@@ -395,7 +513,7 @@ def impulse_section(sheet, plots, models, model_folder):
     """Profiles of the node 1 impulse, and the dark offset of the zero-input runs."""
     offsets, profiles = {}, {}
     for corner in sheet.corners:
-        folder = run_folders(sheet.row, "impulse", corner)[0]
+        folder = sheet.row.folders("impulse", corner)[0]
         zero_narrow, pulse_narrow, zero_wide, pulse_wide = load_runs(
             required(folder / "impulse.raw", "the impulse bench wrote no raw file"), 4)
         offsets[corner] = {"narrow": zero_narrow, "wide": zero_wide}
@@ -408,7 +526,7 @@ def impulse_section(sheet, plots, models, model_folder):
                 profiles[corner, label] = (inputs, outputs)
         except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
             raise RecordError(f"{folder / 'profiles.json'} cannot be read: {error}") from None
-    view = bench_view([run_folders(sheet.row, "impulse", c)[0] for c in sheet.corners], "schematic")
+    source = sheet.row.source("impulse", sheet.corners)
 
     # Plot each range
     figures = []
@@ -421,19 +539,15 @@ def impulse_section(sheet, plots, models, model_folder):
             vertical = inputs - outputs
             shown = vertical > 0
             axes.semilogy(nodes[shown], vertical[shown] * 1e9, "o-", color=colour, markersize=3,
-                          label=f"{corner}, lambda {fit.space_constant:.3f}")
+                          label=f"{corner}, lambda {number(fit.space_constant)}")
             predicted = inputs - model.Row(models[corner], label).response(inputs)
             lam = model.space_constant(models[corner], label)
             axes.semilogy(nodes, predicted * 1e9, "--", color=colour, linewidth=1,
-                          label=f"{corner} model, lambda {lam:.3f}")
-        axes.set_xlabel("node")
-        axes.set_ylabel("vertical current Iv (nA)")
+                          label=f"{corner} model, lambda {number(lam)}")
+        plots.label(axes, "node", "vertical current Iv (nA)", grid="both")
         axes.set_xticks(nodes)
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=6)
         figures.append(plots.save(figure, f"impulse_{label}.png", f"10 nA impulse on node 1, {label} range",
-                                  f"{sheet.row.label}, bench impulse",
-                                  view + ", dashed lines model"))
+                                  Source(source.run, source.view + ", dashed lines model")))
 
     # Describe the model beside them
     model_text = (f"The dashed lines are the Python model (surround.model) at each corner, with the parameters "
@@ -444,22 +558,22 @@ def impulse_section(sheet, plots, models, model_folder):
         "",
         "A 10 nA photocurrent on IPH1 spreads over the row as the vertical currents Iv,n = In - OUTn, with the "
         "zero-input run subtracted. Its slope on the log scale is -1/lambda, and the legend gives the "
-        f"space constant fitted with the finite 16-node ladder. The figures come from the {sheet.row.label}, "
-        f"bench impulse, at every corner (view {view}). {model_text}",
+        f"space constant fitted with the finite 16-node ladder. The figures come from the {source.run}, "
+        f"at every corner (view {source.view}). {model_text}",
         "",
         f"![impulse, narrow range]({figures[0]}) ![impulse, wide range]({figures[1]})",
         "",
     ]
-    return offsets, view, text
+    return offsets, source, text
 
 
-def dark_offset_section(sheet, offsets, view):
+def dark_offset_section(sheet, offsets, source):
     lines = [
         "## Dark output offset",
         "",
         "With every photocurrent at zero each output should carry no current. The table gives the largest "
         "|OUTn| of the zero-input operating points of the impulse bench, with the output that carries it and "
-        f"its sign ({sheet.row.label}, bench impulse, view {view}).",
+        f"its sign ({source}).",
         "",
         "| Corner | Narrow range (pA) | Wide range (pA) |",
         "|---|---|---|",
@@ -469,17 +583,17 @@ def dark_offset_section(sheet, offsets, view):
         for label in RANGES:
             outputs = offsets[corner][label]
             node = int(np.argmax(np.abs(outputs)))
-            cells.append(f"{outputs[node] * 1e12:+.3g} (OUT{node + 1})")
+            cells.append(f"{number(outputs[node] * 1e12, signed=True)} (OUT{node + 1})")
         lines.append(f"| {corner} | {cells[0]} | {cells[1]} |")
     return lines + [""]
 
 
 def range_section(sheet, plots):
     figure, (narrow_axes, wide_axes) = plots.figure(columns=2)
-    folders = run_folders_all(sheet, "range")
     extent = []
     for colour, corner in zip(COLOURS, sheet.corners):
-        points = load_points(required(folders[corner] / "range.raw", "the range bench wrote no raw file"), 18)
+        folder = sheet.row.folders("range", corner)[0]
+        points = load_points(required(folder / "range.raw", "the range bench wrote no raw file"), 18)
         check_ranges(points, [False] * 9 + [True] * 9)
         extent += [point.outputs for point in points]
         for axes, sweep in ((narrow_axes, points[:9]), (wide_axes, points[9:])):
@@ -488,21 +602,18 @@ def range_section(sheet, plots):
             lambdas = [impulse_space_constant(zero.outputs, pulse.outputs, pulse.photocurrent) for pulse in pulses]
             axes.semilogx(np.array(amplitudes) * 1e9, lambdas, "o-", color=colour, markersize=3, label=corner)
     for axes, label in ((narrow_axes, "narrow"), (wide_axes, "wide")):
-        axes.set_xlabel("impulse on node 1 (nA)")
         axes.set_title(f"{label} range", fontsize=8)
-        axes.grid(True, which="both", alpha=0.3)
-    narrow_axes.set_ylabel("space constant (nodes)")
-    narrow_axes.legend(fontsize=6)
-    view = bench_view(list(folders.values()), "schematic")
-    name = plots.save(figure, "lambda_input.png", "Space constant against input current",
-                      f"{sheet.row.label}, bench range", view)
-    sheet.output_extent = (float(np.min(extent)), float(np.max(extent)), f"{sheet.row.label}, bench range, view {view}")
+        plots.label(axes, "impulse on node 1 (nA)", "space constant (nodes)" if label == "narrow" else None,
+                    grid="both", legend=label == "narrow")
+    source = sheet.row.source("range", sheet.corners)
+    name = plots.save(figure, "lambda_input.png", "Space constant against input current", source)
+    sheet.output_extent = (float(np.min(extent)), float(np.max(extent)), str(source))
     return [
         "### Space constant against input current",
         "",
         "The space constant is fitted to node 1 impulses from 1 nA to 300 nA, each with the zero-input run "
         f"subtracted. The rows flat_narrow and flat_wide take 1 to 100 nA, and the stretch rows add 300 nA "
-        f"({sheet.row.label}, bench range, view {view}).",
+        f"({source}).",
         "",
         f"![space constant against input current]({name})",
         "",
@@ -510,7 +621,7 @@ def range_section(sheet, plots):
 
 
 def ratio_section(sheet, plots):
-    folder = run_folders(sheet.row, "ratio_sweep", "tt")[0]
+    folder = sheet.row.folders("ratio_sweep", "tt")[0]
     meters = ("i(@ibg[current])", "i(@ibr[current])")
     points = load_points(required(folder / "ratio_sweep.raw", "the ratio sweep wrote no raw file"), 20, meters)
     check_ranges(points, [False] * 10 + [True] * 10)
@@ -525,61 +636,47 @@ def ratio_section(sheet, plots):
         axes.loglog(np.array(ratios)[order], np.array(lambdas)[order], "o", color=colour, label=f"{label}, fitted")
         axes.loglog(curve, space_constant(NOMINAL_ALPHA[label] * curve), "-", color=colour, linewidth=1,
                     label=f"{label}, ladder, alpha {NOMINAL_ALPHA[label]:g} IBR/IBG")
-    axes.set_xlabel("IBR / IBG")
-    axes.set_ylabel("space constant (nodes)")
     axes.set_xticks([0.5, 1, 2], labels=["0.5", "1", "2"])
     axes.set_yticks([1, 2, 3, 4, 5], labels=["1", "2", "3", "4", "5"])
     axes.xaxis.set_minor_formatter(NullFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6)
-    view = bench_view([folder], "schematic")
-    name = plots.save(figure, "lambda_ratio.png", "Space constant against bias ratio, tt",
-                      f"{sheet.row.label}, bench ratio_sweep", view)
+    plots.label(axes, "IBR / IBG", "space constant (nodes)", grid="both")
+    source = sheet.row.source("ratio_sweep", ["tt"])
+    name = plots.save(figure, "lambda_ratio.png", "Space constant against bias ratio, tt", source)
     return [
         "### Space constant against bias ratio",
         "",
         "IBR is swept from half to twice IBG (0.5 uA) in both ranges at tt, and a 10 nA node 1 impulse is fitted "
         "at each ratio. The lines are the ladder relation lambda = -1/ln r with r + 1/r = 2 + 1/alpha, where "
         f"alpha is {NOMINAL_ALPHA['narrow']:g} (narrow) or {NOMINAL_ALPHA['wide']:g} (wide) times IBR/IBG. "
-        f"The row ratio_tracking is the largest departure from the line ({sheet.row.label}, bench ratio_sweep, "
-        f"view {view}).",
+        f"The row ratio_tracking is the largest departure from the line ({source}).",
         "",
         f"![space constant against bias ratio]({name})",
         "",
     ]
 
 
-def run_folders_all(sheet, bench):
-    return {corner: run_folders(sheet.row, bench, corner)[0] for corner in sheet.corners}
-
-
 def edge_section(sheet, plots):
-    folders = run_folders_all(sheet, "edge")
     figure, axes = plots.figure()
     nodes = np.arange(1, NODES + 1)
     for colour, corner in zip(COLOURS, sheet.corners):
-        points = load_points(required(folders[corner] / "edge.raw", "the edge bench wrote no raw file"), 2)
+        folder = sheet.row.folders("edge", corner)[0]
+        points = load_points(required(folder / "edge.raw", "the edge bench wrote no raw file"), 2)
         check_ranges(points, [False, True])
         for point, style, label in ((points[0], "o-", "narrow"), (points[1], "s--", "wide")):
             axes.plot(nodes, point.outputs * 1e9, style, color=colour, markersize=3, linewidth=1,
                       label=f"{corner}, {label}")
     axes.axvline(8.5, color="grey", linewidth=0.8)
-    axes.set_xlabel("node")
-    axes.set_ylabel("OUTn (nA)")
+    plots.label(axes, "node", "OUTn (nA)", ncol=2, loc="lower right")
     axes.set_xticks(nodes)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6, ncol=2, loc="lower right")
-    view = bench_view(list(folders.values()), "schematic")
-    name = plots.save(figure, "edge.png", "Edge from 2 nA (nodes 1 to 8) to 10 nA (nodes 9 to 16)",
-                      f"{sheet.row.label}, bench edge", view)
+    source = sheet.row.source("edge", sheet.corners)
+    name = plots.save(figure, "edge.png", "Edge from 2 nA (nodes 1 to 8) to 10 nA (nodes 9 to 16)", source)
     return [
         "### Edge response",
         "",
         "Nodes 1 to 8 receive 2 nA and nodes 9 to 16 receive 10 nA. The outputs are negative on the dark side "
         "and positive on the bright side, largest next to the edge, and fall off over about one space constant. "
-        "The rows edge_balance_narrow and edge_balance_wide judge the sum of the 16 outputs "
-        f"({sheet.row.label}, bench edge, view {view}).",
+        f"The rows edge_balance_narrow and edge_balance_wide judge the sum of the 16 outputs ({source}).",
         "",
         f"![edge response]({name})",
         "",
@@ -587,48 +684,33 @@ def edge_section(sheet, plots):
 
 
 def uniform_section(sheet, plots, limit, lowest):
-    folders = run_folders_all(sheet, "uniform")
     figure, axes = plots.figure()
     for colour, corner in zip(COLOURS, sheet.corners):
-        points = load_points(required(folders[corner] / "uniform.raw", "the uniform bench wrote no raw file"), 4)
+        folder = sheet.row.folders("uniform", corner)[0]
+        points = load_points(required(folder / "uniform.raw", "the uniform bench wrote no raw file"), 4)
         check_ranges(points, [True] * 4)
         levels = np.array([point.photocurrent / NODES for point in points])
         largest = np.array([np.max(np.abs(point.outputs)) for point in points])
         axes.loglog(levels * 1e9, 100 * largest / levels, "o-", color=colour, markersize=3, label=corner)
     axes.axhline(limit, color="black", linestyle=":", linewidth=1, label=f"limit {limit:g}%")
-    axes.set_xlabel("input on every node (nA)")
-    axes.set_ylabel("largest |OUTn| (% of input)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6)
-    view = bench_view(list(folders.values()), "schematic")
-    name = plots.save(figure, "uniform.png", "Uniform field, wide range", f"{sheet.row.label}, bench uniform", view)
+    plots.label(axes, "input on every node (nA)", "largest |OUTn| (% of input)", grid="both")
+    source = sheet.row.source("uniform", sheet.corners)
+    name = plots.save(figure, "uniform.png", "Uniform field, wide range", source)
     return [
         "### Uniform field",
         "",
         "Every input carries the same current, so every output should be zero. The plot gives the largest |OUTn| "
-        f"as a share of the input at 1, 10, 100 and 300 nA in the wide range ({sheet.row.label}, bench uniform, "
-        f"view {view})." + (" The design notes give the cause of the miss at 1 nA and ff_hot in their section "
-                            "Uniform field at 1 nA at ff_hot." if "ff_hot" in missed_corners(lowest) else ""),
+        f"as a share of the input at 1, 10, 100 and 300 nA in the wide range ({source})."
+        + (" The design notes give the cause of the miss at 1 nA and ff_hot in their section "
+           "Uniform field at 1 nA at ff_hot." if "ff_hot" in missed_corners(lowest) else ""),
         "",
         f"![uniform field]({name})",
         "",
     ]
 
 
-def plot_pixel_8(axes, transient):
-    """OUT8 in colour over the other 15 outputs in grey, against time."""
-    seconds = vector(transient, "time").real * 1e6
-    outputs = pin_waveforms(transient).real * 1e9
-    for n in range(NODES):
-        if n != 7:
-            axes.plot(seconds, outputs[n], color="grey", linewidth=0.6, label="other outputs" if n == 0 else None)
-    axes.plot(seconds, outputs[7], color="tab:red", linewidth=1.2, label="OUT8")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("OUTn (nA)")
-
-
 def settling_section(sheet, plots, settled_us):
-    folder = run_folders(sheet.row, "settling", "ss_cold")[0]
+    folder = sheet.row.folders("settling", "ss_cold")[0]
     deck = folder / "run.sp"
     step = step_time(deck_lines(deck), "IPD8", deck)
     plots_in_raw = read_raw(required(folder / "settling.raw", "the settling bench wrote no raw file"))
@@ -639,34 +721,33 @@ def settling_section(sheet, plots, settled_us):
     plot_pixel_8(axes, transient[0])
     axes.axvline(step * 1e6, color="black", linestyle=":", linewidth=0.8, label="step")
     axes.axvline((step + settled_us * 1e-6) * 1e6, color="tab:blue", linestyle="--", linewidth=0.8,
-                 label=f"settled, {settled_us:.2f} us")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6)
-    view = bench_view([folder], "schematic")
-    name = plots.save(figure, "settling.png", "Node 8 stepped from 1 nA to 10 nA, wide range, ss_cold",
-                      f"{sheet.row.label}, bench settling", view)
+                 label=f"settled, {number(settled_us)} us")
+    plots.label(axes, "time (us)", "OUTn (nA)")
+    source = sheet.row.source("settling", ["ss_cold"])
+    name = plots.save(figure, "settling.png", "Node 8 stepped from 1 nA to 10 nA, wide range, ss_cold", source)
     return [
         "### Settling",
         "",
         f"Node 8 steps from 1 nA to 10 nA at {step * 1e6:g} us over a uniform 1 nA background, in the wide range "
         "at ss_cold. Every output is within 1% of the stepped pixel's final change after "
-        f"{settled_us:.2f} us, the figure of the settling row ({sheet.row.label}, bench settling, view {view}).",
+        f"{number(settled_us)} us, the figure of the settling row ({source}).",
         "",
         f"![settling]({name})",
         "",
     ]
 
 
+# key, label, and whether the figure belongs to the flooded row
 OVERLOAD_FIGURES = (
-    ("clip_na", "clip level, diode a with pixel 8 at 10 uA (nA)"),
-    ("pin_10u_v", "pin of pixel 8 at 10 uA (V)"),
-    ("vsn_shift_mv", "move of VSN, pixel 8 at 10 uA against 10 nA (mV)"),
-    ("recovery_us", "recovery to within 0.1 nA after the step back to 10 nA (us)"),
-    ("idd_row_ua", "VDD pin of the row, every input at 10 nA (uA)"),
-    ("idd_one_ua", "VDD pin of the row, pixel 8 at 10 uA (uA)"),
-    ("idd_all_ua", "VDD pin of the row, every input at 10 uA (uA)"),
-    ("pin_all_v", "highest pin of pixels 1, 8 and 16, every input at 10 uA (V)"),
-    ("vsn_all_v", "VSN, every input at 10 uA (V)"),
+    ("clip_na", "clip level, diode a with pixel 8 at 10 uA (nA)", False),
+    ("pin_10u_v", "pin of pixel 8 at 10 uA (V)", False),
+    ("vsn_shift_mv", "move of VSN, pixel 8 at 10 uA against 10 nA (mV)", False),
+    ("recovery_us", "recovery to within 0.1 nA after the step back to 10 nA (us)", False),
+    ("idd_row_ua", "VDD pin of the row, every input at 10 nA (uA)", False),
+    ("idd_one_ua", "VDD pin of the row, pixel 8 at 10 uA (uA)", False),
+    ("idd_all_ua", "VDD pin of the row, every input at 10 uA (uA)", True),
+    ("pin_all_v", "highest pin of pixels 1, 8 and 16, every input at 10 uA (V)", True),
+    ("vsn_all_v", "VSN, every input at 10 uA (V)", True),
 )
 
 BRIGHT_POINTS = (
@@ -681,48 +762,59 @@ BRIGHT_POINTS = (
 BRIGHT_FIGURES = ("vsn_v", "pin_v", "idd_ua", "out_na")
 
 
+def overload_figures(sheet):
+    """Overload figures by corner, with the region and flood ones from bench regions when the sign-off has it."""
+    regions = "regions" if sheet.row.has("regions") else "overload"
+    pixel = [key for key, _, flooded in OVERLOAD_FIGURES if not flooded]
+    bright = [key for key, _, flooded in OVERLOAD_FIGURES if flooded]
+    bright += [f"{point}_{figure}" for point, _ in BRIGHT_POINTS for figure in BRIGHT_FIGURES]
+    printed = {}
+    for corner in sheet.corners:
+        printed[corner] = sheet.row.figures("overload", corner, pixel)
+        printed[corner].update(sheet.row.figures(regions, corner, bright))
+    return printed, regions
+
+
 def overload_section(sheet, plots):
-    folders = run_folders_all(sheet, "overload")
-    printed = {corner: read_printed(folder / "post.log") for corner, folder in folders.items()}
-    for corner, figures in printed.items():
-        wanted = [name for name, _ in OVERLOAD_FIGURES]
-        wanted += [f"{point}_{figure}" for point, _ in BRIGHT_POINTS for figure in BRIGHT_FIGURES]
-        missing = [name for name in wanted if name not in figures]
-        if missing:
-            raise RecordError(f"{folders[corner] / 'post.log'} holds no number for {', '.join(missing)}")
-    view = bench_view(list(folders.values()), "schematic")
+    printed, regions = overload_figures(sheet)
+    source = sheet.row.source("overload", sheet.corners)
 
     # Plot the step back at the slow corner
-    folder = folders["ss_cold"]
+    folder = sheet.row.folders("overload", "ss_cold")[0]
     transient = last_plot(required(folder / "overload.raw", "the overload bench wrote no raw file"), "transient")
     figure, axes = plots.figure()
     plot_pixel_8(axes, transient)
     axes.set_yscale("symlog", linthresh=1)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6)
+    plots.label(axes, "time (us)", "OUTn (nA)")
     name = plots.save(figure, "overload.png", "Pixel 8 from 10 uA back to 10 nA at 10 us, wide range, ss_cold",
-                      f"{sheet.row.label}, bench overload", view)
+                      source)
 
+    # Name the bench of the regions when it is not the overload bench
+    if regions == "overload":
+        benches = ("The bench drives pixel 8 at 10 nA, 1, 3 and 10 uA over a 10 nA row in the wide range, then "
+                   "bright regions and a flooded row, and then steps pixel 8 from 10 uA back to 10 nA "
+                   f"({source}).")
+        same_run = "from the same run"
+    else:
+        benches = ("Bench overload drives pixel 8 at 10 nA, 1, 3 and 10 uA over a 10 nA row in the wide range and "
+                   f"then steps pixel 8 from 10 uA back to 10 nA ({source}). Bench regions drives bright regions "
+                   f"and a flooded row ({sheet.row.source(regions, sheet.corners)}).")
+        same_run = "from bench regions"
     lines = [
         "### Overload",
         "",
         "Each pixel limits the current of its input follower, so its input clips a little above the top of the "
         "input range (the clip level below), and a clamp from the pin to VSS takes the rest of the photocurrent "
-        "once the limit is reached. The bench drives pixel 8 at 10 nA, 1, 3 and 10 uA over a 10 nA row in the "
-        "wide range, then bright regions and a flooded row, and then steps pixel 8 from 10 uA back to 10 nA "
-        f"({sheet.row.label}, bench overload, view {view}). The overload, region and flood rows of the results "
+        f"once the limit is reached. {benches} The overload, region and flood rows of the results "
         "table judge the pin, VSN, the other outputs, the clamp's own current and the recovery.",
         "",
-        "| Figure | " + " | ".join(sheet.corners) + " |",
-        "|---|" + "---|" * len(sheet.corners),
     ]
-    for key, label in OVERLOAD_FIGURES:
-        lines.append(f"| {label} | " + " | ".join(number(printed[corner][key]) for corner in sheet.corners) + " |")
+    lines += figure_table([(key, label) for key, label, _ in OVERLOAD_FIGURES], printed)
     lines += [
         "",
         "A bright region or a flooded row clips every pixel in it. Each clipped pixel sends its limited follower "
         "current and its three mirror copies into VSN, whose sink holds it for all 16 pixels, and a flooded row "
-        "reads as a uniform field. The table gives each point over a 10 nA row, wide range, from the same run: "
+        f"reads as a uniform field. The table gives each point over a 10 nA row, wide range, {same_run}: "
         "VSN, the highest of the 16 pins, the current of the row's own VDD pin, and the largest output.",
         "",
         "| Point | Corner | VSN (V) | Highest pin (V) | VDD pin (uA) | Largest output (nA) |",
@@ -766,19 +858,16 @@ def fpn_section(plots, path, limit, signed_off):
     axes.hist([samples[:, 0], samples[:, 1]], bins=bins, color=[COLOURS[0], COLOURS[2]],
               label=["narrow", "wide"])
     axes.axvline(limit, color="black", linestyle=":", linewidth=1, label=f"limit {limit:g}%")
-    axes.set_xlabel("one-sigma spread of the 16 outputs (% of input)")
-    axes.set_ylabel("samples")
-    axes.legend(fontsize=6)
-    axes.grid(True, alpha=0.3)
+    plots.label(axes, "one-sigma spread of the 16 outputs (% of input)", "samples")
     name = plots.save(figure, "fixed_pattern.png", f"Fixed pattern at a uniform 10 nA, {len(samples)} samples, tt",
-                      run, view)
+                      Source(run, view))
     return [
         "### Fixed pattern",
         "",
         f"Each of {len(samples)} fixed-seed mismatch samples at tt gives the one-sigma spread of the 16 outputs at "
-        f"a uniform 10 nA input, untrimmed. The worst sample is {samples[:, 0].max():.2f}% (narrow) and "
-        f"{samples[:, 1].max():.2f}% (wide), and the mean is {samples[:, 0].mean():.2f}% and "
-        f"{samples[:, 1].mean():.2f}%. The record is {relative(path)}, made by {run} (view {view})." + shared,
+        f"a uniform 10 nA input, untrimmed. The worst sample is {number(samples[:, 0].max())}% (narrow) and "
+        f"{number(samples[:, 1].max())}% (wide), and the mean is {number(samples[:, 0].mean())}% and "
+        f"{number(samples[:, 1].mean())}%. The record is {relative(path)}, made by {run} (view {view})." + shared,
         "",
         f"![fixed pattern]({name})",
         "",
@@ -804,13 +893,119 @@ def layout_section(sheet, markdown_path):
     return [
         "### Layout",
         "",
-        f"The drawn core is the diffusor array, {width:g} um by {height:g} um ({width * height:,.0f} um2), with a "
-        "dummy tile at each end. The picture shows its left end, as drawn by `make layout`. The "
-        f"{sheet.array.label}, which runs the kit's DRC and LVS on this GDS, ended {sheet.array.verdict}.",
+        f"The drawn core is the diffusor array, {number(width)} um by {number(height)} um "
+        f"({number(width * height)} um2), with a dummy tile at each end. The picture shows its left end, as drawn "
+        f"by `make layout`. The {sheet.array.label}, which runs the kit's DRC and LVS on this GDS, ended "
+        f"{sheet.array.verdict}.",
         "",
         f"![diffusor array layout, left end]({link.as_posix()})",
         "",
     ]
+
+
+# output modes
+
+# mode, SMOOTH, RAW, what OUTn carries, its sign
+MODES = (
+    ("centre-surround", "low", "low", "c IPHn - p Iv,n", "positive for a pixel above its local average"),
+    ("smoothed", "high", "low", "p Iv,n, sourced by the pin", "negative"),
+    ("raw", "low", "high", "c IPHn, sunk by the pin", "positive"),
+)
+
+MODE_FIGURES = (
+    ("smooth_dark_na", "smoothed, largest dark output (nA)"),
+    ("smooth_gain_1n_pct", "smoothed, largest gain error at 1 nA (%)"),
+    ("smooth_gain_10n_pct", "smoothed, largest gain error at 10 nA (%)"),
+    ("smooth_gain_100n_pct", "smoothed, largest gain error at 100 nA (%)"),
+    ("raw_dark_na", "raw, largest dark output (nA)"),
+    ("raw_gain_1n_pct", "raw, largest gain error at 1 nA (%)"),
+    ("raw_gain_10n_pct", "raw, largest gain error at 10 nA (%)"),
+    ("raw_gain_100n_pct", "raw, largest gain error at 100 nA (%)"),
+    ("off_copy_pa", "current of the copy that is switched off (pA)"),
+)
+
+PIN_CHANGES = (
+    ("smooth_on_us", "SMOOTH rises (us)"),
+    ("smooth_off_us", "SMOOTH falls (us)"),
+    ("raw_on_us", "RAW rises (us)"),
+    ("raw_off_us", "RAW falls (us)"),
+    ("wide_us", "RANGE rises, narrow to wide (us)"),
+    ("narrow_us", "RANGE falls, wide to narrow (us)"),
+    ("clamp_peak_na", "peak clamp current over the changes (nA)"),
+)
+
+SMOOTH_LAMBDAS = {"narrow": "smooth_lambda_narrow", "wide": "smooth_lambda_wide"}
+
+
+def mode_section(sheet):
+    lines = [
+        "## Output modes",
+        "",
+        "SMOOTH and RAW select what each output pin carries. With both low the row gives the centre-surround "
+        "output above, and its dark offset is given under Dark output offset. SMOOTH and RAW must not both be "
+        "high.",
+        "",
+        "| Mode | SMOOTH | RAW | OUTn | Sign of OUTn |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {' | '.join(mode)} |" for mode in MODES]
+    lines.append("")
+    printed = bench_figures(sheet.row, "modes", sheet.corners, [key for key, _ in MODE_FIGURES])
+    if not printed:
+        return lines + [absent(sheet.row, "modes", "The dark outputs and gain errors of the smoothed and raw "
+                                                   "modes are"), ""]
+    source = sheet.row.source("modes", list(printed))
+    lines += [
+        "The table gives, for the smoothed and raw modes, the largest dark output and the largest gain error "
+        "over the 16 outputs at 1, 10 and 100 nA, and the current of the copy that is switched off "
+        f"({source}).",
+        "",
+    ]
+    return lines + figure_table(MODE_FIGURES, printed) + [""]
+
+
+def pin_change_section(sheet):
+    lines = ["### Pin changes", ""]
+    printed = bench_figures(sheet.row, "pin_change", sheet.corners, [key for key, _ in PIN_CHANGES])
+    if not printed:
+        return lines + [absent(sheet.row, "pin_change", "The settling times after a change of SMOOTH, RAW or "
+                                                         "RANGE are"), ""]
+    source = sheet.row.source("pin_change", list(printed))
+    lines += [
+        "The table gives the time the outputs take to settle after each change of SMOOTH, RAW and RANGE, and the "
+        f"peak clamp current over the changes ({source}).",
+        "",
+    ]
+    return lines + figure_table(PIN_CHANGES, printed) + [""]
+
+
+def smoothed_impulse_section(sheet):
+    lines = ["### Smoothed impulse", ""]
+    printed = bench_figures(sheet.row, "modes", sheet.corners, list(SMOOTH_LAMBDAS.values()))
+    if not printed:
+        return lines + [absent(sheet.row, "modes", "The space constants of the smoothed output are"), ""]
+
+    # Set the impulse rows beside them
+    by_name = {result.name: result for result in sheet.results}
+    for label in RANGES:
+        result = by_name.get(f"lambda_{label}")
+        lacking = [corner for corner in printed if result is None or corner not in result.values]
+        if lacking:
+            raise RecordError(f"the results hold no lambda_{label} at {joined(lacking)}")
+        for corner in printed:
+            printed[corner][f"lambda_{label}"] = result.values[corner]
+    rows = []
+    for label in RANGES:
+        rows += [(f"lambda_{label}", f"{label}, centre-surround (nodes)"),
+                 (SMOOTH_LAMBDAS[label], f"{label}, smoothed (nodes)")]
+    corners = list(printed)
+    lines += [
+        "The table sets the space constant of the smoothed output beside the rows lambda_narrow and lambda_wide "
+        f"of the centre-surround output ({sheet.row.source('impulse', corners)}, and "
+        f"{sheet.row.source('modes', corners)}).",
+        "",
+    ]
+    return lines + figure_table(rows, printed) + [""]
 
 
 # document
@@ -828,13 +1023,15 @@ def pin_section(ports, corners, load, bias, extent):
         "positive supply |",
         "| VSS | supply | 0 V | ground and substrate |",
         "| IPH1 to IPH16 | input | 0 to 300 nA | photocurrent sourced into the pin, one per pixel |",
-        f"| OUT1 to OUT16 | output | {extent[0] * 1e9:.3g} to {extent[1] * 1e9:+.3g} nA | centre-surround "
-        f"current of each pixel into a load held at {load:g} V |",
+        f"| OUT1 to OUT16 | output | {number(extent[0] * 1e9)} to {number(extent[1] * 1e9, signed=True)} nA | "
+        f"centre-surround current of each pixel into a load held at {load:g} V |",
         f"| IBG | input | {bias * 1e6:g} uA | vertical bias current sourced into the pin |",
         f"| IBR | input | {bias * 1e6:g} uA | lateral bias current sourced into the pin, whose ratio to IBG sets "
         "the space constant |",
         "| RANGE | input | VSS or VDD | low selects the narrow range, high the wide range |",
         "| EN | input | VSS or VDD | high runs the row, low powers it down and sinks each photocurrent to VSS |",
+        "| SMOOTH | input | VSS or VDD | high makes OUTn source the smoothed current p Iv,n |",
+        "| RAW | input | VSS or VDD | high makes OUTn sink the raw copy c IPHn |",
         "",
         f"The output range is the lowest and highest OUTn over the range bench's node 1 impulses from 0 to 300 nA "
         f"at every corner ({extent[2]}).",
@@ -918,11 +1115,12 @@ def results_section(sheet, corner_names):
     return lines + [""]
 
 
-def supply_section(sheet, figures):
+def supply_section(sheet):
     enabled = [result for result in sheet.results if result.name == "supply_current"]
     if not enabled or "tt" not in enabled[0].cells:
         raise RecordError("the results hold no supply_current row at tt")
     view, run = enabled[0].view, enabled[0].run
+    figures = sheet.row.figures("supply", "tt", SUPPLY_FIGURES)
 
     lines = [
         "## Supply current",
@@ -936,8 +1134,8 @@ def supply_section(sheet, figures):
         "| Condition | Current | Corner | View | Run |",
         "|---|---|---|---|---|",
         f"| EN high, testbench VDD source | {enabled[0].cells['tt']} uA | tt | {view} | {run} |",
-        f"| EN high, VDD pin of the row | {figures['ip_on_ua']:.4g} uA | tt | {view} | {run} |",
-        f"| EN low, VDD pin of the row | {figures['ip_off_ua']:.4g} uA | tt | {view} | {run} |",
+        f"| EN high, VDD pin of the row | {number(figures['ip_on_ua'])} uA | tt | {view} | {run} |",
+        f"| EN low, VDD pin of the row | {number(figures['ip_off_ua'])} uA | tt | {view} | {run} |",
         "",
         "The powered-down figure is the mean of the last 50 us of 150 us with EN low, and it still "
         "moved by a few percent between the two halves of that window.",
@@ -972,19 +1170,23 @@ def build(args):
     build_folder = Path(args.build)
     row_config, array_config = read_config(ROOT / ROW_CONFIG), read_config(ROOT / ARRAY_CONFIG)
     corners = [corner["name"] for corner in row_config["corner"]]
-    sheet = Datasheet(corners=corners,
-                      row=sign_off(build_folder, "surround_row", ROW_CONFIG),
-                      array=sign_off(build_folder, "diffusor_array", ARRAY_CONFIG))
-    print(f"datasheet: reading the {sheet.row.label} and the {sheet.array.label}", flush=True)
 
-    # Read the results of both configurations
+    # Read both sign-offs once
+    print(f"datasheet: reading the sign-off runs in {relative(build_folder)}", flush=True)
+    sheet = Datasheet(corners=corners,
+                      row=sign_off(build_folder, "surround_row", ROW_CONFIG, row_config),
+                      array=sign_off(build_folder, "diffusor_array", ARRAY_CONFIG, array_config))
+    for run in (sheet.row, sheet.array):
+        folders = sum(len(names) for names in run.runs.values())
+        print(f"datasheet: {run.label}, {len(run.values)} values, {folders} run folders, "
+              f"{len(run.printed)} printed logs", flush=True)
     sheet.results = results(row_config, sheet.row) + results(array_config, sheet.array)
     print(f"datasheet: {len(sheet.results)} rows", flush=True)
     by_name = {result.name: result for result in sheet.results}
     limits = {row["name"]: row for row in row_config["spec"]}
 
     # Take the bench conditions from the impulse deck
-    deck = run_folders(sheet.row, "impulse", "tt")[0] / "run.sp"
+    deck = sheet.row.folders("impulse", "tt")[0] / "run.sp"
     lines = deck_lines(deck)
     loads = {deck_value(lines, f"VLOAD{n}", deck) for n in range(1, NODES + 1)}
     if len(loads) != 1:
@@ -997,13 +1199,7 @@ def build(args):
     drive = deck_value(lines, "RRANGE", deck)
     if deck_value(lines, "REN", deck) != drive:
         raise RecordError(f"{deck}: RANGE and EN are driven through different resistors")
-    ports = surround_ports(ROOT / "circuits/surround_row.spice")
-
-    # Read the row's own supply current
-    supply_log = run_folders(sheet.row, "supply", "tt")[0] / "run.log"
-    supply_figures = read_supply_figures(supply_log)
-    print("datasheet: row supply current " + ", ".join(f"{name} {value:g} uA" for name, value in supply_figures.items()),
-          flush=True)
+    ports = surround_ports(ROOT / ROW_NETLIST)
 
     # Load the model parameters
     model_folder = Path(args.model_parameters or build_folder / MODEL_FOLDER)
@@ -1013,9 +1209,10 @@ def build(args):
     # Draw the plots
     out = Path(args.out)
     plots = Plots(out.parent / out.stem)
-    offsets, impulse_view, impulse_text = impulse_section(sheet, plots, models, model_folder)
+    offsets, impulse_source, impulse_text = impulse_section(sheet, plots, models, model_folder)
     settled = by_name["settling"].values["ss_cold"]
-    figures = (impulse_text + range_section(sheet, plots) + ratio_section(sheet, plots) + edge_section(sheet, plots)
+    figures = (impulse_text + smoothed_impulse_section(sheet) + range_section(sheet, plots)
+               + ratio_section(sheet, plots) + edge_section(sheet, plots)
                + uniform_section(sheet, plots, limits["uniform_1n"]["max"], by_name["uniform_1n"])
                + settling_section(sheet, plots, settled)
                + overload_section(sheet, plots)
@@ -1033,10 +1230,11 @@ def build(args):
     ]
     text += design_section()
     text += pin_section(ports, row_config["corner"], load, bias, sheet.output_extent)
+    text += mode_section(sheet) + pin_change_section(sheet)
     text += conditions_section(row_config["corner"], load, bias, diode, drive)
     text += results_section(sheet, corners)
-    text += supply_section(sheet, supply_figures)
-    text += dark_offset_section(sheet, offsets, impulse_view)
+    text += supply_section(sheet)
+    text += dark_offset_section(sheet, offsets, impulse_source)
     text += ["## Figures", ""] + figures
     out.write_text("\n".join(text).rstrip() + "\n")
     print(f"datasheet: wrote {relative(out)}", flush=True)

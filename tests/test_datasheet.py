@@ -8,8 +8,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from datasheet import (EXTRACTED_MARK, Datasheet, RecordError, SignOff, overload_section,  # noqa: E402
-                       read_supply_figures, read_mismatch, read_models, read_table, results, spice_number,
+from datasheet import (EXTRACTED_MARK, PIN_CHANGES, PORTS, SUPPLY_FIGURES,  # noqa: E402
+                       Datasheet, RecordError, Result, SignOff, mode_section, number, overload_figures,
+                       overload_section, pin_change_section, pin_section, read_figures, read_mismatch,
+                       read_models, read_records, read_table, results, smoothed_impulse_section, spice_number,
                        step_time, worst)
 
 from surround.model import Parameters, save_parameters  # noqa: E402
@@ -17,6 +19,8 @@ from surround.model import Parameters, save_parameters  # noqa: E402
 TABLE_HEAD = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
               "|---|---|---|---|---|---|---|---|\n")
 VALUES_HEAD = "row,where,value,unit,netlist\n"
+BENCHES = [{"name": name, "deck": f"benches/{name}.sp", "post": f"python3 -m benches.post_{name}"}
+           for name in ("impulse", "overload", "regions", "supply", "modes", "pin_change")]
 CONFIG = {
     "corner": [{"name": "tt"}, {"name": "ss_cold"}],
     "spec": [
@@ -27,6 +31,7 @@ CONFIG = {
         {"name": "model_narrow", "figure": "model.lambda_error_narrow_pct", "max": 5,
          "about": "model against transistors, narrow"},
     ],
+    "bench": BENCHES + [{"name": "model", "command": "python3 -m benches.model"}],
 }
 TABLE_ROWS = [
     "| space constant, narrow | at least 1.275, at most 1.725 | 1.46 | nodes | ss_cold | 1.46 | 1.49 | "
@@ -41,7 +46,8 @@ VALUES = [
     "fpn_narrow,tt sample 2,5.4,% of input,schematic",
     "fpn_narrow,tt sample 3,3.3,% of input,schematic",
 ]
-FOLDERS = ["impulse/tt", "impulse/ss_cold", "fpn/tt_sample_1", "fpn/tt_sample_2", "fpn/tt_sample_3"]
+FOLDERS = ["fpn/tt_sample_1", "fpn/tt_sample_2", "fpn/tt_sample_3"]
+LOGS = {"impulse/tt/post.log": "lambda_narrow = 1.49\n", "impulse/ss_cold/post.log": "lambda_narrow = 1.46\n"}
 
 
 def write(path, text):
@@ -50,12 +56,103 @@ def write(path, text):
     return path
 
 
-def make_run(folder, table_rows=TABLE_ROWS, values=VALUES, folders=FOLDERS):
+def post_log(figures):
+    return "".join(f"{name} = {value!r}\n" for name, value in figures.items())
+
+
+def write_run(folder, table_rows=TABLE_ROWS, values=VALUES, folders=FOLDERS, logs=LOGS):
     write(folder / "spec" / "table.md", TABLE_HEAD + "\n".join(table_rows) + "\n")
     write(folder / "spec" / "values.csv", VALUES_HEAD + "\n".join(values) + "\n")
-    for name in folders:
+    runs = set(folders) | {str(Path(name).parent) for name in logs}
+    for name in runs:
         write(folder / "spec" / name / "cells.spice", f"* The cells\n{EXTRACTED_MARK}\n.subckt diffusor_array N1\n")
-    return SignOff("surround_row", "signoff/surround_row.toml", folder, "2026-12-25 05:44", "OPEN", {})
+    for name, text in logs.items():
+        write(folder / "spec" / name, text)
+
+
+def read_run(folder, config=CONFIG):
+    run = SignOff("surround_row", "signoff/surround_row.toml", folder, "2026-12-25 05:44", "OPEN", {})
+    return read_records(run, config)
+
+
+def make_run(folder, **files):
+    write_run(folder, **files)
+    return read_run(folder)
+
+
+# figures to three digits
+
+@pytest.mark.parametrize("value, text", [(16.498, "16.5"), (0.045138, "0.0451"), (62.5485, "62.5"),
+                                         (62.551, "62.6"), (1.5312, "1.53"), (17.0, "17.0"), (51.9983, "52.0"),
+                                         (2094.5, "2090"), (57179.85, "57,200"), (0.000254484, "0.000254"),
+                                         (4.25814e-08, "4.26e-08"), (-74.61, "-74.6"), (0.0, "0")])
+def test_number(value, text):
+    print(f"{value!r} to three digits")
+    assert number(value) == text
+
+
+def test_number_signed():
+    print("signed figures keep their sign")
+    assert number(233.9, signed=True) == "+234"
+    assert number(-7.168, signed=True) == "-7.17"
+
+
+def test_number_not_finite_refused():
+    print("a figure that is not finite is refused")
+    with pytest.raises(RecordError, match="is nan"):
+        number(float("nan"))
+
+
+# shared reading
+
+def test_records_read_once(tmp_path):
+    print("figures stay with the sign-off after its logs are gone")
+    run = make_run(tmp_path)
+    (tmp_path / "spec" / "impulse" / "tt" / "post.log").unlink()
+    (tmp_path / "spec" / "values.csv").unlink()
+    assert run.figures("impulse", "tt", ["lambda_narrow"]) == {"lambda_narrow": 1.49}
+    assert {result.name: result for result in results(CONFIG, run)}["lambda_narrow"].values["tt"] == 1.49
+
+
+def test_missing_post_log_refused(tmp_path):
+    print("a run of a bench with a post but no post.log is refused")
+    write_run(tmp_path)
+    write(tmp_path / "spec" / "overload" / "ss_cold" / "cells.spice", "* The cells\n")
+    with pytest.raises(RecordError, match=r"overload/ss_cold/post\.log is missing"):
+        read_run(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["recovery_us = failed", "recovery_us = nan", "recovery_us =", "recovery_us = 1e999"])
+def test_garbled_post_log_line_refused(tmp_path, line):
+    print(f"a post.log line {line!r} is refused")
+    write_run(tmp_path, logs={**LOGS, "overload/tt/post.log": f"clip_na = 501.8\n{line}\n"})
+    with pytest.raises(RecordError, match=r"overload/tt/post\.log, line 2: no number for recovery_us"):
+        read_run(tmp_path)
+
+
+def test_bench_without_post_not_read(tmp_path):
+    print("a command bench is not asked for a post.log")
+    run = make_run(tmp_path, folders=FOLDERS + ["model/tt"])
+    assert run.has("model")
+    assert ("model", "tt") not in run.printed
+
+
+def test_figure_missing_names_log(tmp_path):
+    print("a figure that a post.log lacks is refused with the log's name")
+    run = make_run(tmp_path)
+    with pytest.raises(RecordError, match=r"impulse/ss_cold/post\.log holds no number for lambda_wide"):
+        run.figures("impulse", "ss_cold", ["lambda_narrow", "lambda_wide"])
+
+
+def test_supply_figures_from_run_log(tmp_path):
+    print("the supply figures come from the deck's run.log")
+    log = ("idd_ua = 1.6499550000e+01\n"
+           "ip_on               =  1.389954e-05 from=  1.100000e-04 to=  1.500010e-04\n"
+           "ip_on_ua = 1.3899540000e+01\nip_off_ua = 1.5934530000e-02\n")
+    run = make_run(tmp_path, logs={**LOGS, "supply/tt/run.log": log,
+                                   "supply/tt/post.log": "operating points of tt came from DC solutions\n"})
+    assert run.figures("supply", "tt", SUPPLY_FIGURES) == {"ip_on_ua": pytest.approx(13.89954),
+                                                           "ip_off_ua": pytest.approx(0.01593453)}
 
 
 # results table
@@ -67,7 +164,7 @@ def test_results_known_answer(tmp_path):
     assert found["lambda_narrow"].view == "schematic, extracted array"
     assert found["lambda_narrow"].run == "surround_row sign-off, bench impulse"
     assert found["lambda_narrow"].limit == "1.275 to 1.725"
-    assert found["fpn_narrow"].cells == {"tt": "5.4 (worst of 3)"}
+    assert found["fpn_narrow"].cells == {"tt": "5.40 (worst of 3)"}
     assert found["fpn_narrow"].values == {"tt": 5.4}
 
 
@@ -82,7 +179,7 @@ def test_not_measured_row_is_printed(tmp_path):
 
 def test_missing_run_folder_refused(tmp_path):
     print("a run folder that is missing stops the datasheet")
-    run = make_run(tmp_path, folders=[name for name in FOLDERS if name != "impulse/ss_cold"])
+    run = make_run(tmp_path, logs={"impulse/tt/post.log": "lambda_narrow = 1.49\n"})
     with pytest.raises(RecordError, match=r"impulse/ss_cold is missing"):
         results(CONFIG, run)
 
@@ -117,17 +214,17 @@ def test_measured_row_without_values_refused(tmp_path):
 
 def test_missing_values_file_refused(tmp_path):
     print("a run without values.csv stops the datasheet")
-    run = make_run(tmp_path)
+    write_run(tmp_path)
     (tmp_path / "spec" / "values.csv").unlink()
     with pytest.raises(RecordError, match="values.csv is missing"):
-        results(CONFIG, run)
+        read_run(tmp_path)
 
 
 def test_garbled_values_refused(tmp_path):
     print("a value that is not a number stops the datasheet")
-    run = make_run(tmp_path, values=VALUES[:1] + ["lambda_narrow,ss_cold,fast,nodes,schematic"] + VALUES[2:])
+    write_run(tmp_path, values=VALUES[:1] + ["lambda_narrow,ss_cold,fast,nodes,schematic"] + VALUES[2:])
     with pytest.raises(RecordError, match="is not a number"):
-        results(CONFIG, run)
+        read_run(tmp_path)
 
 
 def test_table_header_checked(tmp_path):
@@ -156,32 +253,34 @@ def test_worst_of_window_row(values, expected):
     assert worst({"min": 1.275, "max": 1.725}, values) == expected
 
 
-# powered-down supply current
+# printed figures
 
 def test_supply_figures_parsed(tmp_path):
     print("ip_on_ua and ip_off_ua read from the supply log")
     log = write(tmp_path / "run.log", "idd_ua = 1.6580090000e+01\nip_on_ua = 1.398e+01\nip_off_ua = 2.1083e-02\n")
-    assert read_supply_figures(log) == {"ip_on_ua": pytest.approx(13.98), "ip_off_ua": pytest.approx(0.021083)}
+    figures = read_figures(log, SUPPLY_FIGURES)
+    assert figures["ip_on_ua"] == pytest.approx(13.98)
+    assert figures["ip_off_ua"] == pytest.approx(0.021083)
 
 
 def test_supply_figures_absent_refused(tmp_path):
     print("a supply log without the row's figures is refused")
     log = write(tmp_path / "run.log", "idd_ua = 1.6580090000e+01\n")
     with pytest.raises(RecordError, match="no number for ip_on_ua, ip_off_ua"):
-        read_supply_figures(log)
+        read_figures(log, SUPPLY_FIGURES)
 
 
 def test_supply_figure_garbled_refused(tmp_path):
     print("a garbled ip_off_ua is refused")
     log = write(tmp_path / "run.log", "ip_on_ua = 1.398e+01\nip_off_ua = failed\n")
     with pytest.raises(RecordError, match="no number for ip_off_ua"):
-        read_supply_figures(log)
+        read_figures(log, SUPPLY_FIGURES)
 
 
 def test_supply_figures_without_log_refused(tmp_path):
     print("a missing supply log is refused")
     with pytest.raises(RecordError, match="run.log is missing"):
-        read_supply_figures(tmp_path / "run.log")
+        read_figures(tmp_path / "run.log", SUPPLY_FIGURES)
 
 
 # deck values
@@ -205,6 +304,26 @@ def test_step_time():
     assert step_time(lines, "IPD8", "run.sp") == pytest.approx(10e-6)
     with pytest.raises(RecordError, match="no single PWL"):
         step_time(lines, "CPD8", "run.sp")
+
+
+# pins
+
+CORNERS = [{"name": "tt", "vdd": 1.2}, {"name": "ss_cold", "vdd": 1.08}]
+
+
+def test_pin_table_lists_smooth_and_raw():
+    print("SMOOTH and RAW follow EN in the pin table")
+    lines = pin_section(PORTS, CORNERS, 0.6, 0.5e-6, (-74.6e-9, 234e-9, "a run"))
+    pins = [line.split("|")[1].strip() for line in lines if line.startswith("| ") and "|---" not in line]
+    assert pins[-3:] == ["EN", "SMOOTH", "RAW"]
+    assert "| -74.6 to +234 nA |" in next(line for line in lines if line.startswith("| OUT1"))
+
+
+def test_ports_without_smooth_and_raw_refused():
+    print("a row netlist without SMOOTH and RAW is refused")
+    ports = [port for port in PORTS if port not in ("SMOOTH", "RAW")]
+    with pytest.raises(RecordError, match="update the table"):
+        pin_section(ports, CORNERS, 0.6, 0.5e-6, (-74.6e-9, 234e-9, "a run"))
 
 
 # fixed-pattern record
@@ -278,19 +397,189 @@ def test_model_parameters_read(tmp_path):
 
 # overload figures
 
+PIXEL = {"clip_na": 501.8, "pin_10u_v": 0.8942, "vsn_shift_mv": 1.763, "recovery_us": 13.14, "idd_row_ua": 5.85,
+         "idd_one_ua": 8.587}
+POINTS = ("region4_3u", "region4_10u", "region8_3u", "region8_10u", "flood_1u5", "flood_3u", "flood_10u")
+
+
+def bright(scale):
+    figures = {"idd_all_ua": 49.32 * scale, "pin_all_v": 0.8996 * scale, "vsn_all_v": 0.1419 * scale}
+    for point in POINTS:
+        figures.update({f"{point}_vsn_v": 0.1383 * scale, f"{point}_pin_v": 0.8563 * scale,
+                        f"{point}_idd_ua": 16.76 * scale, f"{point}_out_na": 305.2 * scale})
+    return figures
+
+
 def test_overload_figure_missing_refused(tmp_path):
     print("an overload post.log without the recovery time is refused")
-    run = make_run(tmp_path, folders=["overload/tt"])
-    write(tmp_path / "spec" / "overload" / "tt" / "post.log",
-          "clip_na = 1075\npin_10u_v = 0.93\nvsn_shift_mv = 5.4\nidd_row_ua = 5.8\nidd_one_ua = 12.4\n"
-          "idd_all_ua = 86.6\npin_all_v = 1.18\n")
+    log = ("clip_na = 1075\npin_10u_v = 0.93\nvsn_shift_mv = 5.4\nidd_row_ua = 5.8\nidd_one_ua = 12.4\n"
+           "idd_all_ua = 86.6\npin_all_v = 1.18\n")
+    run = make_run(tmp_path, logs={**LOGS, "overload/tt/post.log": log})
     sheet = Datasheet(corners=["tt"], row=run, array=run)
-    with pytest.raises(RecordError, match="no number for recovery_us"):
+    with pytest.raises(RecordError, match=r"overload/tt/post\.log holds no number for recovery_us"):
         overload_section(sheet, plots=None)
 
 
 def test_overload_run_missing_refused(tmp_path):
     print("a sign-off run without the overload bench is refused")
-    sheet = Datasheet(corners=["tt"], row=make_run(tmp_path, folders=[]), array=None)
+    sheet = Datasheet(corners=["tt"], row=make_run(tmp_path), array=None)
     with pytest.raises(RecordError, match="bench overload has no run at tt"):
         overload_section(sheet, plots=None)
+
+
+def test_region_figures_from_overload(tmp_path):
+    print("without bench regions the region and flood figures come from bench overload")
+    run = make_run(tmp_path, logs={**LOGS, "overload/tt/post.log": post_log({**PIXEL, **bright(1.0)})})
+    printed, bench = overload_figures(Datasheet(corners=["tt"], row=run, array=None))
+    assert bench == "overload"
+    assert printed["tt"]["region8_10u_out_na"] == pytest.approx(305.2)
+    assert printed["tt"]["recovery_us"] == pytest.approx(13.14)
+
+
+def test_region_figures_from_regions(tmp_path):
+    print("with bench regions the region and flood figures come from it")
+    logs = {**LOGS, "overload/tt/post.log": post_log({**PIXEL, **bright(1.0)}),
+            "regions/tt/post.log": post_log(bright(2.0))}
+    run = make_run(tmp_path, logs=logs)
+    printed, bench = overload_figures(Datasheet(corners=["tt"], row=run, array=None))
+    assert bench == "regions"
+    assert printed["tt"]["region8_10u_out_na"] == pytest.approx(610.4)
+    assert printed["tt"]["vsn_all_v"] == pytest.approx(0.2838)
+    assert printed["tt"]["clip_na"] == pytest.approx(501.8)
+
+
+def test_region_figure_missing_refused(tmp_path):
+    print("a regions post.log without a flood figure is refused")
+    figures = bright(2.0)
+    del figures["flood_3u_pin_v"]
+    logs = {**LOGS, "overload/tt/post.log": post_log(PIXEL), "regions/tt/post.log": post_log(figures)}
+    run = make_run(tmp_path, logs=logs)
+    with pytest.raises(RecordError, match=r"regions/tt/post\.log holds no number for flood_3u_pin_v"):
+        overload_figures(Datasheet(corners=["tt"], row=run, array=None))
+
+
+# output modes
+
+MODES = {"smooth_lambda_narrow": 1.612, "smooth_lambda_wide": 4.121, "smooth_gain_1n_pct": 2.345,
+         "smooth_gain_10n_pct": 0.41234, "smooth_gain_100n_pct": 0.9876, "raw_gain_1n_pct": 1.111,
+         "raw_gain_10n_pct": 0.2222, "raw_gain_100n_pct": 0.3333, "smooth_dark_na": 0.5555,
+         "raw_dark_na": 0.6666, "off_copy_pa": 0.04512}
+PIN_CHANGE = {"smooth_on_us": 12.34, "smooth_off_us": 23.45, "raw_on_us": 3.456, "raw_off_us": 4.567,
+              "wide_us": 45.67, "narrow_us": 56.78, "clamp_peak_na": 0.1234}
+
+
+def mode_sheet(tmp_path, logs):
+    run = make_run(tmp_path, logs={**LOGS, **logs})
+    lambdas = {"narrow": {"tt": 1.49, "ss_cold": 1.46}, "wide": {"tt": 3.91, "ss_cold": 3.98}}
+    found = [Result(name=f"lambda_{label}", unit="nodes", limit="", cells={}, values=values, status="met",
+                    view="", run="") for label, values in lambdas.items()]
+    return Datasheet(corners=["tt", "ss_cold"], row=run, array=None, results=found)
+
+
+def row_of(lines, label):
+    found = [line for line in lines if line.startswith(f"| {label} |")]
+    assert len(found) == 1, f"no single line for {label}"
+    return [cell.strip() for cell in found[0].strip("|").split("|")][1:]
+
+
+def scaled(figures, scale):
+    return {name: value * scale for name, value in figures.items()}
+
+
+def test_mode_table_known_answer(tmp_path):
+    print("mode figures by corner from bench modes")
+    sheet = mode_sheet(tmp_path, {"modes/tt/post.log": post_log(MODES),
+                                  "modes/ss_cold/post.log": post_log(scaled(MODES, 3.0))})
+    lines = mode_section(sheet)
+    assert "| Figure | tt | ss_cold |" in lines
+    assert row_of(lines, "smoothed, largest gain error at 10 nA (%)") == ["0.412", "1.24"]
+    assert row_of(lines, "raw, largest dark output (nA)") == ["0.667", "2.00"]
+    assert row_of(lines, "current of the copy that is switched off (pA)") == ["0.0451", "0.135"]
+    assert row_of(lines, "smoothed")[:3] == ["high", "low", "p Iv,n, sourced by the pin"]
+    assert any("bench modes, view schematic, extracted array" in line for line in lines)
+
+
+def test_mode_table_without_bench(tmp_path):
+    print("a sign-off without bench modes says so")
+    lines = mode_section(mode_sheet(tmp_path, {}))
+    assert lines[-2] == ("The dark outputs and gain errors of the smoothed and raw modes are not in the surround_row "
+                         "sign-off of 2026-12-25 05:44 UTC, which has no run of bench modes.")
+    assert not any(line.startswith("| Figure") for line in lines)
+
+
+def test_mode_figure_missing_refused(tmp_path):
+    print("a modes post.log without raw_dark_na is refused")
+    figures = dict(MODES)
+    del figures["raw_dark_na"]
+    sheet = mode_sheet(tmp_path, {"modes/tt/post.log": post_log(figures), "modes/ss_cold/post.log": post_log(MODES)})
+    with pytest.raises(RecordError, match=r"modes/tt/post\.log holds no number for raw_dark_na"):
+        mode_section(sheet)
+
+
+def test_mode_bench_missing_post_log_refused(tmp_path):
+    print("a run of bench modes without its post.log is refused")
+    write_run(tmp_path, logs={**LOGS, "modes/tt/post.log": post_log(MODES)})
+    write(tmp_path / "spec" / "modes" / "ss_cold" / "cells.spice", "* The cells\n")
+    with pytest.raises(RecordError, match=r"modes/ss_cold/post\.log is missing"):
+        read_run(tmp_path)
+
+
+def test_pin_changes_known_answer(tmp_path):
+    print("pin-change settling by corner from bench pin_change")
+    sheet = mode_sheet(tmp_path, {"pin_change/tt/post.log": post_log(PIN_CHANGE),
+                                  "pin_change/ss_cold/post.log": post_log(scaled(PIN_CHANGE, 2.0))})
+    lines = pin_change_section(sheet)
+    assert row_of(lines, "SMOOTH rises (us)") == ["12.3", "24.7"]
+    assert row_of(lines, "RAW falls (us)") == ["4.57", "9.13"]
+    assert row_of(lines, "RANGE falls, wide to narrow (us)") == ["56.8", "114"]
+    assert row_of(lines, "peak clamp current over the changes (nA)") == ["0.123", "0.247"]
+    assert len(lines) == 4 + 2 + len(PIN_CHANGES) + 1
+
+
+def test_pin_changes_at_one_corner(tmp_path):
+    print("a bench run at one corner gives that corner alone")
+    lines = pin_change_section(mode_sheet(tmp_path, {"pin_change/ss_cold/post.log": post_log(PIN_CHANGE)}))
+    assert "| Figure | ss_cold |" in lines
+
+
+def test_pin_changes_without_bench(tmp_path):
+    print("a sign-off without bench pin_change says so")
+    lines = pin_change_section(mode_sheet(tmp_path, {}))
+    assert "which has no run of bench pin_change" in lines[-2]
+    assert not any(line.startswith("|") for line in lines)
+
+
+def test_pin_change_figure_missing_refused(tmp_path):
+    print("a pin_change post.log without clamp_peak_na is refused")
+    figures = dict(PIN_CHANGE)
+    del figures["clamp_peak_na"]
+    sheet = mode_sheet(tmp_path, {"pin_change/tt/post.log": post_log(figures)})
+    with pytest.raises(RecordError, match=r"pin_change/tt/post\.log holds no number for clamp_peak_na"):
+        pin_change_section(sheet)
+
+
+def test_smoothed_impulse_known_answer(tmp_path):
+    print("smoothed space constant beside the centre-surround one")
+    sheet = mode_sheet(tmp_path, {"modes/tt/post.log": post_log(MODES),
+                                  "modes/ss_cold/post.log": post_log(scaled(MODES, 1.5))})
+    lines = smoothed_impulse_section(sheet)
+    assert row_of(lines, "narrow, centre-surround (nodes)") == ["1.49", "1.46"]
+    assert row_of(lines, "narrow, smoothed (nodes)") == ["1.61", "2.42"]
+    assert row_of(lines, "wide, centre-surround (nodes)") == ["3.91", "3.98"]
+    assert row_of(lines, "wide, smoothed (nodes)") == ["4.12", "6.18"]
+
+
+def test_smoothed_impulse_without_bench(tmp_path):
+    print("a sign-off without bench modes gives no smoothed space constant")
+    lines = smoothed_impulse_section(mode_sheet(tmp_path, {}))
+    assert "which has no run of bench modes" in lines[-2]
+    assert not any(line.startswith("|") for line in lines)
+
+
+def test_smoothed_impulse_figure_missing_refused(tmp_path):
+    print("a modes post.log without smooth_lambda_wide is refused")
+    figures = dict(MODES)
+    del figures["smooth_lambda_wide"]
+    sheet = mode_sheet(tmp_path, {"modes/tt/post.log": post_log(figures)})
+    with pytest.raises(RecordError, match=r"modes/tt/post\.log holds no number for smooth_lambda_wide"):
+        smoothed_impulse_section(sheet)

@@ -22,12 +22,30 @@ Alpha is the lateral-to-vertical width ratio times IBR/IBG. A translinear bias p
 | IBR | input | 0.5 uA | lateral bias current sourced into the pin, whose ratio to IBG sets the space constant |
 | RANGE | input | VSS or VDD | low selects the narrow range, high the wide range |
 | EN | input | VSS or VDD | high runs the row, low powers it down and sinks each photocurrent to VSS |
+| SMOOTH | input | VSS or VDD | high makes OUTn source the smoothed current p Iv,n |
+| RAW | input | VSS or VDD | high makes OUTn sink the raw copy c IPHn |
 
 The output range is the lowest and highest OUTn over the range bench's node 1 impulses from 0 to 300 nA at every corner (surround_row sign-off of 2026-12-25 20:19 UTC, bench range, view schematic, extracted array).
 
 ## Output current
 
 OUTn is positive when the pin sinks current from its load, and it equals In - Iv,n, where In is the photocurrent of pixel n and Iv,n the current of its vertical device. A bright pixel in a dark neighbourhood therefore sinks current, and its dark neighbours source current. Under a uniform input every output is ideally zero, and for any input the 16 outputs ideally sum to zero.
+
+## Output modes
+
+SMOOTH and RAW select what each output pin carries. With both low the row gives the centre-surround output above, and its dark offset is given under Dark output offset. SMOOTH and RAW must not both be high.
+
+| Mode | SMOOTH | RAW | OUTn | Sign of OUTn |
+|---|---|---|---|---|
+| centre-surround | low | low | c IPHn - p Iv,n | positive for a pixel above its local average |
+| smoothed | high | low | p Iv,n, sourced by the pin | negative |
+| raw | low | high | c IPHn, sunk by the pin | positive |
+
+The dark outputs and gain errors of the smoothed and raw modes are not in the surround_row sign-off of 2026-12-25 20:19 UTC, which has no run of bench modes.
+
+### Pin changes
+
+The settling times after a change of SMOOTH, RAW or RANGE are not in the surround_row sign-off of 2026-12-25 20:19 UTC, which has no run of bench pin_change.
 
 ## Operating conditions
 
@@ -54,44 +72,44 @@ A blank cell is a corner at which the row is not run, because the specification 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | View | Run |
 |---|---|---|---|---|---|---|---|
-| lambda_narrow (nodes) | 1.275 to 1.725 | 1.492 | 1.518 | 1.447 | met on the schematic | schematic, extracted array | surround_row sign-off, bench impulse |
-| lambda_wide (nodes) | 3.2 to 4.8 | 3.911 | 3.98 | 3.791 | met on the schematic | schematic, extracted array | surround_row sign-off, bench impulse |
-| flat_narrow (%) | at most 15 | 0.4144 | 0.5868 | 3.521 | met on the schematic | schematic, extracted array | surround_row sign-off, bench range |
-| flat_wide (%) | at most 15 | 0.4909 | 0.1635 | 3.884 | met on the schematic | schematic, extracted array | surround_row sign-off, bench range |
-| flat_narrow_300n, stretch (%) | at most 15 | 0.633 | 1.854 | 3.521 | met on the schematic (stretch) | schematic, extracted array | surround_row sign-off, bench range |
-| flat_wide_300n, stretch (%) | at most 15 | 0.4909 | 0.4275 | 3.884 | met on the schematic (stretch) | schematic, extracted array | surround_row sign-off, bench range |
+| lambda_narrow (nodes) | 1.275 to 1.725 | 1.49 | 1.52 | 1.45 | met on the schematic | schematic, extracted array | surround_row sign-off, bench impulse |
+| lambda_wide (nodes) | 3.2 to 4.8 | 3.91 | 3.98 | 3.79 | met on the schematic | schematic, extracted array | surround_row sign-off, bench impulse |
+| flat_narrow (%) | at most 15 | 0.414 | 0.587 | 3.52 | met on the schematic | schematic, extracted array | surround_row sign-off, bench range |
+| flat_wide (%) | at most 15 | 0.491 | 0.164 | 3.88 | met on the schematic | schematic, extracted array | surround_row sign-off, bench range |
+| flat_narrow_300n, stretch (%) | at most 15 | 0.633 | 1.85 | 3.52 | met on the schematic (stretch) | schematic, extracted array | surround_row sign-off, bench range |
+| flat_wide_300n, stretch (%) | at most 15 | 0.491 | 0.427 | 3.88 | met on the schematic (stretch) | schematic, extracted array | surround_row sign-off, bench range |
 | superposition_narrow (% of peak) | at most 3 | 0.00812 |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench superposition |
-| superposition_wide (% of peak) | at most 3 | 0.002987 |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench superposition |
-| fpn_narrow (% of input) | at most 6 | 4.426 (worst of 10) |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench fpn |
-| fpn_wide (% of input) | at most 6 | 4.632 (worst of 10) |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench fpn |
-| settling (us) | at most 20 |  | 17 |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench settling |
+| superposition_wide (% of peak) | at most 3 | 0.00299 |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench superposition |
+| fpn_narrow (% of input) | at most 6 | 4.43 (worst of 10) |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench fpn |
+| fpn_wide (% of input) | at most 6 | 4.63 (worst of 10) |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench fpn |
+| settling (us) | at most 20 |  | 17.0 |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench settling |
 | supply_current (uA) | at most 18 | 16.5 |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench supply |
-| ratio_tracking (%) | at most 15 | 2.709 |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench ratio_sweep |
-| edge_balance_narrow (% of total input) | at most 3 | 0.02036 | 0.1249 | 0.7179 | met on the schematic | schematic, extracted array | surround_row sign-off, bench edge |
-| edge_balance_wide (% of total input) | at most 3 | 0.1305 | 0.1584 | 0.02524 | met on the schematic | schematic, extracted array | surround_row sign-off, bench edge |
-| stability (degrees) | at least 45 | 62.55 | 63.15 | 62.24 | met on the schematic | schematic | surround_row sign-off, bench stability |
-| startup (us) | at most 200 | 52 | 66.31 | 41.9 | met on the schematic | schematic, extracted array | surround_row sign-off, bench startup |
-| model_narrow (%) | at most 5 | 0.1162 | 0.1445 | 0.3589 | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model |
-| model_wide (%) | at most 5 | 0.2858 | 0.04727 | 0.4554 | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model |
-| uniform_1n (% of input) | at most 3 | 0.07532 | 0.04107 | 1.771 | met on the schematic | schematic, extracted array | surround_row sign-off, bench uniform |
-| uniform_10n (% of input) | at most 3 | 0.1601 | 0.2108 | 0.1121 | met on the schematic | schematic, extracted array | surround_row sign-off, bench uniform |
-| uniform_100n (% of input) | at most 3 | 0.7709 | 0.8113 | 0.9984 | met on the schematic | schematic, extracted array | surround_row sign-off, bench uniform |
-| uniform_300n, stretch (% of input) | at most 3 | 1.727 | 1.458 | 2.714 | met on the schematic (stretch) | schematic, extracted array | surround_row sign-off, bench uniform |
-| model_fpn_narrow (% of the row's spread) | -15 to 15 | 2.428 (mean of 10) |  |  | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model_fpn |
-| model_fpn_wide (% of the row's spread) | -15 to 15 | 4.865 (mean of 10) |  |  | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model_fpn |
-| overload_pin (% of VDD) | at most 100 | 74.52 | 94.9 | 56.64 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| overload_vsn (mV) | at most 20 | 1.763 | 1.251 | 2.391 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| overload_containment (% of the 3 uA output, judged on at least 10 nA) | at most 10 | 0.008604 | 0.01058 | 0.00845 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| overload_recovery (us) | at most 100 |  | 12.52 |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| stability_clamp (dB) | at least 6 | 12.63 | 16.54 | 9.192 | met on the schematic | schematic | surround_row sign-off, bench stability |
-| clamp_leakage_300n (pA) | at most 300 | 0.004284 | 0.4491 | 0.0002545 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| clamp_leakage_1n (pA) | at most 10 | 4.258e-08 | 1.464e-06 | 9.203e-09 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| region_vsn (mV) | at most 20 | 7.427 | 5.749 | 9.639 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| region_pin (% of VDD) | at most 100 | 74.97 | 95.29 | 57.16 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| region_containment (% of the 3 uA output, judged on at least 10 nA) | at most 10 | 0.008088 | 0.01022 | 0.007959 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| flood_uniform (% of the clip current) | at most 10 | 2.841 | 1.898 | 5.628 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
-| startup_dark (us) | at most 200 | 64.82 | 77.2 | 48.64 | met on the schematic | schematic, extracted array | surround_row sign-off, bench startup_dark |
-| node_cap (fF) | at most 250 | 218.1 | 221.1 | 215.5 | met | extracted array | diffusor_array sign-off, bench array_node_cap |
+| ratio_tracking (%) | at most 15 | 2.71 |  |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench ratio_sweep |
+| edge_balance_narrow (% of total input) | at most 3 | 0.0204 | 0.125 | 0.718 | met on the schematic | schematic, extracted array | surround_row sign-off, bench edge |
+| edge_balance_wide (% of total input) | at most 3 | 0.131 | 0.158 | 0.0252 | met on the schematic | schematic, extracted array | surround_row sign-off, bench edge |
+| stability (degrees) | at least 45 | 62.5 | 63.2 | 62.2 | met on the schematic | schematic | surround_row sign-off, bench stability |
+| startup (us) | at most 200 | 52.0 | 66.3 | 41.9 | met on the schematic | schematic, extracted array | surround_row sign-off, bench startup |
+| model_narrow (%) | at most 5 | 0.116 | 0.144 | 0.359 | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model |
+| model_wide (%) | at most 5 | 0.286 | 0.0473 | 0.455 | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model |
+| uniform_1n (% of input) | at most 3 | 0.0753 | 0.0411 | 1.77 | met on the schematic | schematic, extracted array | surround_row sign-off, bench uniform |
+| uniform_10n (% of input) | at most 3 | 0.160 | 0.211 | 0.112 | met on the schematic | schematic, extracted array | surround_row sign-off, bench uniform |
+| uniform_100n (% of input) | at most 3 | 0.771 | 0.811 | 0.998 | met on the schematic | schematic, extracted array | surround_row sign-off, bench uniform |
+| uniform_300n, stretch (% of input) | at most 3 | 1.73 | 1.46 | 2.71 | met on the schematic (stretch) | schematic, extracted array | surround_row sign-off, bench uniform |
+| model_fpn_narrow (% of the row's spread) | -15 to 15 | 2.43 (mean of 10) |  |  | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model_fpn |
+| model_fpn_wide (% of the row's spread) | -15 to 15 | 4.86 (mean of 10) |  |  | met on the schematic | model against transistors (schematic, extracted array) | surround_row sign-off, bench model_fpn |
+| overload_pin (% of VDD) | at most 100 | 74.5 | 94.9 | 56.6 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| overload_vsn (mV) | at most 20 | 1.76 | 1.25 | 2.39 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| overload_containment (% of the 3 uA output, judged on at least 10 nA) | at most 10 | 0.00860 | 0.0106 | 0.00845 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| overload_recovery (us) | at most 100 |  | 12.5 |  | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| stability_clamp (dB) | at least 6 | 12.6 | 16.5 | 9.19 | met on the schematic | schematic | surround_row sign-off, bench stability |
+| clamp_leakage_300n (pA) | at most 300 | 0.00428 | 0.449 | 0.000254 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| clamp_leakage_1n (pA) | at most 10 | 4.26e-08 | 1.46e-06 | 9.20e-09 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| region_vsn (mV) | at most 20 | 7.43 | 5.75 | 9.64 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| region_pin (% of VDD) | at most 100 | 75.0 | 95.3 | 57.2 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| region_containment (% of the 3 uA output, judged on at least 10 nA) | at most 10 | 0.00809 | 0.0102 | 0.00796 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| flood_uniform (% of the clip current) | at most 10 | 2.84 | 1.90 | 5.63 | met on the schematic | schematic, extracted array | surround_row sign-off, bench overload |
+| startup_dark (us) | at most 200 | 64.8 | 77.2 | 48.6 | met on the schematic | schematic, extracted array | surround_row sign-off, bench startup_dark |
+| node_cap (fF) | at most 250 | 218 | 221 | 215 | met | extracted array | diffusor_array sign-off, bench array_node_cap |
 
 The surround_row sign-off of 2026-12-25 20:19 UTC ended FAIL, which is not a sign-off.
 
@@ -103,7 +121,7 @@ Every input carries 100 nA, in the wide range, at tt. The supply_current row cou
 |---|---|---|---|---|
 | EN high, testbench VDD source | 16.5 uA | tt | schematic, extracted array | surround_row sign-off, bench supply |
 | EN high, VDD pin of the row | 13.9 uA | tt | schematic, extracted array | surround_row sign-off, bench supply |
-| EN low, VDD pin of the row | 0.01593 uA | tt | schematic, extracted array | surround_row sign-off, bench supply |
+| EN low, VDD pin of the row | 0.0159 uA | tt | schematic, extracted array | surround_row sign-off, bench supply |
 
 The powered-down figure is the mean of the last 50 us of 150 us with EN low, and it still moved by a few percent between the two halves of that window.
 
@@ -124,6 +142,10 @@ With every photocurrent at zero each output should carry no current. The table g
 A 10 nA photocurrent on IPH1 spreads over the row as the vertical currents Iv,n = In - OUTn, with the zero-input run subtracted. Its slope on the log scale is -1/lambda, and the legend gives the space constant fitted with the finite 16-node ladder. The figures come from the surround_row sign-off of 2026-12-25 20:19 UTC, bench impulse, at every corner (view schematic, extracted array). The dashed lines are the Python model (surround.model) at each corner, with the parameters that the model bench of the same sign-off wrote in build/signoff/surround_row/spec/model/CORNER, and its fitted space constant is given beside it.
 
 ![impulse, narrow range](datasheet/impulse_narrow.png) ![impulse, wide range](datasheet/impulse_wide.png)
+
+### Smoothed impulse
+
+The space constants of the smoothed output are not in the surround_row sign-off of 2026-12-25 20:19 UTC, which has no run of bench modes.
 
 ### Space constant against input current
 
@@ -151,7 +173,7 @@ Every input carries the same current, so every output should be zero. The plot g
 
 ### Settling
 
-Node 8 steps from 1 nA to 10 nA at 10 us over a uniform 1 nA background, in the wide range at ss_cold. Every output is within 1% of the stepped pixel's final change after 17.00 us, the figure of the settling row (surround_row sign-off of 2026-12-25 20:19 UTC, bench settling, view schematic, extracted array).
+Node 8 steps from 1 nA to 10 nA at 10 us over a uniform 1 nA background, in the wide range at ss_cold. Every output is within 1% of the stepped pixel's final change after 17.0 us, the figure of the settling row (surround_row sign-off of 2026-12-25 20:19 UTC, bench settling, view schematic, extracted array).
 
 ![settling](datasheet/settling.png)
 
@@ -161,41 +183,41 @@ Each pixel limits the current of its input follower, so its input clips a little
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| clip level, diode a with pixel 8 at 10 uA (nA) | 501.8 | 399.6 | 591.6 |
-| pin of pixel 8 at 10 uA (V) | 0.8942 | 1.025 | 0.7476 |
-| move of VSN, pixel 8 at 10 uA against 10 nA (mV) | 1.763 | 1.251 | 2.391 |
-| recovery to within 0.1 nA after the step back to 10 nA (us) | 13.14 | 12.52 | 14.06 |
-| VDD pin of the row, every input at 10 nA (uA) | 5.85 | 5.133 | 6.563 |
-| VDD pin of the row, pixel 8 at 10 uA (uA) | 8.587 | 7.305 | 9.776 |
-| VDD pin of the row, every input at 10 uA (uA) | 49.32 | 39.71 | 57.25 |
-| highest pin of pixels 1, 8 and 16, every input at 10 uA (V) | 0.8996 | 1.029 | 0.7546 |
-| VSN, every input at 10 uA (V) | 0.1419 | 0.1378 | 0.1517 |
+| clip level, diode a with pixel 8 at 10 uA (nA) | 502 | 400 | 592 |
+| pin of pixel 8 at 10 uA (V) | 0.894 | 1.02 | 0.748 |
+| move of VSN, pixel 8 at 10 uA against 10 nA (mV) | 1.76 | 1.25 | 2.39 |
+| recovery to within 0.1 nA after the step back to 10 nA (us) | 13.1 | 12.5 | 14.1 |
+| VDD pin of the row, every input at 10 nA (uA) | 5.85 | 5.13 | 6.56 |
+| VDD pin of the row, pixel 8 at 10 uA (uA) | 8.59 | 7.31 | 9.78 |
+| VDD pin of the row, every input at 10 uA (uA) | 49.3 | 39.7 | 57.2 |
+| highest pin of pixels 1, 8 and 16, every input at 10 uA (V) | 0.900 | 1.03 | 0.755 |
+| VSN, every input at 10 uA (V) | 0.142 | 0.138 | 0.152 |
 
 A bright region or a flooded row clips every pixel in it. Each clipped pixel sends its limited follower current and its three mirror copies into VSN, whose sink holds it for all 16 pixels, and a flooded row reads as a uniform field. The table gives each point over a 10 nA row, wide range, from the same run: VSN, the highest of the 16 pins, the current of the row's own VDD pin, and the largest output.
 
 | Point | Corner | VSN (V) | Highest pin (V) | VDD pin (uA) | Largest output (nA) |
 |---|---|---|---|---|---|
-| pixels 7 to 10 at 3 uA | tt | 0.1383 | 0.8563 | 16.76 | 305.2 |
-| pixels 7 to 10 at 3 uA | ss_cold | 0.1349 | 0.992 | 13.8 | 244.9 |
-| pixels 7 to 10 at 3 uA | ff_hot | 0.1471 | 0.7034 | 19.35 | 363.1 |
-| pixels 7 to 10 at 10 uA | tt | 0.1383 | 0.8962 | 16.76 | 305.2 |
-| pixels 7 to 10 at 10 uA | ss_cold | 0.1349 | 1.026 | 13.8 | 245 |
-| pixels 7 to 10 at 10 uA | ff_hot | 0.1471 | 0.7502 | 19.35 | 363.1 |
-| pixels 5 to 12 at 3 uA | tt | 0.1399 | 0.8578 | 27.64 | 225 |
-| pixels 5 to 12 at 3 uA | ss_cold | 0.1362 | 0.9932 | 22.45 | 178.7 |
-| pixels 5 to 12 at 3 uA | ff_hot | 0.1491 | 0.7053 | 32.05 | 271.9 |
-| pixels 5 to 12 at 10 uA | tt | 0.1399 | 0.8977 | 27.64 | 225 |
-| pixels 5 to 12 at 10 uA | ss_cold | 0.1362 | 1.028 | 22.45 | 178.7 |
-| pixels 5 to 12 at 10 uA | ff_hot | 0.1491 | 0.7521 | 32.05 | 271.9 |
-| every pixel at 1.5 uA | tt | 0.1419 | 0.8339 | 49.31 | 14.2 |
-| every pixel at 1.5 uA | ss_cold | 0.1378 | 0.9731 | 39.7 | 7.569 |
-| every pixel at 1.5 uA | ff_hot | 0.1517 | 0.6768 | 57.24 | 33.03 |
-| every pixel at 3 uA | tt | 0.1419 | 0.8597 | 49.32 | 14.21 |
-| every pixel at 3 uA | ss_cold | 0.1378 | 0.9948 | 39.7 | 7.571 |
-| every pixel at 3 uA | ff_hot | 0.1517 | 0.7078 | 57.25 | 33.04 |
-| every pixel at 10 uA | tt | 0.1419 | 0.8996 | 49.32 | 14.21 |
-| every pixel at 10 uA | ss_cold | 0.1378 | 1.029 | 39.71 | 7.572 |
-| every pixel at 10 uA | ff_hot | 0.1517 | 0.7546 | 57.25 | 33.04 |
+| pixels 7 to 10 at 3 uA | tt | 0.138 | 0.856 | 16.8 | 305 |
+| pixels 7 to 10 at 3 uA | ss_cold | 0.135 | 0.992 | 13.8 | 245 |
+| pixels 7 to 10 at 3 uA | ff_hot | 0.147 | 0.703 | 19.3 | 363 |
+| pixels 7 to 10 at 10 uA | tt | 0.138 | 0.896 | 16.8 | 305 |
+| pixels 7 to 10 at 10 uA | ss_cold | 0.135 | 1.03 | 13.8 | 245 |
+| pixels 7 to 10 at 10 uA | ff_hot | 0.147 | 0.750 | 19.3 | 363 |
+| pixels 5 to 12 at 3 uA | tt | 0.140 | 0.858 | 27.6 | 225 |
+| pixels 5 to 12 at 3 uA | ss_cold | 0.136 | 0.993 | 22.5 | 179 |
+| pixels 5 to 12 at 3 uA | ff_hot | 0.149 | 0.705 | 32.0 | 272 |
+| pixels 5 to 12 at 10 uA | tt | 0.140 | 0.898 | 27.6 | 225 |
+| pixels 5 to 12 at 10 uA | ss_cold | 0.136 | 1.03 | 22.5 | 179 |
+| pixels 5 to 12 at 10 uA | ff_hot | 0.149 | 0.752 | 32.0 | 272 |
+| every pixel at 1.5 uA | tt | 0.142 | 0.834 | 49.3 | 14.2 |
+| every pixel at 1.5 uA | ss_cold | 0.138 | 0.973 | 39.7 | 7.57 |
+| every pixel at 1.5 uA | ff_hot | 0.152 | 0.677 | 57.2 | 33.0 |
+| every pixel at 3 uA | tt | 0.142 | 0.860 | 49.3 | 14.2 |
+| every pixel at 3 uA | ss_cold | 0.138 | 0.995 | 39.7 | 7.57 |
+| every pixel at 3 uA | ff_hot | 0.152 | 0.708 | 57.2 | 33.0 |
+| every pixel at 10 uA | tt | 0.142 | 0.900 | 49.3 | 14.2 |
+| every pixel at 10 uA | ss_cold | 0.138 | 1.03 | 39.7 | 7.57 |
+| every pixel at 10 uA | ff_hot | 0.152 | 0.755 | 57.2 | 33.0 |
 
 ![overload recovery](datasheet/overload.png)
 
@@ -207,6 +229,6 @@ Each of 20 fixed-seed mismatch samples at tt gives the one-sigma spread of the 1
 
 ### Layout
 
-The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2), with a dummy tile at each end. The picture shows its left end, as drawn by `make layout`. The diffusor_array sign-off of 2026-12-25 20:19 UTC, which runs the kit's DRC and LVS on this GDS, ended PASS.
+The drawn core is the diffusor array, 2090 um by 27.3 um (57,200 um2), with a dummy tile at each end. The picture shows its left end, as drawn by `make layout`. The diffusor_array sign-off of 2026-12-25 20:19 UTC, which runs the kit's DRC and LVS on this GDS, ended PASS.
 
 ![diffusor array layout, left end](diffusor_array_layout.png)
