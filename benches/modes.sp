@@ -124,5 +124,13 @@ foreach amplitude 1n 10n 100n
   op
   write modes.raw
 end
+
+* SMOOTH and RAW both high: neither copy on OUTn, uniform 10 nA
+alterparam amp=10n
+alterparam smooth=1
+reset
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(SMOOTH) v(RAW) @n.xdut.xin1.xcc.nsg13_lv_nmos[ide] @n.xdut.xin2.xcc.nsg13_lv_nmos[ide] @n.xdut.xin3.xcc.nsg13_lv_nmos[ide] @n.xdut.xin4.xcc.nsg13_lv_nmos[ide] @n.xdut.xin5.xcc.nsg13_lv_nmos[ide] @n.xdut.xin6.xcc.nsg13_lv_nmos[ide] @n.xdut.xin7.xcc.nsg13_lv_nmos[ide] @n.xdut.xin8.xcc.nsg13_lv_nmos[ide] @n.xdut.xin9.xcc.nsg13_lv_nmos[ide] @n.xdut.xin10.xcc.nsg13_lv_nmos[ide] @n.xdut.xin11.xcc.nsg13_lv_nmos[ide] @n.xdut.xin12.xcc.nsg13_lv_nmos[ide] @n.xdut.xin13.xcc.nsg13_lv_nmos[ide] @n.xdut.xin14.xcc.nsg13_lv_nmos[ide] @n.xdut.xin15.xcc.nsg13_lv_nmos[ide] @n.xdut.xin16.xcc.nsg13_lv_nmos[ide] @n.xdut.xout1.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout2.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout3.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout4.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout5.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout6.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout7.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout8.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout9.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout10.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout11.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout12.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout13.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout14.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout15.xpcc.nsg13_lv_pmos[ide] @n.xdut.xout16.xpcc.nsg13_lv_pmos[ide]
+op
+write modes.raw
 .endc
 .end

@@ -14,14 +14,14 @@ CASCODE_C = [f"i(@n.xdut.xin{n}.xcc.nsg13_lv_nmos[ide])" for n in range(1, NODES
 CASCODE_P = [f"i(@n.xdut.xout{n}.xpcc.nsg13_lv_pmos[ide])" for n in range(1, NODES + 1)]
 MODES = ("v(smooth)", "v(raw)", "v(vdd)")
 
-# Read the eleven operating points
-points = load_points(run_dir() / "modes.raw", 11, meters=[*CASCODE_C, *CASCODE_P, *MODES])
+# Read the twelve operating points
+points = load_points(run_dir() / "modes.raw", 12, meters=[*CASCODE_C, *CASCODE_P, *MODES])
 narrow_dark, narrow_pulse, wide_dark, wide_pulse, *rest = points
-smooth_levels, raw_dark, raw_levels = rest[:3], rest[3], rest[4:]
-check_ranges(points, [False, False] + [True] * 9)
+smooth_levels, raw_dark, raw_levels, both = rest[:3], rest[3], rest[4:7], rest[7]
+check_ranges(points, [False, False] + [True] * 10)
 check_currents([point.photocurrent for point in points],
                [0, IMPULSE, 0, IMPULSE] + [NODES * level for level in LEVELS.values()]
-               + [0] + [NODES * level for level in LEVELS.values()])
+               + [0] + [NODES * level for level in LEVELS.values()] + [NODES * 10e-9])
 
 
 def mode_of(point):
@@ -29,7 +29,7 @@ def mode_of(point):
     return (point.meters["v(smooth)"] > half, point.meters["v(raw)"] > half)
 
 
-expected = [(True, False)] * 7 + [(False, True)] * 4
+expected = [(True, False)] * 7 + [(False, True)] * 4 + [(True, True)]
 found = [mode_of(point) for point in points]
 if found != expected:
     raise SystemExit(f"mode pins ran as {found}, expected {expected}")
@@ -58,3 +58,8 @@ print(f"off copy c in SMOOTH: {leak_c:.3g} pA on pixel {where_c}; PMOS copy in R
 report("off_copy_smooth_pa", leak_c)
 report("off_copy_raw_pa", leak_p)
 report("off_copy_pa", max(leak_c, leak_p))
+
+# Read the outputs with both pins high, where neither copy is on OUTn
+off = float(np.max(np.abs(both.outputs))) * 1e12
+print(f"both high, every input at 10 nA: largest output {off:.3g} pA")
+report("both_high_pa", off)

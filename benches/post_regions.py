@@ -32,10 +32,6 @@ check_ranges(points.values(), [True] * len(points))
 row = points.pop("row")
 vdd = row.meters["v(vdd)"]
 
-# supply and VSN with every pixel at 10 uA, for the datasheet
-report("idd_all_ua", 1e6 * points["flood_10u"].meters["i(vmdd)"])
-report("vsn_all_v", points["flood_10u"].meters[VSN])
-
 # show each bright region and flood
 for name, point in points.items():
     pin, node = worst_point({n: point.meters[f"v(iph{n})"] for n in range(1, NODES + 1)})

@@ -91,15 +91,13 @@ XSWN1 SWB RANGE sw1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XSWN2 sw1 BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XSWIP SW SWB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSWIN SW SWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XSWK SW VSS cap_cmim w=25u l=25u                         ; 1 pF on each switch gate: with sharp edges the transient stopped on a time step too small as the switch closed
-XSWBK SWB VSS cap_cmim w=25u l=25u
 
 * narrow-range level of VRW
 * A follower holds VRW about 0.4 V below VR, where the wide laterals are off,
 * and a diode to VSS pulls it there after a change to narrow.
 XRWF VDD IBR VRW VSS sg13_lv_nmos w=0.3u l=10u           ; long and narrow: a large VGS at tens of nA, and a few pA at zero VGS in the wide range
-XRWD VRW RGB rwk VSS sg13_lv_nmos w=1u l=0.13u
-XRWK rwk rwk VSS VSS sg13_lv_nmos w=1u l=1u              ; strong well above its level, so VRW leaves VR within a few us
+XRWD VRW RGB rwk VSS sg13_lv_nmos w=4u l=0.13u
+XRWK rwk rwk VSS VSS sg13_lv_nmos w=4u l=0.5u            ; strong well above its level, so VRW leaves VR within about 1 us
 
 * range boost window
 * BSTB is low for 5 to 8 us after RANGE rises, while the boost amplifier
@@ -139,6 +137,7 @@ XON5 VRW o4 VSS VSS sg13_lv_nmos w=7.6u l=8u ng=4         ; sinks 4 I2 from VRW,
 XOU1 o1 BST VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; hold the amplifier off outside the window
 XOU2 o2 BST VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XOD4 o4 BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XOSU ots BST VDD VDD sg13_lv_pmos w=0.3u l=0.13u           ; and its tail node, so the off amplifier has no weakly held node
 
 * start-up precharge window
 * PREB is low from EN rising until the reference line has charged TW past the

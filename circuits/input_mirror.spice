@@ -44,10 +44,11 @@ XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy 
 XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: lets G fall below VSN at zero input, and holds the follower well above the 9 nA it leaks at zero VGS at ff_hot
 
 * dark level
-* A pixel with no light still carries about 0.4 to 0.7 nA from this source, so its input
-* node has a defined level. It adds equally to every pixel and cancels in the output.
-XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=10u           ; two in series: 1/67 of the 50 nA reference unit; dark nodes settle at this current
-XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=10u
+* A pixel with no light still carries about 1 to 2 nA from this source, so its input
+* and diffusor nodes have a defined level and settle within the pin change rows. It
+* adds equally to every pixel and cancels in the centre-surround output.
+XDK1 dk VPB VDD VDD sg13_lv_pmos w=0.3u l=6.5u          ; two in series: 1/43 of the 50 nA reference unit, so a dark node settles in the range change row
+XDK2 IN VPB dk VDD sg13_lv_pmos w=0.3u l=6.5u
 XDKO dk ENB IN VSS sg13_lv_nmos w=0.3u l=0.13u           ; ties dk to the pin with EN low, when VPB turns both devices off and dk would float
 
 * diffusor node with EN low

@@ -745,9 +745,6 @@ OVERLOAD_FIGURES = (
     ("recovery_us", "recovery to within 0.1 nA after the step back to 10 nA (us)", False),
     ("idd_row_ua", "VDD pin of the row, every input at 10 nA (uA)", False),
     ("idd_one_ua", "VDD pin of the row, pixel 8 at 10 uA (uA)", False),
-    ("idd_all_ua", "VDD pin of the row, every input at 10 uA (uA)", True),
-    ("pin_all_v", "highest pin of pixels 1, 8 and 16, every input at 10 uA (V)", True),
-    ("vsn_all_v", "VSN, every input at 10 uA (V)", True),
 )
 
 BRIGHT_POINTS = (
@@ -910,6 +907,7 @@ MODES = (
     ("centre-surround", "low", "low", "c IPHn - p Iv,n", "positive for a pixel above its local average"),
     ("smoothed", "high", "low", "p Iv,n, sourced by the pin", "negative"),
     ("raw", "low", "high", "c IPHn, sunk by the pin", "positive"),
+    ("off", "high", "high", "neither copy, leakage only", "none"),
 )
 
 MODE_FIGURES = (
@@ -922,6 +920,7 @@ MODE_FIGURES = (
     ("raw_gain_10n_pct", "raw, largest gain error at 10 nA (%)"),
     ("raw_gain_100n_pct", "raw, largest gain error at 100 nA (%)"),
     ("off_copy_pa", "current of the copy that is switched off (pA)"),
+    ("both_high_pa", "largest output with SMOOTH and RAW both high, every input at 10 nA (pA)"),
 )
 
 PIN_CHANGES = (
@@ -942,8 +941,8 @@ def mode_section(sheet):
         "## Output modes",
         "",
         "SMOOTH and RAW select what each output pin carries. With both low the row gives the centre-surround "
-        "output above, and its dark offset is given under Dark output offset. SMOOTH and RAW must not both be "
-        "high.",
+        "output above, and its dark offset is given under Dark output offset. With both high neither copy is on "
+        "OUTn, so the pins carry only leakage and several rows can share one readout line.",
         "",
         "| Mode | SMOOTH | RAW | OUTn | Sign of OUTn |",
         "|---|---|---|---|---|",
@@ -1031,7 +1030,8 @@ def pin_section(ports, corners, load, bias, extent):
         "| RANGE | input | VSS or VDD | low selects the narrow range, high the wide range |",
         "| EN | input | VSS or VDD | high runs the row, low powers it down and sinks each photocurrent to VSS |",
         "| SMOOTH | input | VSS or VDD | high makes OUTn source the smoothed current p Iv,n |",
-        "| RAW | input | VSS or VDD | high makes OUTn sink the raw copy c IPHn |",
+        "| RAW | input | VSS or VDD | high makes OUTn sink the raw copy c IPHn; with SMOOTH also high, neither copy "
+        "is on OUTn |",
         "",
         f"The output range is the lowest and highest OUTn over the range bench's node 1 impulses from 0 to 300 nA "
         f"at every corner ({extent[2]}).",

@@ -403,7 +403,7 @@ POINTS = ("region4_3u", "region4_10u", "region8_3u", "region8_10u", "flood_1u5",
 
 
 def bright(scale):
-    figures = {"idd_all_ua": 49.32 * scale, "pin_all_v": 0.8996 * scale, "vsn_all_v": 0.1419 * scale}
+    figures = {}
     for point in POINTS:
         figures.update({f"{point}_vsn_v": 0.1383 * scale, f"{point}_pin_v": 0.8563 * scale,
                         f"{point}_idd_ua": 16.76 * scale, f"{point}_out_na": 305.2 * scale})
@@ -412,8 +412,7 @@ def bright(scale):
 
 def test_overload_figure_missing_refused(tmp_path):
     print("an overload post.log without the recovery time is refused")
-    log = ("clip_na = 1075\npin_10u_v = 0.93\nvsn_shift_mv = 5.4\nidd_row_ua = 5.8\nidd_one_ua = 12.4\n"
-           "idd_all_ua = 86.6\npin_all_v = 1.18\n")
+    log = ("clip_na = 1075\npin_10u_v = 0.93\nvsn_shift_mv = 5.4\nidd_row_ua = 5.8\nidd_one_ua = 12.4\n")
     run = make_run(tmp_path, logs={**LOGS, "overload/tt/post.log": log})
     sheet = Datasheet(corners=["tt"], row=run, array=run)
     with pytest.raises(RecordError, match=r"overload/tt/post\.log holds no number for recovery_us"):
@@ -444,7 +443,7 @@ def test_region_figures_from_regions(tmp_path):
     printed, bench = overload_figures(Datasheet(corners=["tt"], row=run, array=None))
     assert bench == "regions"
     assert printed["tt"]["region8_10u_out_na"] == pytest.approx(610.4)
-    assert printed["tt"]["vsn_all_v"] == pytest.approx(0.2838)
+    assert printed["tt"]["flood_10u_vsn_v"] == pytest.approx(0.2766)
     assert printed["tt"]["clip_na"] == pytest.approx(501.8)
 
 
@@ -463,7 +462,7 @@ def test_region_figure_missing_refused(tmp_path):
 MODES = {"smooth_lambda_narrow": 1.612, "smooth_lambda_wide": 4.121, "smooth_gain_1n_pct": 2.345,
          "smooth_gain_10n_pct": 0.41234, "smooth_gain_100n_pct": 0.9876, "raw_gain_1n_pct": 1.111,
          "raw_gain_10n_pct": 0.2222, "raw_gain_100n_pct": 0.3333, "smooth_dark_na": 0.5555,
-         "raw_dark_na": 0.6666, "off_copy_pa": 0.04512}
+         "raw_dark_na": 0.6666, "off_copy_pa": 0.04512, "both_high_pa": 0.01443}
 PIN_CHANGE = {"smooth_on_us": 12.34, "smooth_off_us": 23.45, "raw_on_us": 3.456, "raw_off_us": 4.567,
               "wide_us": 45.67, "narrow_us": 56.78, "clamp_peak_na": 0.1234}
 
@@ -496,6 +495,9 @@ def test_mode_table_known_answer(tmp_path):
     assert row_of(lines, "raw, largest dark output (nA)") == ["0.667", "2.00"]
     assert row_of(lines, "current of the copy that is switched off (pA)") == ["0.0451", "0.135"]
     assert row_of(lines, "smoothed")[:3] == ["high", "low", "p Iv,n, sourced by the pin"]
+    assert row_of(lines, "off")[:3] == ["high", "high", "neither copy, leakage only"]
+    assert row_of(lines, "largest output with SMOOTH and RAW both high, every input at 10 nA (pA)") == ["0.0144",
+                                                                                                       "0.0433"]
     assert any("bench modes, view schematic, extracted array" in line for line in lines)
 
 

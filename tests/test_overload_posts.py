@@ -104,8 +104,8 @@ def test_regions_known_figures(tmp_path):
     assert figures["region_pin_pct"] == pytest.approx(85.0)       # IPH11 at 1.02 V of 1.2 V
     assert figures["region_containment_pct"] == pytest.approx(2.0)
     assert figures["flood_uniform_pct"] == pytest.approx(5.0)     # -30 nA against a 600 nA clip
-    assert figures["idd_all_ua"] == pytest.approx(50.0)
-    assert figures["vsn_all_v"] == pytest.approx(0.140)
+    assert figures["flood_10u_idd_ua"] == pytest.approx(50.0)
+    assert figures["flood_10u_vsn_v"] == pytest.approx(0.140)
     assert figures["region8_10u_pin_v"] == pytest.approx(1.02)
     assert figures["flood_10u_out_na"] == pytest.approx(-30.0)
     assert figures["region4_3u_vsn_v"] == pytest.approx(0.132)

@@ -149,3 +149,34 @@ None was kept. A level that holds the pin still at low light leaves the gate lin
 ## Planted limit fault without a DC solution at ss_cold
 
 After the bright-region changes the fault limit_left_out (the input follower's drain on VDD, so the limit and the clamp never act) is no longer caught by the sign-off (run of 20:19 UTC). Under the fault a pixel at 10 uA has no path for its photocurrent, the ideal photodiode source drives the pin above VDD, and the overload operating points at 10 uA at ss_cold found no DC solution, while the recovery transient at ff_hot stopped on a time step too small. The overload_vsn row then has no value at those two corners, and at tt it reads 26.2 mV against its 20 mV, so the fault shows but the row is not measured everywhere. The stronger VSN sink also holds VSN far better under the fault than before (26 mV at tt against 155 to 329 mV). The stability bench under the same fault reads a clamp gain margin of -44.2 dB (tt) and -36.7 dB (ff_hot) but also finds no DC solution at ss_cold. The fault is listed in signoff/pending. A photodiode model with its junction to VDD in the benches, which would give the pin a path at any current, was not tried.
+
+## Output modes
+
+SMOOTH and RAW steer a copy away from OUTn rather than cut it off, so the copy keeps its current and the gate line and the follower loop see no change. Copy c is steered to VDD through a second cascode XCS beside cascode c, and the PMOS copy to VSS through XPS. The cascode left on OUTn then has its gate at its rail and its source pulled past it, so it holds a reverse VGS of 0.5 V or more. Cascode c gets its own gate line VCNC and the PMOS cascode its own VCPO, each from a replica of its own in bias_gen that switches only between the replica and its rail. VCN and VCP never see a mode change.
+
+The first steering cascode was 0.3 um by 0.5 um with its gate on a logic level. In SMOOTH it pulled copy c's drain nc up to about VDD less one VGS, and after SMOOTH fell a dark pixel had to pull nc back down with its own 0.4 nA, so its output took 32.5 us to settle at ss_cold (pin change bench, signoff sim of 22:52 UTC). Cascode c's gate then also saw 0.6 V to its drain, and the off copy leaked 44 pA into OUTn at ff_hot, mostly gate tunnelling. The steering cascode is now as large as cascode c and its gate CSTR comes from a third replica of VCN, so nc stays where cascode c held it. SMOOTH off settles in 5.1 us and the off copy leaks 14 pA at ff_hot (signoff sim runs of 23:14 and 23:26 UTC).
+
+## Mode gain at 1 nA at ff_hot
+
+In RAW and SMOOTH the output carries copy c or p b, and the error of diode a no longer cancels against a copy as it does in the centre-surround output. At ff_hot the wide follower holds the pin only about 85 mV above VSN at 1 nA, so diode a works at about three UT of drain voltage, and its current rises with the drain as the input rises. The copies, whose drains are cascoded, then see about 5.5% less than a 1 nA step (raw_gain_1n 5.54%, smooth_gain_1n 6.03%, signoff sim of 22:49 UTC). Three changes were tried on the RAW points at ff_hot (scratch deck of the modes bench, schematic pixel with the extracted array):
+
+| Attempt | Change | RAW gain error at 1 nA, ff_hot | Other effect |
+|---|---|---|---|
+| 1 | follower 6 um instead of 16 um | 2.0% | stability_clamp -6.1 dB at ff_hot and -0.8 dB at ss_cold (limit 6 dB) |
+| 2 | follower 10 um | 3.3% | stability_clamp 1.7 dB at ff_hot |
+| 3 | dark level doubled (the two dark-level devices 10 um long instead of 20 um) | 3.3% | none found; kept, because it also speeds the dark nodes after a range change |
+
+The pin at overload barely moved with the narrower follower (1.035 V against 1.029 V at ss_cold), because the clamp sets it, but the clamp loop's gain margin did not survive. With the doubled dark level smooth_gain_1n and raw_gain_1n stay above their 3% at ff_hot and are listed in signoff/pending with their figures. The 10 and 100 nA rows and every other corner are met.
+
+## RANGE change
+
+Switching to wide hangs the gates of the wide laterals (825 unit fingers, some tens of pF) on the IBR line. The charge came from IBR alone, so VR sagged by about 0.3 V at once, the current of the IBR diode collapsed, the shared level VS fell and pulled the VG line down with it, and IBG then had to refill the verticals' gate line. Narrow to wide settled in 46 us at ss_cold under the pin change bench's input (edge input, pixels 1 to 4 dark, pixel 12 at 300 nA; signoff sim of 22:52 UTC). The attempts, in order (scratch runs of that bench at ss_cold, schematic pixel with the extracted array):
+
+1. A follower from a VG replica charged VRW for a few us after RANGE rose, with a matched sink. At ss_cold VG is 0.815 V, so the follower's gate would need more than VDD, and VRW stopped at 0.72 V. The transient also stopped on a time step too small where the window closed.
+2. In the narrow range a follower from VR holds VRW about 0.4 V below VR, where the wide laterals are off, instead of at VSS. Narrow to wide then took 35 us.
+3. With that, 2 uA from the reference line charged VRW during the window beside IBR. The switch still connected VRW to VR at once, so VR sagged by charge sharing before any boost current could flow, and nothing was gained.
+4. The range switch now stays open during the window, and a symmetrical OTA with a 1 uA tail and four times that at its output drives VRW to VR. The switch closes when the window ends, with VRW within a few mV of VR. Narrow to wide settles in 19.5 us (signoff sim of 23:26 UTC).
+
+On the way the OTA's output mirrors first held VRW 38 mV low: their ratio was 1 and 2 instead of 4 (w is the total width over the fingers), and with that fixed the NMOS sink still ran 45% high, from the narrow-width effect between a 2 um diode and an 8 um single-finger copy. The copy is now four fingers as wide as the diode, 5% narrower to offset its higher drain voltage. The window's end stopped the transient on a time step too small in several runs. A follower drain that floated in the wide range was tied to VDD, and a PMOS that pulls the window capacitor up once the window's inverter falls makes the window end in one fast edge. With both, the bench runs through at every corner.
+
+Wide to narrow is set by the dark pixels: a dark node must fall back on the current of its own dark level, and pixel 1 took 29 us with the old dark level and 24 us with the doubled one (signoff sim runs of 23:03 and 23:26 UTC).
