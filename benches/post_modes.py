@@ -4,6 +4,7 @@
 import numpy as np
 
 from surround.bench import impulse_inputs, report, run_dir
+from surround.fit import FitError
 from surround.ladder import NODES
 from surround.modes import gain_error_pct, off_copy_pa, smooth_space_constant
 from surround.static import check_currents, check_ranges, load_points
@@ -34,13 +35,6 @@ found = [mode_of(point) for point in points]
 if found != expected:
     raise SystemExit(f"mode pins ran as {found}, expected {expected}")
 
-# Fit the smoothed impulse in both ranges
-inputs = impulse_inputs(1, IMPULSE)
-for label, dark, pulse in (("narrow", narrow_dark, narrow_pulse), ("wide", wide_dark, wide_pulse)):
-    fit = smooth_space_constant(dark.outputs, pulse.outputs, inputs)
-    print(f"smooth {label}: alpha {fit.alpha:.3f}, nodes {fit.nodes_used}, rms {fit.residual_rms:.3f}")
-    report(f"smooth_lambda_{label}", fit.space_constant)
-
 # Judge each mode's gain against its all-dark row
 for mode, dark, levels, sign in (("smooth", wide_dark, smooth_levels, -1), ("raw", raw_dark, raw_levels, 1)):
     print(f"{mode} dark outputs: {' '.join(f'{value * 1e12:.1f}' for value in dark.outputs)} pA")
@@ -49,6 +43,19 @@ for mode, dark, levels, sign in (("smooth", wide_dark, smooth_levels, -1), ("raw
         error, node = gain_error_pct(point.outputs - dark.outputs, sign * level)
         print(f"{mode} {label}: largest gain error on OUT{node}")
         report(f"{mode}_gain_{label}_pct", error)
+
+# Fit the smoothed impulse in both ranges
+# A profile that cannot be fitted leaves its figure unprinted, which signoff
+# reports as a row without a value, and the other figures still stand.
+inputs = impulse_inputs(1, IMPULSE)
+for label, dark, pulse in (("narrow", narrow_dark, narrow_pulse), ("wide", wide_dark, wide_pulse)):
+    try:
+        fit = smooth_space_constant(dark.outputs, pulse.outputs, inputs)
+    except FitError as error:
+        print(f"smooth {label}: no space constant, {error}")
+        continue
+    print(f"smooth {label}: alpha {fit.alpha:.3f}, nodes {fit.nodes_used}, rms {fit.residual_rms:.3f}")
+    report(f"smooth_lambda_{label}", fit.space_constant)
 
 # Read the switched-off copy's current into each output
 smooth_points = [narrow_dark, narrow_pulse, wide_dark, wide_pulse, *smooth_levels]

@@ -74,8 +74,8 @@ RRAW RAW_DRV RAW 1k
 
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(EN)
-* Keep the 50 ns step of the supply bench, so both see the EN edge alike.
-tran 0.1u 400u 0 0.05u
+* Use the dark start-up bench's 0.2 us step: coarser steps stopped at the edge of a start-up window.
+tran 0.1u 400u 0 0.2u
 write startup.raw
 .endc
 .end

@@ -125,8 +125,8 @@ A third review read the plan for finishing the pixel (margins, overload, output 
    * - P1
      - In the SMOOTH and RAW modes the dark level (0.42 to 0.69 nA) stays on every output, and a copy cut off at its cascode gate keeps leaking into OUTn at ff_hot.
      - high
-     - Not built yet. Each copy is to be steered to its rail through a second cascode, and the mode rows judge the gain with the all-dark row subtracted.
-     - none yet (the output modes are a later step)
+     - Copy c is steered to VDD and the PMOS copy to VSS through a second device beside its cascode, so the cascode left on OUTn holds a reverse VGS of 0.5 V or more. The mode rows judge the gain with the all-dark row subtracted, and the datasheet gives the dark output of each mode (design notes, output modes).
+     - smooth_gain and raw_gain at 1, 10 and 100 nA, off_copy_leakage (13.4 pA at ff_hot, limit 50 pA) and both_high_output at every corner; fault smooth_inverted
    * - P2
      - Drawing the pixel cannot win fixed-pattern margin in simulation, because the kit's mismatch is an independent draw per device, and adding area to diode a and copy c grows the gate line.
      - high
@@ -166,7 +166,7 @@ A third review read the plan for finishing the pixel (margins, overload, output 
 Review of the pixel as built
 ----------------------------
 
-A fourth review read the landed pixel (input mirror with its limit and clamp, output mirror, bias generator), the overload and start-up benches and the design notes, and measured each finding with runs of the landed row (wide range, schematic pixel with the extracted array). B5 and B6 came from the review of that landing. B3 and B4 belong to the output modes, which are not built yet, so they have no covering run.
+A fourth review read the landed pixel (input mirror with its limit and clamp, output mirror, bias generator), the overload and start-up benches and the design notes, and measured each finding with runs of the landed row (wide range, schematic pixel with the extracted array). B5 and B6 came from the review of that landing. B3 and B4 were covered when the output modes were built.
 
 .. list-table::
    :header-rows: 1
@@ -190,17 +190,17 @@ A fourth review read the landed pixel (input mirror with its limit and clamp, ou
    * - B3
      - A RANGE change from narrow to wide settles in 42 us at ss_cold, because VRW takes its charge from the IBR line.
      - medium
-     - Not built yet. It belongs to the output modes and pin changes.
-     - none yet (the modes are a later step)
+     - The range switch stays open for a 5 to 8 us window after RANGE rises, while an OTA drives VRW to VR from VDD, and closes when VRW is within a few mV of VR. In the narrow range a follower holds VRW 0.4 V below VR instead of at VSS (design notes, RANGE change).
+     - range_settling at ss_cold: 19.2 us narrow to wide and 18.1 us back (sign-off run of 00:15 UTC)
    * - B4
      - Mode lines made from VCP or VCN by pass gates would disturb every pixel's limit and cascodes when a mode changes.
      - high
-     - Not built yet. The mode lines are to come from replicas of their own.
-     - none yet (the modes are a later step)
+     - VCNC, CSTR and VCPO each come from a replica of its own in bias_gen and switch only between it and its rail. VCN and VCP are not touched by a mode change.
+     - mode_settling (4.85 us at ss_cold) and pin_change_clamp (largest clamp current 0.0007 nA through the six changes, limit 0.3 nA)
    * - B5
      - The wider follower lowered the pin, so diode a had no drain headroom at 1 nA at ff_hot, and flat_narrow and flat_wide at ff_hot went from 1.27% and 0.88% to 3.94% and 4.56%.
      - medium
-     - Not reached. Three level shifters between the follower and the gate line were tried and each lost the stability row or raised the overload pin, and the clamp's own leakage into the pin holds the rows near 1.5% even with full headroom (design notes, space constant at 1 nA at ff_hot). With the changes of B1 and B2 the rows read 3.52% and 3.88%.
+     - Not reached. Three level shifters between the follower and the gate line were tried and each lost the stability row or raised the overload pin, and the clamp's own leakage into the pin holds the rows near 1.5% even with full headroom (design notes, space constant at 1 nA at ff_hot). With the changes of B1 and B2 the rows read 3.52% and 3.88%, and with the tripled dark level of the output modes 1.56% and 1.37% (sign-off run of 00:15 UTC).
      - flat_narrow and flat_wide at ff_hot (limit 15%, met); the 1.5% aim is listed in signoff/pending
    * - B6
      - ``make deps`` installed into the system Python with pip, which a distribution Python refuses (PEP 668), so the README's first command failed on a fresh Debian or Ubuntu machine.

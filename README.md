@@ -1,6 +1,6 @@
 # JiaSurroundRow
 
-JiaSurroundRow is current-mode smoothing and centre-surround IP for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C). It takes one row of 16 photocurrents into a diffusor network and returns, for each pixel, the input minus its local average as a bidirectional current into a load held at 0.6 V. The space constant is set by the ratio of two bias currents, IBR over IBG, through a translinear bias pair, so it does not depend on temperature or threshold voltage. The RANGE pin selects a narrow (1.5 nodes) or a wide (4 nodes) space constant.
+JiaSurroundRow is current-mode smoothing and centre-surround IP for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C). It takes one row of 16 photocurrents into a diffusor network and returns, for each pixel, the input minus its local average as a bidirectional current into a load held at 0.6 V. The space constant is set by the ratio of two bias currents, IBR over IBG, through a translinear bias pair, so it does not depend on temperature or threshold voltage. The RANGE pin selects a narrow (1.5 nodes) or a wide (4 nodes) space constant. Two more pins select what the outputs carry: SMOOTH gives the smoothed current, the local average itself, and RAW gives a copy of the photocurrent for calibration.
 
 Every block is sg13_lv transistors. The diffusor array is drawn, passes the kit's DRC and LVS, and is simulated from its extraction in every whole-row bench. The other blocks are schematics.
 
@@ -16,7 +16,8 @@ Every block is sg13_lv transistors. The diffusor array is drawn, passes the kit'
  [input_mirror n]  active NMOS diode, cascoded copy b sinks Nn, copy c sinks OUTn
                 ---Nn--- lateral (VR, VRW) ---Nn+1 ...          [diffusor_array]
 
- IBG, IBR, RANGE, EN --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN, VPB, ENB, PREB
+ IBG, IBR, RANGE, EN, SMOOTH, RAW --> [bias_gen] --> VG, VR, VRW, VCN, VCP, VSN, VFN, VPB, ENB, PREB,
+                                                     VCNC, CSTR (copy c), VCPO, PSTRB (PMOS copy)
                           (VCP also sets each pixel's current limit)
 ```
 
@@ -24,10 +25,10 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of 0.4 to 0.7 nA (schematic, standalone deck, see the design notes), a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (400 nA at ss_cold to 590 nA at ff_hot) |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of about 1 to 2 nA, a steering cascode that takes copy c to VDD in SMOOTH, a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (400 nA at ss_cold to 590 nA at ff_hot) |
 | diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
-| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn |
-| bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level with a sink for a flooded row, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching, and the start-up window PREB |
+| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn, a steering device that takes the copy to VSS in RAW |
+| bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level with a sink for a flooded row, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching, the start-up window PREB, the mode decode with a replica for each mode line, and the range boost that charges VRW from an amplifier before the range switch closes |
 | surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads of the routes outside the array (typed out by scripts/make_netlists.py) |
 
 ## Pins
@@ -36,9 +37,11 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V | supply, substrate at VSS |
 | IPH1 to IPH16 | 0 to 300 nA, up to 10 uA on any number of pixels | photocurrent sourced into the pin; above the clip (400 to 590 nA over the corners) the pixel clips and its clamp sinks the rest to VSS |
-| OUT1 to OUT16 | -73 to +234 nA over the range bench (node 1 impulses up to 300 nA, every corner) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load |
+| OUT1 to OUT16 | -73 to +234 nA over the range bench (node 1 impulses up to 300 nA, every corner) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load; in SMOOTH -Iv,n, in RAW IPHn plus the dark level |
 | IBG, IBR | 0.5 uA each | bias currents sourced into the pins |
-| RANGE | VSS or VDD | 0 narrow, 1 wide |
+| RANGE | VSS or VDD | 0 narrow, 1 wide; a change settles in about 20 us at ss_cold |
+| SMOOTH | VSS or VDD | 1 makes each output source the smoothed current Iv,n |
+| RAW | VSS or VDD | 1 makes each output sink its photocurrent copy; with SMOOTH also 1, neither copy is on the output and the pins carry only leakage |
 | EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS; after EN rises every pin is precharged for 25 to 45 us |
 
 ## Layout
@@ -51,50 +54,63 @@ The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2). Each no
 
 ## Results
 
-The sign-off runs of 2026-12-25, `signoff run signoff/diffusor_array.toml` (started 20:19 UTC) and `signoff run signoff/surround_row.toml` (started 20:19 UTC), made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+The sign-off runs `signoff run signoff/diffusor_array.toml` (2026-12-25, started 20:19 UTC) and `signoff run signoff/surround_row.toml` (2026-12-26, started 00:15 UTC) made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lambda_narrow (nodes) | 1.275 to 1.725 | 1.492 | 1.518 | 1.447 |
-| lambda_wide (nodes) | 3.2 to 4.8 | 3.911 | 3.980 | 3.791 |
-| flat_narrow, 1 to 100 nA (%) | 15 | 0.41 | 0.59 | 3.52 |
-| flat_wide, 1 to 100 nA (%) | 15 | 0.49 | 0.16 | 3.88 |
-| flat_narrow_300n, stretch (%) | 15 | 0.63 | 1.85 | 3.52 |
-| flat_wide_300n, stretch (%) | 15 | 0.49 | 0.43 | 3.88 |
-| superposition_narrow (% of peak) | 3 | 0.008 | | |
-| superposition_wide (% of peak) | 3 | 0.003 | | |
-| fpn_narrow, worst of 10 (% of input) | 6 | 4.43 | | |
-| fpn_wide, worst of 10 (% of input) | 6 | 4.63 | | |
-| settling (us) | 20 | | 17.00 | |
-| supply_current (uA) | 18 | 16.50 | | |
-| ratio_tracking (%) | 15 | 2.71 | | |
-| edge_balance_narrow (% of total input) | 3 | 0.02 | 0.12 | 0.72 |
-| edge_balance_wide (% of total input) | 3 | 0.13 | 0.16 | 0.03 |
-| stability (degrees, at least) | 45 | 62.6 | 63.2 | 62.2 |
-| startup (us) | 200 | 52.0 | 66.3 | 41.9 |
-| startup_dark, half the row dark (us) | 200 | 64.8 | 77.2 | 48.6 |
-| uniform_1n (% of input) | 3 | 0.08 | 0.04 | 1.77 |
-| uniform_10n (% of input) | 3 | 0.16 | 0.21 | 0.11 |
-| uniform_100n (% of input) | 3 | 0.77 | 0.81 | 1.00 |
-| uniform_300n, stretch (% of input) | 3 | 1.73 | 1.46 | 2.71 |
-| model_narrow, model against transistors (%) | 5 | 0.12 | 0.14 | 0.36 |
-| model_wide, model against transistors (%) | 5 | 0.29 | 0.05 | 0.46 |
-| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 2.43 | | |
-| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 4.86 | | |
-| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 74.5 | 94.9 | 56.6 |
-| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 1.8 | 1.3 | 2.4 |
-| overload_containment, 10 uA against 3 uA (%) | 10 | 0.009 | 0.011 | 0.008 |
-| overload_recovery (us) | 100 | | 12.5 | |
-| stability_clamp, gain margin at 1, 3 and 10 uA (dB, at least) | 6 | 12.6 | 16.5 | 9.2 |
-| clamp_leakage_300n (pA) | 300 | 0.004 | 0.45 | 0.0003 |
+| lambda_narrow (nodes) | 1.275 to 1.725 | 1.49 | 1.52 | 1.46 |
+| lambda_wide (nodes) | 3.2 to 4.8 | 3.91 | 3.98 | 3.77 |
+| flat_narrow, 1 to 100 nA (%) | 15 | 0.371 | 0.623 | 1.56 |
+| flat_wide, 1 to 100 nA (%) | 15 | 0.106 | 0.196 | 1.37 |
+| flat_narrow_300n, stretch (%) | 15 | 0.587 | 1.92 | 2.29 |
+| flat_wide_300n, stretch (%) | 15 | 0.106 | 0.470 | 1.93 |
+| superposition_narrow (% of peak) | 3 | 0.00967 | | |
+| superposition_wide (% of peak) | 3 | 0.00541 | | |
+| fpn_narrow, worst of 10 (% of input) | 6 | 4.56 | | |
+| fpn_wide, worst of 10 (% of input) | 6 | 4.88 | | |
+| settling (us) | 20 | | 13.2 | |
+| supply_current (uA) | 18 | 17.1 | | |
+| ratio_tracking (%) | 15 | 2.64 | | |
+| edge_balance_narrow (% of total input) | 3 | 0.141 | 0.267 | 0.390 |
+| edge_balance_wide (% of total input) | 3 | 0.247 | 0.287 | 0.134 |
+| stability (degrees, at least) | 45 | 62.5 | 63.2 | 62.3 |
+| startup (us) | 200 | 61.9 | 73.4 | 53.3 |
+| startup_dark, half the row dark (us) | 200 | 55.2 | 70.9 | 55.1 |
+| uniform_1n (% of input) | 3 | 0.298 | 0.204 | 0.992 |
+| uniform_10n (% of input) | 3 | 0.276 | 0.347 | 0.236 |
+| uniform_100n (% of input) | 3 | 0.941 | 1.04 | 1.13 |
+| uniform_300n, stretch (% of input) | 3 | 2.06 | 2.17 | 2.94 |
+| model_narrow, model against transistors (%) | 5 | 0.00779 | 0.215 | 0.0616 |
+| model_wide, model against transistors (%) | 5 | 0.239 | 0.0314 | 1.56 |
+| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 13.5 | | |
+| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 13.6 | | |
+| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 74.5 | 94.9 | 56.7 |
+| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 1.60 | 1.16 | 2.12 |
+| overload_containment, 10 uA against 3 uA (%) | 10 | 0.00814 | 0.0106 | 0.00918 |
+| overload_recovery (us) | 100 | | 12.6 | |
+| stability_clamp, gain margin at 1, 3 and 10 uA (dB, at least) | 6 | 12.6 | 16.5 | 9.22 |
+| clamp_leakage_300n (pA) | 300 | 0.00441 | 0.461 | < 0.001 |
 | clamp_leakage_1n (pA) | 10 | < 0.001 | < 0.001 | < 0.001 |
-| region_vsn, 4 or 8 pixels or every pixel at 10 uA (mV) | 20 | 7.4 | 5.7 | 9.6 |
+| region_vsn, 4 or 8 pixels or every pixel at 10 uA (mV) | 20 | 7.17 | 5.60 | 9.24 |
 | region_pin, every region and flooded point (% of VDD) | 100 | 75.0 | 95.3 | 57.2 |
-| region_containment, 10 uA against 3 uA (%) | 10 | 0.008 | 0.010 | 0.008 |
-| flood_uniform, every pixel at 1.5, 3 and 10 uA (% of the clip current) | 10 | 2.84 | 1.90 | 5.63 |
+| region_containment, 10 uA against 3 uA (%) | 10 | 0.00796 | 0.0103 | 0.00785 |
+| flood_uniform, every pixel at 1.5, 3 and 10 uA (% of the clip current) | 10 | 3.82 | 3.31 | 6.30 |
+| smooth_lambda_narrow (nodes) | 1.275 to 1.725 | 1.49 | 1.52 | 1.48 |
+| smooth_lambda_wide (nodes) | 3.2 to 4.8 | 3.91 | 3.98 | 3.81 |
+| smooth_gain_1n (% of input) | 3 | 0.228 | 0.218 | 2.56 |
+| smooth_gain_10n (% of input) | 3 | 0.249 | 0.442 | 1.51 |
+| smooth_gain_100n (% of input) | 3 | 1.02 | 1.27 | 1.09 |
+| raw_gain_1n (% of input) | 3 | 0.0697 | 0.0793 | 2.21 |
+| raw_gain_10n (% of input) | 3 | 0.0105 | 0.101 | 1.14 |
+| raw_gain_100n (% of input) | 3 | 0.0807 | 0.226 | 0.0594 |
+| off_copy_leakage (pA) | 50 | 1.23 | 0.173 | 13.4 |
+| both_high_output, SMOOTH and RAW high (pA) | 50 | 0.0140 | 0.0204 | 3.31 |
+| mode_settling, SMOOTH or RAW change (us) | 20 |  | 4.85 |  |
+| range_settling, RANGE change (us) | 20 |  | 19.2 |  |
+| pin_change_clamp, through the pin changes (nA) | 0.3 |  | < 0.001 |  |
 | node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
 
-The array's run ends in SIGNOFF PASS. The row's run met all 34 of its rows and caught 4 of its 5 planted faults. It ended in SIGNOFF FAIL, because the fault limit_left_out is no longer caught (design notes, planted limit fault without a DC solution at ss_cold). That fault is now listed in signoff/pending, so the row's sign-off reads OPEN until it is caught again. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. The row's planted faults range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, and vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn. Under limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) overload_vsn reads 26.2 mV at tt against 20 mV, but the overload bench finds no DC solution at ss_cold. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage and startup_dark rows are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 13.9 uA enabled and 0.016 uA with EN low (tt, supply bench, schematic with the extracted array).
+The array's run ends in SIGNOFF PASS. The row's run of 00:15 UTC met all 47 of its rows and caught 5 of its 6 planted faults. The sixth, smooth_inverted (SMOOTH decoded inverted), drove every SMOOTH and RAW gain row to about 100%, but the modes bench's post stopped on the smoothed impulse fit, so no figure reached signoff. The post now prints the gain figures whatever the fit does (rerun of the post on that fault's folder: smooth_gain_10n 100.3%, design notes). The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn, now that the overload benches give each photodiode its junction to VDD. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.5 uA enabled and 0.018 uA with EN low (tt, supply bench, schematic with the extracted array).
 
 runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.56% narrow and 3.81% wide, worst 4.43% and 4.65%, made at 19:48 UTC by `make mismatch SEEDS=20`, schematic pixel with the extracted array), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
@@ -108,7 +124,7 @@ Rows not yet met, and every part of the specification not yet built, are listed 
 
 surround/model.py is the row in equations. Pixel n sinks b (In + Idark) from its diffusor node and c (In + Idark) from its output pin. The array solves the tridiagonal system (diag(v) + alpha L) u = b (I + Idark), each vertical carries Iv,n = v,n u,n, and the output pin sinks OUTn = c (In + Idark) - p Iv,n. Each segment's alpha is its width ratio times IBR/IBG, so the model follows the bias ratio that you set and not the transistors' own.
 
-The model has the row's three output modes. With SMOOTH and RAW low the pin carries the centre-surround output above, plus each pixel's dark output offset Dn. With RAW high it sinks c (In + Idark) alone, and with SMOOTH high it sources the smoothed current, OUTn = -p Iv,n. The model refuses both pins high. The dark output offset is the transistors' output with every input at zero less the model's own, and it is added in the centre-surround mode only, because the model knows the transistors' dark row in that mode alone. Note that the transistors' offset shrinks as the input rises, most in the wide range, while the model holds it at every input.
+The model has the row's three output modes. With SMOOTH and RAW low the pin carries the centre-surround output above, plus each pixel's dark output offset Dn. With RAW high it sinks c (In + Idark) alone, and with SMOOTH high it sources the smoothed current, OUTn = -p Iv,n. With both pins high the row carries neither copy on its outputs, which the model does not cover, so it refuses that choice. The dark output offset is the transistors' output with every input at zero less the model's own, and it is added in the centre-surround mode only, because the model knows the transistors' dark row in that mode alone. Note that the transistors' offset shrinks as the input rises, most in the wide range, while the model holds it at every input.
 
 Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 narrow and 15.2 wide at tt, extracted array, in the sign-off run of 08:52 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, the zero-input points of the bench's own impulse run give the dark output offset, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
 

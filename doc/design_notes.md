@@ -126,7 +126,7 @@ A diagnostic trial with a 40 um by 2 um XN2 (VSN held) and the old cascodes show
 
 With EN low the power-down sink and the clamp hold every pin at VSS. After EN rises a dark pixel refills its pin (about 0.3 pF) from its dark level alone, 0.42 nA at ss_cold, so with pixels 1 to 8 dark and 9 to 16 at 10 nA the outputs settled within 80 pA only after 418 us at ss_cold (startup_dark bench, a copy run to 800 us). Every pin is now precharged from VDD through a 0.3 um by 10 um PMOS while the line PREB is low. The bias generator drives PREB low from EN rising until a quarter reference unit from VPB has charged a 0.6 pF MIM capacitor past an inverter threshold, about 25 us (ff_hot) to 45 us (ss_cold) after EN. The pins clip during the window and fall to their operating points after it, which a dark pixel does through diode a in tens of us rather than by charging up on its dark level. The startup_dark figure is now 65 us (tt), 77 us (ss_cold) and 48 us (ff_hot), and the start-up row's edge input settles in 52, 66 and 42 us (from 59.5, 86.1 and 42.3 us). The first trial used an NMOS gate capacitor, whose thin oxide leaks about 25 nA at VDD, as much as the charging current, so TW stopped below the inverter threshold at tt and the window never closed.
 
-The startup_dark deck uses a 0.2 us maximum step. With 1 us, and in one sign-off run with 0.5 us, ngspice stopped on a time step too small where the window closes (46 us at ss_cold, 34 us at tt). A stronger EN inverter did not change this, so it was left at its size. The start-up and supply benches keep their 50 ns step.
+The startup_dark deck uses a 0.2 us maximum step. With 1 us, and in one sign-off run with 0.5 us, ngspice stopped on a time step too small where the window closes (46 us at ss_cold, 34 us at tt). A stronger EN inverter did not change this, so it was left at its size. The supply bench keeps its 50 ns step. The start-up bench went to 0.2 us as well when the range boost was added, with its figures unchanged to 0.1 us (signoff sim at every corner, 00:52 UTC) and its runs from 277 to 392 s to 110 to 131 s.
 
 ## Operating point with EN low
 
@@ -148,7 +148,7 @@ None was kept. A level that holds the pin still at low light leaves the gate lin
 
 ## Planted limit fault without a DC solution at ss_cold
 
-After the bright-region changes the fault limit_left_out (the input follower's drain on VDD, so the limit and the clamp never act) is no longer caught by the sign-off (run of 20:19 UTC). Under the fault a pixel at 10 uA has no path for its photocurrent, the ideal photodiode source drives the pin above VDD, and the overload operating points at 10 uA at ss_cold found no DC solution, while the recovery transient at ff_hot stopped on a time step too small. The overload_vsn row then has no value at those two corners, and at tt it reads 26.2 mV against its 20 mV, so the fault shows but the row is not measured everywhere. The stronger VSN sink also holds VSN far better under the fault than before (26 mV at tt against 155 to 329 mV). The stability bench under the same fault reads a clamp gain margin of -44.2 dB (tt) and -36.7 dB (ff_hot) but also finds no DC solution at ss_cold. The fault is listed in signoff/pending. A photodiode model with its junction to VDD in the benches, which would give the pin a path at any current, was not tried.
+After the bright-region changes the fault limit_left_out (the input follower's drain on VDD, so the limit and the clamp never act) is no longer caught by the sign-off (run of 20:19 UTC). Under the fault a pixel at 10 uA has no path for its photocurrent, the ideal photodiode source drives the pin above VDD, and the overload operating points at 10 uA at ss_cold found no DC solution, while the recovery transient at ff_hot stopped on a time step too small. The overload_vsn row then has no value at those two corners, and at tt it reads 26.2 mV against its 20 mV, so the fault shows but the row is not measured everywhere. The stronger VSN sink also holds VSN far better under the fault than before (26 mV at tt against 155 to 329 mV). The stability bench under the same fault reads a clamp gain margin of -44.2 dB (tt) and -36.7 dB (ff_hot) but also finds no DC solution at ss_cold. The fault is listed in signoff/pending. A photodiode model with its junction to VDD in the overload benches now gives the pin a path at any current, and the fault is caught again (see overload and region benches).
 
 ## Output modes
 
@@ -164,9 +164,10 @@ In RAW and SMOOTH the output carries copy c or p b, and the error of diode a no 
 |---|---|---|---|
 | 1 | follower 6 um instead of 16 um | 2.0% | stability_clamp -6.1 dB at ff_hot and -0.8 dB at ss_cold (limit 6 dB) |
 | 2 | follower 10 um | 3.3% | stability_clamp 1.7 dB at ff_hot |
-| 3 | dark level doubled (the two dark-level devices 10 um long instead of 20 um) | 3.3% | none found; kept, because it also speeds the dark nodes after a range change |
+| 3 | dark level doubled (the two dark-level devices 10 um long instead of 20 um) | 3.3% | none found |
+| 4 | dark level tripled (6.5 um long each) | 2.21% (smooth 2.56%) | kept; it also speeds the dark nodes after a range change |
 
-The pin at overload barely moved with the narrower follower (1.035 V against 1.029 V at ss_cold), because the clamp sets it, but the clamp loop's gain margin did not survive. With the doubled dark level smooth_gain_1n and raw_gain_1n stay above their 3% at ff_hot and are listed in signoff/pending with their figures. The 10 and 100 nA rows and every other corner are met.
+The pin at overload barely moved with the narrower follower (1.035 V against 1.029 V at ss_cold), because the clamp sets it, but the clamp loop's gain margin did not survive. The larger dark level raises diode a's current, and with it its drain voltage, at every input, so a 1 nA step sees less of the drain effect. The figures of attempt 4 are from the sign-off run of 00:15 UTC. The dark level is now about 1.1 nA (ss_cold) to 1.8 nA (tt) on each output in SMOOTH and RAW, and 3.4 nA at ff_hot with the stacks' leakage, which the mode rows subtract. It also brought the settling row at ss_cold from 17.0 to 13.2 us and startup_dark from 77 to 71 us, while the startup row rose from 66 to 73 us at ss_cold, because the range boost window now also opens at start-up in the wide range.
 
 ## RANGE change
 
@@ -179,4 +180,22 @@ Switching to wide hangs the gates of the wide laterals (825 unit fingers, some t
 
 On the way the OTA's output mirrors first held VRW 38 mV low: their ratio was 1 and 2 instead of 4 (w is the total width over the fingers), and with that fixed the NMOS sink still ran 45% high, from the narrow-width effect between a 2 um diode and an 8 um single-finger copy. The copy is now four fingers as wide as the diode, 5% narrower to offset its higher drain voltage. The window's end stopped the transient on a time step too small in several runs. A follower drain that floated in the wide range was tied to VDD, and a PMOS that pulls the window capacitor up once the window's inverter falls makes the window end in one fast edge. With both, the bench runs through at every corner.
 
-Wide to narrow is set by the dark pixels: a dark node must fall back on the current of its own dark level, and pixel 1 took 29 us with the old dark level and 24 us with the doubled one (signoff sim runs of 23:03 and 23:26 UTC).
+Wide to narrow is set by the dark pixels: a dark node must fall back on the current of its own dark level, and pixel 1 took 29 us with the old dark level and 24 us with the doubled one (signoff sim runs of 23:03 and 23:26 UTC). A four times stronger VRW discharge and the tripled dark level brought it to 18.1 us, and narrow to wide to 19.2 us, in the sign-off run of 00:15 UTC. The margin to the 20 us of the range_settling row is small.
+
+The amplifier's tail node ots was held only by the input pair's leakage while the amplifier was off. With the range fault patched in, the impulse bench's first operating point at ss_cold then fell back to a transient. A PMOS now pulls ots to VDD outside the window, and the operating point converges.
+
+## Overload and region benches
+
+The overload bench held 15 operating points, each solved from scratch, and a recovery transient, and both the fault vsn_sink_former and the fault limit_left_out reran all of it at every corner. It is now two benches: overload (pixel 8 alone, its clamp points and the recovery) and regions (the bright regions and the flooded row). Each reaches its points by one DC sweep of a path source, which steps through the clip in small steps so that each point starts from the one before. A first solve after a long step left the 10 uA pin up to 85 uV from the solution, so each point is read from a second solve at the same input. The healthy pair takes 261 s over the three corners against 768 s before, and the two fault reruns 267 s against 1653 s (signoff sim, 22:12 to 23:10 UTC).
+
+Each photodiode in these two benches now has its junction to VDD (an ngspice diode with 1 fA saturation current and no capacitance of its own), because a real photodiode forward-biases once its pin rises about half a volt above VDD. In the healthy row the pin stays below VDD and no figure moves beyond its last printed digit. Under limit_left_out the pin now has a path at 10 uA, so every corner has an operating point, and overload_vsn reads 26.2 mV (tt), 15.2 mV (ss_cold) and 87.6 mV (ff_hot). The recovery transient steps pixel 8 back after 1 us, because under that fault the 10 uA state is unstable and broke into an oscillation at ff_hot when it was held for 10 us.
+
+## Model modes and dark offset
+
+The model has the three output modes and each corner's dark output offset, read by the model bench from its own impulse run's all-dark points. The offset is held at every input, while the transistors' offset shrinks as the input rises (at ff_hot, wide range, -22 pA dark, about -12 pA at 2 nA and +1 pA at 10 nA), so it improves a seeded noisy edge at ff_hot in the narrow range (largest departure 0.67% of the step against 1.15%) and worsens it in the wide range (0.83% against 0.63%). A level-dependent term would need a second operating point in the model bench and was not added.
+
+The model's fixed pattern was said to sit 8.0% and 9.8% above the row's. A search found no missing term. Given each pixel's own b, c, p and vertical from a copy of the row with meters on the copies, the model reproduces the row's spread within 0.21% in every sample. The node and drain voltages inside the row span only 1.5 mV and 3 mV at a uniform 10 nA, and the sigmas of the row's 320 pixels agree with those of the block copies within sampling error. The figure is the mean over 10 samples of a comparison between an expected spread and one 16-pixel row, and it moves by about 7% from one set of seeds to the next (2.43% and 4.86% with the bench's seeds, -8.55% and -10.03% with seed 2, model_fpn bench at tt, 22:19 and 22:51 UTC). Every device added to the pixel or the bias generator changes the draws, so the figure moves with the circuit as well.
+
+## Planted mode fault without a figure
+
+In the sign-off run of 00:15 UTC the fault smooth_inverted drove every SMOOTH and RAW gain row of the modes bench to about 100%, but the bench's post stopped on the smoothed impulse fit, whose profile under the fault no longer peaks at the driven node, so the run gave no figure at all and the fault counted as not caught. The post now reports the gain, dark and leakage figures before the fit and leaves only the space constant unprinted when the fit fails, which signoff reports as a row without a value. Rerun on that fault's run folder, the post gives smooth_gain_10n 100.3% and raw_gain_10n 100.0%.
