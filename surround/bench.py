@@ -33,16 +33,41 @@ def check_log(path):
                                  "to a short transient, so the figures of this run are not DC results")
 
 
-def run_dir():
-    """The folder of the current bench run, after checking its simulator log."""
+def fallback_points(path):
+    """Zero-based operating points of a log that fell back to ngspice's transient.
+
+    Each finished operating point ends with a "No. of Data Rows" line, so a
+    fallback belongs to the point whose line comes next.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationLogError(f"{path} is missing, so the operating points cannot be checked")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise SimulationLogError(f"{path} is empty, so the operating points cannot be checked")
+    points, finished = set(), 0
+    for line in text.splitlines():
+        if FALLBACK in line:
+            points.add(finished)
+        elif line.startswith("No. of Data Rows"):
+            finished += 1
+    return points
+
+
+def run_dir(check=True):
+    """The folder of the current bench run, after checking its simulator log.
+
+    With check=False the caller judges the log point by point.
+    """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set: run this script through signoff")
     folder = Path(folder)
-    try:
-        check_log(folder / "run.log")
-    except SimulationLogError as error:
-        sys.exit(str(error))
+    if check:
+        try:
+            check_log(folder / "run.log")
+        except SimulationLogError as error:
+            sys.exit(str(error))
     return folder
 
 

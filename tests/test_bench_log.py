@@ -2,7 +2,7 @@
 
 import pytest
 
-from surround.bench import FALLBACK, SimulationLogError, check_log
+from surround.bench import FALLBACK, SimulationLogError, check_log, fallback_points
 
 CLEAN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 1\n"
 FAILED = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
@@ -59,3 +59,27 @@ def test_highest_pin_missing_or_nan_fails():
         highest_pin([])
     with pytest.raises(RawFileError):
         highest_pin([SimpleNamespace(meters={name: float("nan") for name in PIN_VOLTAGES})])
+
+
+# fallbacks point by point
+
+POINT = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nNo. of Data Rows : 1\n"
+FALLEN = ("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+          "Note: Transient op finished successfully\n\nNo. of Data Rows : 1\n")
+
+
+@pytest.mark.parametrize("order, expected", [((POINT, FALLEN, POINT), {1}), ((FALLEN, POINT, FALLEN), {0, 2}),
+                                             ((POINT, POINT, POINT), set())])
+def test_fallback_points_found_in_order(tmp_path, order, expected):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: modes\n" + "".join(order))
+    assert fallback_points(path) == expected
+
+
+@pytest.mark.parametrize("text", [None, "", "  \n"])
+def test_fallback_points_need_a_log(tmp_path, text):
+    path = tmp_path / "run.log"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationLogError):
+        fallback_points(path)

@@ -199,3 +199,5 @@ The model's fixed pattern was said to sit 8.0% and 9.8% above the row's. A searc
 ## Planted mode fault without a figure
 
 In the sign-off run of 00:15 UTC the fault smooth_inverted drove every SMOOTH and RAW gain row of the modes bench to about 100%, but the bench's post stopped on the smoothed impulse fit, whose profile under the fault no longer peaks at the driven node, so the run gave no figure at all and the fault counted as not caught. The post now reports the gain, dark and leakage figures before the fit and leaves only the space constant unprinted when the fit fails, which signoff reports as a row without a value. Rerun on that fault's run folder, the post gives smooth_gain_10n 100.3% and raw_gain_10n 100.0%.
+
+In the clean-clone CI run of 00:47 UTC the fault was still not counted, for another reason: at ss_cold the faulted row's narrow impulse point (the bench's second) found no DC solution and fell back to a transient, and the post refused the whole run. The post now judges the log point by point. A point that fell back voids only the figures that use it, and says so, so under the fault at ss_cold the gain rows read about 100% while the smoothed narrow space constant and the off-copy figure in SMOOTH go unreported. In the healthy row every point of the bench converges at every corner.
