@@ -110,7 +110,7 @@ The sign-off runs `signoff run signoff/diffusor_array.toml` (2026-12-25, started
 | pin_change_clamp, through the pin changes (nA) | 0.3 |  | < 0.001 |  |
 | node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
 
-The array's run ends in SIGNOFF PASS. The row's run of 00:15 UTC met all 47 of its rows and caught 5 of its 6 planted faults. The sixth, smooth_inverted (SMOOTH decoded inverted), drove every SMOOTH and RAW gain row to about 100%, but no figure reached signoff, first because the modes bench's post stopped on the smoothed impulse fit and then, in the clean-clone CI run of 00:47 UTC, because one operating point of the faulted row at ss_cold fell back to a transient and the post refused the whole run. The post now reports each figure whose points converged (design notes, planted mode fault without a figure). The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn, now that the overload benches give each photodiode its junction to VDD. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.5 uA enabled and 0.018 uA with EN low (tt, supply bench, schematic with the extracted array).
+The array's run ends in SIGNOFF PASS. The row's run of 00:15 UTC met all 47 of its rows and caught 5 of its 6 planted faults. The sixth, smooth_inverted (SMOOTH decoded inverted), drove every SMOOTH and RAW gain row to about 100%, but no figure reached signoff, first because the modes bench's post stopped on the smoothed impulse fit and then, in the clean-clone CI run of 00:47 UTC, because one operating point of the faulted row at ss_cold fell back to a transient and the post refused the whole run. The post now reports each figure whose points converged (design notes, planted mode fault without a figure), and the clean-clone CI run of 01:16 UTC, on that post, caught all 6 faults and ended in SIGNOFF PASS. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn, now that the overload benches give each photodiode its junction to VDD. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.5 uA enabled and 0.018 uA with EN low (tt, supply bench, schematic with the extracted array).
 
 The records under runs/ were made on the pixel before the output modes and the range boost (2026-12-25, 19:48 to 20:19 UTC) and were not rerun for them. runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.56% narrow and 3.81% wide, worst 4.43% and 4.65%, made at 19:48 UTC by `make mismatch SEEDS=20`, schematic pixel with the extracted array), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
