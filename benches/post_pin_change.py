@@ -44,7 +44,7 @@ times = {}
 for name, start, stop in CHANGES:
     each = [change_settling(time, output, start, stop, tolerance, QUIET) * 1e6 for output in outputs]
     print(f"{name}, per output, us: " + " ".join(f"{value:.1f}" for value in each))
-    times[name] = change_settling(time, outputs, start, stop, tolerance, QUIET) * 1e6
+    times[name] = max(each)
     print(f"{name}: every output within {tolerance * 1e12:.0f} pA after {times[name]:.2f} us", flush=True)
     report(f"{name}_us", times[name])
 report("range_settling_us", max(times["wide"], times["narrow"]))

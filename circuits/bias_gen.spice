@@ -123,8 +123,8 @@ XBSP BST BSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XBSN BST BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * boost amplifier, a symmetrical OTA in unity gain from VR to VRW
-* Its output carries four times the 1 uA tail, so VRW slews at about 0.1 V/us.
-XOT ot VFN VSS VSS sg13_lv_nmos w=20u l=1u ng=2         ; 1 uA, ten floor diodes
+* Its output carries four times each input branch, so VRW slews at about 1 V/us.
+XOT ot VFN VSS VSS sg13_lv_nmos w=20u l=1u ng=2         ; ten floor diodes; about 3 uA at ss_cold, with 0.2 V more drain than the diode
 XOTS ots BST ot VSS sg13_lv_nmos w=2u l=0.13u
 XO1 o1 IBR ots VSS sg13_lv_nmos w=8u l=2u                ; input pair, 16 um2 each, for about 1 mV of offset
 XO2 o2 VRW ots VSS sg13_lv_nmos w=8u l=2u

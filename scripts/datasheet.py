@@ -949,33 +949,27 @@ def mode_section(sheet):
     ]
     lines += [f"| {' | '.join(mode)} |" for mode in MODES]
     lines.append("")
-    printed = bench_figures(sheet.row, "modes", sheet.corners, [key for key, _ in MODE_FIGURES])
-    if not printed:
-        return lines + [absent(sheet.row, "modes", "The dark outputs and gain errors of the smoothed and raw "
-                                                   "modes are"), ""]
-    source = sheet.row.source("modes", list(printed))
-    lines += [
-        "The table gives, for the smoothed and raw modes, the largest dark output and the largest gain error "
-        "over the 16 outputs at 1, 10 and 100 nA, and the current of the copy that is switched off "
-        f"({source}).",
-        "",
-    ]
-    return lines + figure_table(MODE_FIGURES, printed) + [""]
+    return lines + bench_table(sheet, "modes", MODE_FIGURES,
+                               "The dark outputs and gain errors of the smoothed and raw modes are",
+                               "The table gives, for the smoothed and raw modes, the largest dark output and the "
+                               "largest gain error over the 16 outputs at 1, 10 and 100 nA, and the current of the "
+                               "copy that is switched off")
 
 
 def pin_change_section(sheet):
-    lines = ["### Pin changes", ""]
-    printed = bench_figures(sheet.row, "pin_change", sheet.corners, [key for key, _ in PIN_CHANGES])
-    if not printed:
-        return lines + [absent(sheet.row, "pin_change", "The settling times after a change of SMOOTH, RAW or "
-                                                         "RANGE are"), ""]
-    source = sheet.row.source("pin_change", list(printed))
-    lines += [
+    return ["### Pin changes", ""] + bench_table(
+        sheet, "pin_change", PIN_CHANGES, "The settling times after a change of SMOOTH, RAW or RANGE are",
         "The table gives the time the outputs take to settle after each change of SMOOTH, RAW and RANGE, and the "
-        f"peak clamp current over the changes ({source}).",
-        "",
-    ]
-    return lines + figure_table(PIN_CHANGES, printed) + [""]
+        "peak clamp current over the changes")
+
+
+def bench_table(sheet, bench, rows, missing, intro):
+    """One bench's figures by corner under an introduction that names the run, or why they are absent."""
+    printed = bench_figures(sheet.row, bench, sheet.corners, [key for key, _ in rows])
+    if not printed:
+        return [absent(sheet.row, bench, missing), ""]
+    source = sheet.row.source(bench, list(printed))
+    return [f"{intro} ({source}).", ""] + figure_table(rows, printed) + [""]
 
 
 def smoothed_impulse_section(sheet):

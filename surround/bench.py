@@ -21,13 +21,7 @@ class SimulationLogError(RuntimeError):
 
 def check_log(path):
     """Refuse a run whose operating point came from ngspice's transient fallback."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationLogError(f"{path} is missing, so the operating points cannot be checked")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise SimulationLogError(f"{path} is empty, so the operating points cannot be checked")
-    count = text.count(FALLBACK)
+    count = len(fallback_points(path))
     if count:
         raise SimulationLogError(f"{path}: {count} operating point(s) found no DC solution and fell back "
                                  "to a short transient, so the figures of this run are not DC results")
@@ -45,12 +39,16 @@ def fallback_points(path):
     text = path.read_text(errors="replace")
     if not text.strip():
         raise SimulationLogError(f"{path} is empty, so the operating points cannot be checked")
-    points, finished = set(), 0
+    # A second fallback before the next data line means the first point wrote nothing.
+    points, finished, waiting = set(), 0, False
     for line in text.splitlines():
         if FALLBACK in line:
+            finished += waiting
             points.add(finished)
+            waiting = True
         elif line.startswith("No. of Data Rows"):
             finished += 1
+            waiting = False
     return points
 
 

@@ -176,7 +176,7 @@ Switching to wide hangs the gates of the wide laterals (825 unit fingers, some t
 1. A follower from a VG replica charged VRW for a few us after RANGE rose, with a matched sink. At ss_cold VG is 0.815 V, so the follower's gate would need more than VDD, and VRW stopped at 0.72 V. The transient also stopped on a time step too small where the window closed.
 2. In the narrow range a follower from VR holds VRW about 0.4 V below VR, where the wide laterals are off, instead of at VSS. Narrow to wide then took 35 us.
 3. With that, 2 uA from the reference line charged VRW during the window beside IBR. The switch still connected VRW to VR at once, so VR sagged by charge sharing before any boost current could flow, and nothing was gained.
-4. The range switch now stays open during the window, and a symmetrical OTA with a 1 uA tail and four times that at its output drives VRW to VR. The switch closes when the window ends, with VRW within a few mV of VR. Narrow to wide settles in 19.5 us (signoff sim of 23:26 UTC).
+4. The range switch now stays open during the window, and a symmetrical OTA (tail from ten floor diodes, about 3 uA at ss_cold, output mirrors of four) drives VRW to VR. The switch closes when the window ends, with VRW within a few mV of VR. Narrow to wide settles in 19.5 us (signoff sim of 23:26 UTC).
 
 On the way the OTA's output mirrors first held VRW 38 mV low: their ratio was 1 and 2 instead of 4 (w is the total width over the fingers), and with that fixed the NMOS sink still ran 45% high, from the narrow-width effect between a 2 um diode and an 8 um single-finger copy. The copy is now four fingers as wide as the diode, 5% narrower to offset its higher drain voltage. The window's end stopped the transient on a time step too small in several runs. A follower drain that floated in the wide range was tied to VDD, and a PMOS that pulls the window capacitor up once the window's inverter falls makes the window end in one fast edge. With both, the bench runs through at every corner.
 
