@@ -76,7 +76,9 @@ RRAW RAW_DRV RAW 1k
 
 .control
 save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) v(RANGE) v(SMOOTH) v(RAW) v(VDD) @n.xdut.xin1.xcl.nsg13_lv_pmos[ids] @n.xdut.xin2.xcl.nsg13_lv_pmos[ids] @n.xdut.xin3.xcl.nsg13_lv_pmos[ids] @n.xdut.xin4.xcl.nsg13_lv_pmos[ids] @n.xdut.xin5.xcl.nsg13_lv_pmos[ids] @n.xdut.xin6.xcl.nsg13_lv_pmos[ids] @n.xdut.xin7.xcl.nsg13_lv_pmos[ids] @n.xdut.xin8.xcl.nsg13_lv_pmos[ids] @n.xdut.xin9.xcl.nsg13_lv_pmos[ids] @n.xdut.xin10.xcl.nsg13_lv_pmos[ids] @n.xdut.xin11.xcl.nsg13_lv_pmos[ids] @n.xdut.xin12.xcl.nsg13_lv_pmos[ids] @n.xdut.xin13.xcl.nsg13_lv_pmos[ids] @n.xdut.xin14.xcl.nsg13_lv_pmos[ids] @n.xdut.xin15.xcl.nsg13_lv_pmos[ids] @n.xdut.xin16.xcl.nsg13_lv_pmos[ids]
-tran 0.1u 380u 0 0.2u
+* Use a 0.1 us step: with 0.2 us ngspice stopped on a time step too small where the
+* range boost window ends (at tt).
+tran 0.1u 380u 0 0.1u
 write pin_change.raw
 .endc
 .end

@@ -201,3 +201,18 @@ The model's fixed pattern was said to sit 8.0% and 9.8% above the row's. A searc
 In the sign-off run of 00:15 UTC the fault smooth_inverted drove every SMOOTH and RAW gain row of the modes bench to about 100%, but the bench's post stopped on the smoothed impulse fit, whose profile under the fault no longer peaks at the driven node, so the run gave no figure at all and the fault counted as not caught. The post now reports the gain, dark and leakage figures before the fit and leaves only the space constant unprinted when the fit fails, which signoff reports as a row without a value. Rerun on that fault's run folder, the post gives smooth_gain_10n 100.3% and raw_gain_10n 100.0%.
 
 In the clean-clone CI run of 00:47 UTC the fault was still not counted, for another reason: at ss_cold the faulted row's narrow impulse point (the bench's second) found no DC solution and fell back to a transient, and the post refused the whole run. The post now judges the log point by point. A point that fell back voids only the figures that use it, and says so, so under the fault at ss_cold the gain rows read about 100% while the smoothed narrow space constant and the off-copy figure in SMOOTH go unreported. In the healthy row every point of the bench converges at every corner.
+
+## Pin changes tried beyond the rows
+
+The pin change rows are judged at ss_cold under the edge input. The same bench was also run at tt and ff_hot, with pixels 5 to 12 at 10 uA, and the dark start with SMOOTH or RAW held high (signoff sim in a copy of the project, 01:47 to 01:55 UTC, schematic pixel with the extracted array).
+
+| Case | Corner | Narrow to wide (us) | Wide to narrow (us) | Slowest mode change (us) |
+|---|---|---|---|---|
+| edge input | ff_hot | 17.0 | 13.0 | 4.3 |
+| edge input | tt | 18.3 | 15.7 | 3.9 |
+| pixels 5 to 12 at 10 uA | ss_cold | 36.4 | 17.4 | 7.1 |
+| pixels 5 to 12 at 10 uA | ff_hot | 40.5 | 15.4 | 4.0 |
+
+At tt the bench first stopped on a time step too small where the range boost window ends, with its 0.2 us step, although ss_cold and ff_hot ran through. With a 0.1 us step it runs at every corner, so the bench now uses 0.1 us. The window's end is therefore still a numerical hazard for a user's own transient of a RANGE change: keep the step at 0.1 us or below there.
+
+With a bright region the change to wide takes about twice the 20 us of the row. The clipped pixels' outputs are several hundred nA, and after the boost the residual error of VR takes longer to fall below 1% of the 8 nA edge on them. With SMOOTH or RAW held high, the dark start (pixels 1 to 8 dark) settles in 74 and 67 us at ss_cold and in 59 and 54 us at ff_hot, against 200 us for the startup_dark row in the centre-surround mode.
