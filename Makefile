@@ -13,7 +13,6 @@ MODE ?= surround
 SEEDS ?= 20
 CONFIG := signoff/surround_row.toml
 ARRAY_CONFIG := signoff/diffusor_array.toml
-GDS := build/gds/diffusor_array.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_PACKAGES := numpy scipy matplotlib pytest klayout
 VENV := build/venv
@@ -60,22 +59,27 @@ netlists: venv
 leakage: deps
 	$(PYTHON) scripts/leakage.py
 
-# drawn array, then the kit's own LVS on it
+# Drawn cells: each script in layout/ draws one cell into build/gds/CELL.gds, which the
+# kit's KLayout LVS checks against circuits/CELL.cdl and layout/kit_rules.py measures.
+DRAWN := diffusor_array input_mirror output_mirror
+DRAW_SCRIPTS := layout/draw_array.py layout/draw_input_mirror.py layout/draw_output_mirror.py
+GDS_FILES := $(DRAWN:%=build/gds/%.gds)
+
 layout: gds venv
-	$(PYTHON) scripts/kit_lvs.py $(GDS)
+	@for cell in $(DRAWN); do $(PYTHON) layout/kit_lvs.py build/gds/$$cell.gds circuits/$$cell.cdl $$cell || exit 1; done
 
 gds:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/draw_array.py
+	@for script in $(DRAW_SCRIPTS); do KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $$script || exit 1; done
 
-# Magic's netlist, one device per finger, as sign-off simulates it
-extract: $(GDS)
+$(GDS_FILES):
+	$(MAKE) gds
+
+rules: $(GDS_FILES) venv
+	@for cell in $(DRAWN); do $(PYTHON) layout/kit_rules.py build/gds/$$cell.gds --top $$cell || exit 1; done
+
+# Magic's netlist of the array, one device per finger, as sign-off simulates it
+extract: $(GDS_FILES)
 	signoff extract $(ARRAY_CONFIG) diffusor_array
-
-$(GDS):
-	$(MAKE) layout
-
-rules: $(GDS) venv
-	$(PYTHON) scripts/kit_rules.py $(GDS) --top diffusor_array
 
 corners: deps
 	$(PYTHON) scripts/corners.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the regular netlists: the diffusor array (SPICE and CDL) and the surround row."""
+"""Write the regular netlists: the diffusor array (SPICE and CDL), CDL copies of the pixel cells and the surround row."""
 from pathlib import Path
 
 PIXELS = 16
@@ -52,6 +52,55 @@ def array_cdl():
     return "\n".join(cards)
 
 
+def read_subcircuits(path):
+    """Subcircuits of a hand-written SPICE file: name -> (ports, device and instance cards)."""
+    subcircuits, current = {}, None
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            subcircuits[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(words)
+    return subcircuits
+
+
+def flat_cards(subcircuits, name, prefix="", nets=None):
+    """The MOS cards of one subcircuit with its own subcircuits expanded, nets renamed as x1/n becomes x1_n."""
+    ports, cards = subcircuits[name]
+    nets = nets or {port: port for port in ports}
+    flat = []
+    for words in cards:
+        params = [word for word in words[1:] if "=" in word]
+        terminals = [word for word in words[1:] if "=" not in word]
+        model = terminals.pop()
+        renamed = [nets.get(net, prefix + net) for net in terminals]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model][0], renamed))
+            flat += flat_cards(subcircuits, model, f"{prefix}{words[0]}_", inner)
+        elif model.startswith("sg13_lv_"):
+            flat.append(" ".join(["M" + prefix + words[0][1:]] + renamed + [model] + params))
+        else:
+            raise SystemExit(f"make_netlists: {name} holds {words[0]}, a {model}, which the CDL copy cannot carry")
+    return flat
+
+
+def pixel_cdl(name):
+    """Flat CDL copy of a hand-written pixel cell for the kit's KLayout LVS, which reads MOS devices only as M cards."""
+    subcircuits = read_subcircuits(ROOT / "circuits" / f"{name}.spice")
+    ports = subcircuits[name][0]
+    lines = [f"* {name}, flat CDL copy of circuits/{name}.spice", HEADER,
+             f".SUBCKT {name} {' '.join(ports)}"]
+    lines += flat_cards(subcircuits, name)
+    lines += [".ENDS", ""]
+    return "\n".join(lines)
+
+
 def top_netlist():
     inputs = " ".join(f"IPH{i}" for i in range(1, PIXELS + 1))
     outputs = " ".join(f"OUT{i}" for i in range(1, PIXELS + 1))
@@ -86,6 +135,8 @@ def top_netlist():
 
 if __name__ == "__main__":
     for name, text in (("diffusor_array.spice", array_netlist()), ("diffusor_array.cdl", array_cdl()),
+                       ("input_mirror.cdl", pixel_cdl("input_mirror")),
+                       ("output_mirror.cdl", pixel_cdl("output_mirror")),
                        ("surround_row.spice", top_netlist())):
         path = ROOT / "circuits" / name
         path.write_text(text)

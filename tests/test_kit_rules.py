@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "kit_rules.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "kit_rules.py"
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0),
           "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM2": (134, 0)}
 RULES = ["LU.b"] + [f"M{n}.{band}" for n in range(1, 6) for band in "ef"] + ["TM2.bR"]

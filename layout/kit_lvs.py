@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Kit LVS of the diffusor array
+# Kit LVS of one drawn cell against its CDL copy
 
 import os
 import shutil
@@ -8,9 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-NETLIST = Path("circuits/diffusor_array.cdl")
-TOP_CELL = "diffusor_array"
-RUN_DIR = Path("build/kit_lvs")
+RUN_ROOT = Path("build/kit_lvs")
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 PASS_LINE = "Comparison mode: PASS (netlists match)"
 SHOWN = ("Starting SG13G2", "Outcome", "ERROR", "Error", "Traceback")
@@ -22,15 +20,16 @@ def fail(message):
 
 
 def main():
-    if len(sys.argv) != 2:
-        fail("usage: python3 scripts/kit_lvs.py GDS")
-    gds = Path(sys.argv[1])
+    if len(sys.argv) != 4:
+        fail("usage: python3 layout/kit_lvs.py GDS CDL TOPCELL")
+    gds, netlist, top_cell = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    run_dir = RUN_ROOT / top_cell
 
     # check the inputs and the kit
     if not gds.is_file():
         fail(f"{gds} does not exist; run make gds first")
-    if not NETLIST.is_file():
-        fail(f"{NETLIST} does not exist; run make netlists first")
+    if not netlist.is_file():
+        fail(f"{netlist} does not exist; run make netlists first")
     python = os.environ.get("PYTHON_EXE")
     pdk_root = os.environ.get("PDK_ROOT")
     if not python or not shutil.which(python):
@@ -39,11 +38,11 @@ def main():
         fail(f"the kit's LVS deck $PDK_ROOT/{DECK} is missing")
 
     # clear the last run, so that no old report can be read as this one's
-    shutil.rmtree(RUN_DIR, ignore_errors=True)
-    RUN_DIR.mkdir(parents=True)
-    log_path = RUN_DIR / "kit_lvs.log"
-    command = [python, str(Path(pdk_root) / DECK), f"--layout={gds}", f"--netlist={NETLIST}",
-               f"--topcell={TOP_CELL}", f"--run_dir={RUN_DIR}"]
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    log_path = run_dir / "kit_lvs.log"
+    command = [python, str(Path(pdk_root) / DECK), f"--layout={gds}", f"--netlist={netlist}",
+               f"--topcell={top_cell}", f"--run_dir={run_dir}"]
     print("kit_lvs: " + " ".join(command), flush=True)
 
     # run the deck, keeping its whole output in the log
@@ -69,7 +68,7 @@ def main():
         fail(f"the deck exited with status {status} after {seconds:.1f} s; see {log_path}")
     if not passed:
         fail(f"no '{PASS_LINE}' line after {seconds:.1f} s; see {log_path}")
-    print(f"kit_lvs: PASS, {gds} matches {NETLIST} ({seconds:.1f} s)")
+    print(f"kit_lvs: PASS, {gds} matches {netlist} ({seconds:.1f} s)")
 
 
 if __name__ == "__main__":
