@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """Write the regular netlists: the diffusor array (SPICE and CDL), CDL copies of the pixel cells and the surround row."""
+import sys
 from pathlib import Path
 
 PIXELS = 16
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from surround.netlist import flat_devices, read_subcircuits  # noqa: E402
 
 # estimated wire loads, fF
 WIRE_IN = 20
@@ -52,51 +56,16 @@ def array_cdl():
     return "\n".join(cards)
 
 
-def read_subcircuits(path):
-    """Subcircuits of a hand-written SPICE file: name -> (ports, device and instance cards)."""
-    subcircuits, current = {}, None
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            subcircuits[current] = (words[2:], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            subcircuits[current][1].append(words)
-    return subcircuits
-
-
-def flat_cards(subcircuits, name, prefix="", nets=None):
-    """The MOS cards of one subcircuit with its own subcircuits expanded, nets renamed as x1/n becomes x1_n."""
-    ports, cards = subcircuits[name]
-    nets = nets or {port: port for port in ports}
-    flat = []
-    for words in cards:
-        params = [word for word in words[1:] if "=" in word]
-        terminals = [word for word in words[1:] if "=" not in word]
-        model = terminals.pop()
-        renamed = [nets.get(net, prefix + net) for net in terminals]
-        if model in subcircuits:
-            inner = dict(zip(subcircuits[model][0], renamed))
-            flat += flat_cards(subcircuits, model, f"{prefix}{words[0]}_", inner)
-        elif model.startswith("sg13_lv_"):
-            flat.append(" ".join(["M" + prefix + words[0][1:]] + renamed + [model] + params))
-        else:
-            raise SystemExit(f"make_netlists: {name} holds {words[0]}, a {model}, which the CDL copy cannot carry")
-    return flat
-
-
 def pixel_cdl(name):
     """Flat CDL copy of a hand-written pixel cell for the kit's KLayout LVS, which reads MOS devices only as M cards."""
-    subcircuits = read_subcircuits(ROOT / "circuits" / f"{name}.spice")
+    subcircuits = read_subcircuits((ROOT / "circuits" / f"{name}.spice").read_text())
     ports = subcircuits[name][0]
     lines = [f"* {name}, flat CDL copy of circuits/{name}.spice", HEADER,
              f".SUBCKT {name} {' '.join(ports)}"]
-    lines += flat_cards(subcircuits, name)
+    for device in flat_devices(subcircuits, name):
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"M{device.name[1:] if device.name[0] == 'X' else device.name} {device.drain} {device.gate} "
+                     f"{device.source} {device.bulk} {device.model} {params}")
     lines += [".ENDS", ""]
     return "\n".join(lines)
 
