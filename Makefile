@@ -77,9 +77,13 @@ $(GDS_FILES):
 rules: $(GDS_FILES) venv
 	@for cell in $(DRAWN); do $(PYTHON) layout/kit_rules.py build/gds/$$cell.gds --top $$cell || exit 1; done
 
-# Magic's netlist of the array, one device per finger, as sign-off simulates it
-extract: $(GDS_FILES)
+# Magic's netlist of each drawn cell, one device per finger, merged into one
+# device per schematic device in build/merged, as the row's sign-off simulates it
+extract: $(GDS_FILES) venv
 	signoff extract $(ARRAY_CONFIG) diffusor_array
+	signoff extract signoff/input_mirror.toml input_mirror
+	signoff extract signoff/output_mirror.toml output_mirror
+	@for cell in $(DRAWN); do $(PYTHON) layout/merge_extracted.py $$cell || exit 1; done
 
 corners: deps
 	$(PYTHON) scripts/corners.py

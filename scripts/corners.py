@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from surround.bench import FALLBACK  # noqa: E402
+from surround.netlist import simulated_views, view_text  # noqa: E402
 
 CONFIG = "signoff/surround_row.toml"
 BENCHES = ("impulse", "range", "edge", "stability", "startup")
@@ -402,26 +403,20 @@ def notes_table(runs, labels):
     return lines
 
 
-def array_view(folder):
-    """Which netlist of the diffusor array the runs under folder simulated."""
+def netlist_view(folder):
+    """Which netlist of each block the runs under folder simulated."""
     cells = [path.read_text(errors="replace") for path in Path(folder).glob("**/cells.spice")]
     if not cells:
         return "unknown (no run wrote its cells)"
-    holding = [text for text in cells if ".subckt diffusor_array" in text.lower()]
-    if not holding:
-        return "schematic (no run holds the diffusor array)"
-    extracted = ["* diffusor_array, extracted by Magic" in text for text in holding]
-    if all(extracted):
-        return ("extracted diffusor array (Magic, capacitance only, one device per finger) where a bench "
-                "holds it, other blocks schematic")
-    if not any(extracted):
-        return "schematic"
-    return "mixed: some runs with the extracted diffusor array, some with its schematic"
+    views = {view_text(simulated_views(text)) for text in cells}
+    if len(views) == 1:
+        return views.pop()
+    return "mixed: " + " / ".join(sorted(views))
 
 
 def write_record(path, runs, rows, command, stamp, seconds):
     labels = list(dict.fromkeys(run.label for run in runs))
-    views = [array_view(ROOT / "build" / "corners")]
+    views = [netlist_view(ROOT / "build" / "corners")]
     crashed = [run for run in runs if failed(run)]
     results, footnotes = results_table(runs, rows, labels)
     text = [

@@ -4,7 +4,7 @@
 import os
 import time
 
-from corners import (CONFIG, ROOT, RecordError, array_view, finish_record, read_printed, run_folder, tally,
+from corners import (CONFIG, ROOT, RecordError, netlist_view, finish_record, read_printed, run_folder, tally,
                      watch)
 
 BENCH = "dark_pixel"
@@ -116,7 +116,7 @@ def main():
     post = run_folder(ROOT / OUT, BENCH, MAIN, None) / "post.log" if MAIN in figures else None
     text = [
         "JiaSurroundRow dark pixel",
-        f"Made on {stamp} UTC by `{command}`, view {array_view(ROOT / OUT)}, in {seconds / 60:.1f} min.",
+        f"Made on {stamp} UTC by `{command}`, view {netlist_view(ROOT / OUT)}, in {seconds / 60:.1f} min.",
         "Bench dark_pixel (benches/dark_pixel.sp): every photodiode at zero with no dark current, wide range, "
         "node 8 steps at 500 us from zero to 1 nA in one run and to 10 nA in another. Each time runs from the "
         "step until OUT8 stays within 1% of its final value.",

@@ -27,6 +27,7 @@ from surround import model  # noqa: E402
 from surround.bench import load_runs, pin_waveforms  # noqa: E402
 from surround.fit import FitError, fit_space_constant  # noqa: E402
 from surround.ladder import NODES, space_constant  # noqa: E402
+from surround.netlist import simulated_views, view_text  # noqa: E402
 from surround.rawfile import RawFileError, last_plot, read_raw, vector  # noqa: E402
 from surround.static import (NOMINAL_ALPHA, MeasurementError, check_ranges,  # noqa: E402
                              impulse_space_constant, load_points)
@@ -45,7 +46,6 @@ OUT = "doc/datasheet.md"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NOT_MEASURED = "not measured"
-EXTRACTED_MARK = "* diffusor_array, extracted by Magic"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 SUPPLY_FIGURES = ("ip_on_ua", "ip_off_ua")
@@ -105,16 +105,9 @@ class SignOff:
                                   f"at {corner} in the {self.label}")
         return [found[name] for name in names]
 
-    def view(self, folders, netlist="schematic"):
+    def view(self, folders):
         """Which view the runs in `folders` simulated."""
-        views = set()
-        for folder in folders:
-            if self.views[folder] == "schematic":
-                views.add("schematic")
-            elif netlist == "layout":
-                views.add("extracted array")
-            else:
-                views.add("schematic, extracted array")
+        views = {self.views[folder] for folder in folders}
         if len(views) != 1:
             raise RecordError(f"the runs {', '.join(str(f) for f in folders)} mix views: {', '.join(sorted(views))}")
         return views.pop()
@@ -256,10 +249,12 @@ def read_figures(path, names=()):
 
 
 def folder_view(folder):
-    """schematic, or extracted when the run simulated Magic's netlist of the array."""
+    """Which netlist of each block the run simulated, as the records name it."""
     cells = required(folder / "cells.spice", "the run does not say which netlists it simulated")
-    text = cells.read_text(errors="replace")
-    return "extracted" if ".subckt diffusor_array" in text.lower() and EXTRACTED_MARK in text else "schematic"
+    views = simulated_views(cells.read_text(errors="replace"))
+    if not views:
+        raise RecordError(f"{cells} holds none of the row's blocks")
+    return view_text(views)
 
 
 def sign_off(build, name, config_path, config):
@@ -399,11 +394,10 @@ def row_result(row, corners, sign_off_run):
             result.cells[corner] = number(at_corner[0])
         folders += sign_off_run.folders(bench, corner, samples)
 
-    netlists = {value.netlist for value in found}
     if bench in MODEL_BENCHES:
         result.view = f"model against transistors ({sign_off_run.view(folders)})"
     else:
-        result.view = sign_off_run.view(folders, "layout" if netlists == {"layout"} else "schematic")
+        result.view = sign_off_run.view(folders)
     return result
 
 
@@ -840,7 +834,7 @@ def read_mismatch(path):
     count = re.search(r"over (\d+) samples", text)
     if not samples or not count or len(samples) != int(count.group(1)):
         raise RecordError(f"{path} holds {len(samples)} sample lines, which does not match its summary")
-    view = "schematic, extracted array" if "extracted diffusor array" in made.group(4) else made.group(4)
+    view = made.group(4)
     return np.array(samples), f"{made.group(3)} of {made.group(1)} {made.group(2)} UTC", view
 
 
@@ -1064,17 +1058,20 @@ def conditions_section(corners, load, bias, diode, drive):
 
 def results_section(sheet, corner_names):
     row_runs = [sheet.row, sheet.array]
-    benches = sorted({result.run.rsplit(" ", 1)[-1] for result in sheet.results if result.view == "schematic"})
+    benches = sorted({result.run.rsplit(" ", 1)[-1] for result in sheet.results
+                      if result.view.startswith("schematic")})
     plural = len(benches) > 1
-    schematic_only = (f" The {joined(benches)} {'benches hold' if plural else 'bench holds'} no diffusor array "
-                      f"and {'simulate' if plural else 'simulates'} schematics only." if benches else "")
+    schematic_only = (f" The {joined(benches)} {'benches simulate' if plural else 'bench simulates'} "
+                      "schematics only." if benches else "")
     lines = [
         "## Results",
         "",
-        "The figures come from the sign-off runs below. The view schematic, extracted array means that the bench "
-        "simulates the diffusor array from its Magic extraction (capacitance only, one device per finger) and "
-        "the other blocks from their schematics with estimated wire loads. signoff labels such rows as met or "
-        "missed on the schematic, because not every block is extracted." + schematic_only,
+        "The figures come from the sign-off runs below, and each names its view: the blocks simulated from their "
+        "extraction and those simulated from their schematic. In the row's runs an extracted block is its merged "
+        "extraction, one device per schematic device with the junctions and capacitors Magic measured. The "
+        "array's own run simulates Magic's netlist with one device per finger. bias_gen is a schematic with "
+        "estimated wire loads on its lines, so signoff labels the row's results met or missed on the "
+        "schematic." + schematic_only,
         "",
         "| Run | Command | Verdict |",
         "|---|---|---|",

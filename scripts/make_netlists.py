@@ -9,10 +9,9 @@ sys.path.insert(0, str(ROOT))
 
 from surround.netlist import flat_devices, read_subcircuits  # noqa: E402
 
-# estimated wire loads, fF
+# Estimated wire loads of the routes that no drawn cell holds, fF. The pixel
+# cells' extractions hold the wiring of Nn and Dn, which had 10 fF and 5 fF.
 WIRE_IN = 20
-WIRE_NODE = 10
-WIRE_DRAIN = 5
 WIRE_OUT = 20
 WIRE_LINE = 500
 
@@ -89,11 +88,9 @@ def top_netlist():
                      "input_mirror")
         lines.append(f"XOUT{i} D{i} OUT{i} VCPO PSTRB VDD VSS output_mirror")
 
-    lines += ["", "* estimated wire loads of the routes outside the drawn array"]
+    lines += ["", "* estimated wire loads of the routes to the photodiodes and the outputs, and of the lines"]
     for i in range(1, PIXELS + 1):
         lines.append(f"CWI{i} IPH{i} VSS {WIRE_IN}f")
-        lines.append(f"CWN{i} N{i} VSS {WIRE_NODE}f")
-        lines.append(f"CWD{i} D{i} VSS {WIRE_DRAIN}f")
         lines.append(f"CWO{i} OUT{i} VSS {WIRE_OUT}f")
     # The gate lines VG (IBG), VR (IBR) and VRW run inside the drawn array, whose extraction carries them.
     for line in ("VCN", "VCP", "VFN", "VSN", "VPB", "ENB", "PREB", "VCNC", "CSTR", "VCPO", "PSTRB"):

@@ -8,7 +8,7 @@ import statistics
 import time
 from pathlib import Path
 
-from corners import (CONFIG, ROOT, RecordError, array_view, failure_reason, finish_record, limit_text,
+from corners import (CONFIG, ROOT, RecordError, netlist_view, failure_reason, finish_record, limit_text,
                      load_rows, read_values, verdict, watch)
 
 BENCH = "fpn"
@@ -87,7 +87,7 @@ def main():
     except RecordError as error:
         problems.append(str(error))
         table, missing = {sample: {} for sample in range(1, args.seeds + 1)}, []
-    views = {array_view(ROOT / OUT)}
+    views = {netlist_view(ROOT / OUT)}
     seeds = {}
     for sample in table:
         try:

@@ -177,3 +177,32 @@ def merge_extracted(extracted_text, schematic_text, cell):
                "capacitors": len(capacitors),
                "capacitance_ff": sum(number(words[3]) for words in capacitors) * 1e15}
     return text, summary
+
+
+DRAWN_CELLS = ("diffusor_array", "input_mirror", "output_mirror")
+BLOCKS = DRAWN_CELLS + ("bias_gen",)
+
+
+def simulated_views(text):
+    """Which netlist of each block a run's cells file holds: merged, per finger or schematic."""
+    views = {}
+    for block in BLOCKS:
+        if f".subckt {block} " not in text.lower():
+            continue
+        if f"* {block}, extracted by the project" in text:
+            views[block] = "merged"
+        elif f"* {block}, extracted by Magic" in text:
+            views[block] = "finger"
+        else:
+            views[block] = "schematic"
+    return views
+
+
+def view_text(views):
+    """A view as the records name it, for example 'extracted diffusor_array, input_mirror; schematic bias_gen'."""
+    extracted = [block + (" (one device per finger)" if views[block] == "finger" else "")
+                 for block in BLOCKS if views.get(block) in ("merged", "finger")]
+    schematic = [block for block in BLOCKS if views.get(block) == "schematic"]
+    parts = ([f"extracted {', '.join(extracted)}"] if extracted else []) + (
+        [f"schematic {', '.join(schematic)}"] if schematic else [])
+    return "; ".join(parts) or "no block of the row"

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from datasheet import (EXTRACTED_MARK, PIN_CHANGES, PORTS, SUPPLY_FIGURES,  # noqa: E402
+from datasheet import (PIN_CHANGES, PORTS, SUPPLY_FIGURES,  # noqa: E402
                        Datasheet, RecordError, Result, SignOff, mode_section, number, overload_figures,
                        overload_section, pin_change_section, pin_section, read_figures, read_mismatch,
                        read_models, read_records, read_table, results, smoothed_impulse_section, spice_number,
@@ -60,12 +60,15 @@ def post_log(figures):
     return "".join(f"{name} = {value!r}\n" for name, value in figures.items())
 
 
+EXTRACTED = "* diffusor_array, extracted by the project"
+
+
 def write_run(folder, table_rows=TABLE_ROWS, values=VALUES, folders=FOLDERS, logs=LOGS):
     write(folder / "spec" / "table.md", TABLE_HEAD + "\n".join(table_rows) + "\n")
     write(folder / "spec" / "values.csv", VALUES_HEAD + "\n".join(values) + "\n")
     runs = set(folders) | {str(Path(name).parent) for name in logs}
     for name in runs:
-        write(folder / "spec" / name / "cells.spice", f"* The cells\n{EXTRACTED_MARK}\n.subckt diffusor_array N1\n")
+        write(folder / "spec" / name / "cells.spice", f"* The cells\n{EXTRACTED}\n.subckt diffusor_array N1\n")
     for name, text in logs.items():
         write(folder / "spec" / name, text)
 
@@ -117,7 +120,7 @@ def test_records_read_once(tmp_path):
 def test_missing_post_log_refused(tmp_path):
     print("a run of a bench with a post but no post.log is refused")
     write_run(tmp_path)
-    write(tmp_path / "spec" / "overload" / "ss_cold" / "cells.spice", "* The cells\n")
+    write(tmp_path / "spec" / "overload" / "ss_cold" / "cells.spice", "* The cells\n.subckt bias_gen VDD VSS\n")
     with pytest.raises(RecordError, match=r"overload/ss_cold/post\.log is missing"):
         read_run(tmp_path)
 
@@ -161,7 +164,7 @@ def test_results_known_answer(tmp_path):
     print("results table from a hand-made run")
     found = {result.name: result for result in results(CONFIG, make_run(tmp_path))}
     assert found["lambda_narrow"].cells == {"tt": "1.49", "ss_cold": "1.46"}
-    assert found["lambda_narrow"].view == "schematic, extracted array"
+    assert found["lambda_narrow"].view == "extracted diffusor_array"
     assert found["lambda_narrow"].run == "surround_row sign-off, bench impulse"
     assert found["lambda_narrow"].limit == "1.275 to 1.725"
     assert found["fpn_narrow"].cells == {"tt": "5.40 (worst of 3)"}
@@ -347,7 +350,7 @@ def test_mismatch_record_parsed(tmp_path):
     assert samples.shape == (3, 2)
     assert samples[1, 1] == pytest.approx(5.8289)
     assert run == "make mismatch SEEDS=3 of 2026-12-25 06:02 UTC"
-    assert view == "schematic, extracted array"
+    assert view == "extracted diffusor array (Magic), other blocks schematic"
 
 
 def test_mismatch_record_cut_short_refused(tmp_path):
@@ -498,7 +501,7 @@ def test_mode_table_known_answer(tmp_path):
     assert row_of(lines, "off")[:3] == ["high", "high", "neither copy, leakage only"]
     assert row_of(lines, "largest output with SMOOTH and RAW both high, every input at 10 nA (pA)") == ["0.0144",
                                                                                                        "0.0433"]
-    assert any("bench modes, view schematic, extracted array" in line for line in lines)
+    assert any("bench modes, view extracted diffusor_array" in line for line in lines)
 
 
 def test_mode_table_without_bench(tmp_path):
@@ -521,7 +524,7 @@ def test_mode_figure_missing_refused(tmp_path):
 def test_mode_bench_missing_post_log_refused(tmp_path):
     print("a run of bench modes without its post.log is refused")
     write_run(tmp_path, logs={**LOGS, "modes/tt/post.log": post_log(MODES)})
-    write(tmp_path / "spec" / "modes" / "ss_cold" / "cells.spice", "* The cells\n")
+    write(tmp_path / "spec" / "modes" / "ss_cold" / "cells.spice", "* The cells\n.subckt bias_gen VDD VSS\n")
     with pytest.raises(RecordError, match=r"modes/ss_cold/post\.log is missing"):
         read_run(tmp_path)
 

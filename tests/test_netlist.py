@@ -2,7 +2,8 @@
 
 import pytest
 
-from surround.netlist import NetlistError, flat_devices, merge_extracted, number, read_subcircuits
+from surround.netlist import (NetlistError, flat_devices, merge_extracted, number, read_subcircuits,
+                              simulated_views, view_text)
 
 SCHEMATIC = """* test cell
 .subckt pair D G S B
@@ -96,3 +97,15 @@ def test_merge_refuses_a_layout_unlike_the_schematic(change, message):
 def test_merge_needs_the_cell():
     with pytest.raises(NetlistError, match="no subcircuit"):
         merge_extracted(EXTRACTED.replace("cell", "other"), SCHEMATIC, "cell")
+
+
+def test_views_name_each_block():
+    text = ("* The cells of bench range\n* diffusor_array, extracted by the project\n"
+            ".subckt diffusor_array N1 VSS\n.ends\n* bias_gen\n.subckt bias_gen VDD VSS\n.ends\n"
+            "* input_mirror, extracted by Magic\n.subckt input_mirror IN VSS\n.ends\n")
+    views = simulated_views(text)
+    assert views == {"diffusor_array": "merged", "input_mirror": "finger", "bias_gen": "schematic"}
+    assert view_text(views) == ("extracted diffusor_array, input_mirror (one device per finger); "
+                                "schematic bias_gen")
+    assert view_text(simulated_views("* bias_gen\n.subckt bias_gen VDD VSS\n.ends\n")) == "schematic bias_gen"
+    assert view_text({}) == "no block of the row"

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from corners import (RecordError, Run, Value, bench_rows, collect, count_notes, failed,  # noqa: E402
                      read_printed, read_values, verdict)
 from dark_pixel import operating_points  # noqa: E402
-from corners import array_view  # noqa: E402
+from corners import netlist_view  # noqa: E402
 from mismatch import read_seed, sample_values  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -217,18 +217,16 @@ def test_dark_sections_refuse_an_unknown_marker(tmp_path):
         operating_points(write(tmp_path / "run.log", log))
 
 
-def test_array_view(tmp_path):
-    print("array view from the cells each run simulated")
-    extracted = "* diffusor_array, extracted by Magic\n.subckt diffusor_array N1\n"
+def test_netlist_view(tmp_path):
+    print("view from the cells each run simulated")
+    merged = "* diffusor_array, extracted by the project\n.subckt diffusor_array N1\n* bias_gen\n.subckt bias_gen VDD\n"
     schematic = "* Diffusor array\n.subckt diffusor_array N1\n"
-    assert array_view(tmp_path).startswith("unknown")
-    write(tmp_path / "s" / "cells.spice", ".subckt input_mirror IN\n")
-    assert array_view(tmp_path).startswith("schematic (no run")
-    write(tmp_path / "a" / "cells.spice", extracted)
-    assert array_view(tmp_path).startswith("extracted diffusor array")
+    assert netlist_view(tmp_path).startswith("unknown")
+    write(tmp_path / "a" / "cells.spice", merged)
+    assert netlist_view(tmp_path) == "extracted diffusor_array; schematic bias_gen"
     write(tmp_path / "b" / "cells.spice", schematic)
-    assert array_view(tmp_path).startswith("mixed")
-    assert array_view(tmp_path / "b") == "schematic"
+    assert netlist_view(tmp_path).startswith("mixed")
+    assert netlist_view(tmp_path / "b") == "schematic diffusor_array"
 
 
 def test_dark_sections_need_every_marker(tmp_path):
