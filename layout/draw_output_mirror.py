@@ -32,8 +32,10 @@ SEGMENT = 2 * FINGER + 2 * STRIP     # active of two fingers
 GAP = 0.5                  # between the three pair segments
 PAIR_Y = 1.3               # bottom of the pair's active
 RAIL = 0.26
-BRIDGE = (0.13, 0.43)      # gate bridges, above the pair's active
-UPPER_Y = PAIR_Y + PAIR_WIDTH + 0.8   # bottom of the cascode and the steering device
+BRIDGE = (0.07, 0.2)       # gate bridges, above the pair's active
+PAD = (0.13, 0.43)         # poly under the diode contacts
+TIE_GAP = 3.0              # pair's active to the n-well tie
+UPPER_Y = PAIR_Y + PAIR_WIDTH + 1.5   # bottom of the cascode and the steering device
 CASCODE_X = 1.5            # cascode active's right end, past the pair's middle strip
 STEER_GAP = 0.5            # steering active to cascode active
 
@@ -113,21 +115,25 @@ center = strip_x(middle, 1)
 vdd_strips = [strip_x(left, 0), strip_x(left, 1), strip_x(middle, 0), strip_x(middle, 2),
               strip_x(right, 1), strip_x(right, 2)]
 
-# bridge the four gates on Dn with poly above the active
+# Bridge the four gates on Dn with minimum-width poly close to the gate ends.
+# Every um2 of poly on Dn adds 87 aF in the extraction, so only the diode
+# contacts get a full pad.
 gates = [gate_span(left, 1), gate_span(middle, 0), gate_span(middle, 1), gate_span(right, 0)]
-bridge_low, bridge_high = pair_top + BRIDGE[0], pair_top + BRIDGE[1]
 for (_, end), (start, _) in zip(gates, gates[1:]):
-    draw(GATPOLY, box(end - 0.2, bridge_low, start + 0.2, bridge_high))
+    draw(GATPOLY, box(end - 0.2, pair_top + BRIDGE[0], start + 0.2, pair_top + BRIDGE[1]))
 
 # The diode joins gate and drain on the spot: each XP drain strip runs up over
-# a poly contact on its bridge, so Dn needs no wire of its own.
-contact_y = (bridge_low + bridge_high) / 2
+# a poly contact on the bridge, so Dn needs no wire of its own.
+pad_low, pad_high = pair_top + PAD[0], pair_top + PAD[1]
+contact_y = (pad_low + pad_high) / 2
 for x in (drain_left, drain_right):
+    draw(GATPOLY, box(x - 0.15, pad_low, x + 0.15, pad_high))
     draw(CONT, square(x, contact_y, 0.16))
     draw(METAL1, box(x - 0.08, pair_top, x + 0.08, contact_y + 0.13))
 
-# VDD rail on an n-well tie below the pair
-tie_high = PAIR_Y - 0.64
+# Place the VDD rail on an n-well tie 3 um below the pair. With the rail 0.5 um
+# from the 50 um of gate ends on Dn, its fringe put about 1 fF more on Dn.
+tie_high = PAIR_Y - TIE_GAP
 tie_low = tie_high - 0.36
 rail_y = (tie_low + tie_high) / 2
 draw(ACTIV, box(left, tie_low, pair_end, tie_high))
