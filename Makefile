@@ -70,12 +70,15 @@ layout: gds venv
 
 gds:
 	@for script in $(DRAW_SCRIPTS); do KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $$script || exit 1; done
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/draw_pixel_png.py
 
 $(GDS_FILES):
 	$(MAKE) gds
 
 rules: $(GDS_FILES) venv
-	@for cell in $(DRAWN); do $(PYTHON) layout/kit_rules.py build/gds/$$cell.gds --top $$cell || exit 1; done
+	$(PYTHON) layout/kit_rules.py build/gds/diffusor_array.gds --top diffusor_array
+	$(PYTHON) layout/kit_rules.py build/gds/input_mirror.gds --top input_mirror
+	$(PYTHON) layout/kit_rules.py build/gds/output_mirror.gds --top output_mirror --pmos-only
 
 # Magic's netlist of each drawn cell, one device per finger, merged into one
 # device per schematic device in build/merged, as the row's sign-off simulates it

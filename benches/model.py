@@ -25,6 +25,10 @@ DARK_VERTICAL = 0.5e-9      # output mirror's lower point, about one dark pixel'
 FIRST_NODE_LEVEL = 0.5      # diffusor node level for the first pixel run, V
 NOISE_SWEEP = "dec 4 1 1e6"
 
+# Reach each step by a DC sweep from the dark row, because separate operating
+# points of the merged array lost 7 of 34 at ss_cold to the transient fallback.
+SWEEP_STEPS = 10
+
 
 def preamble(title, env, row=False):
     lines = [f"JiaSurroundRow model bench, {title}",
@@ -126,7 +130,8 @@ def array_deck(env, dark, drain_level):
             steps.append("alterparam wide=1\nreset")
         steps.append(f"save {meters} v(n1)\nop\nwrite array.raw\nset appendwrite")
         for n in STEP_NODES:
-            steps.append(f"alter in{n} dc={dark + STEP:g}\nop\nwrite array.raw\nalter in{n} dc={dark:g}")
+            steps.append(f"dc in{n} {dark:g} {dark + STEP:g} {STEP / SWEEP_STEPS:g}\nwrite array.raw\n"
+                         f"alter in{n} dc={dark:g}")
     control = "\n".join(steps)
     return preamble("array alone", env) + bias_lines(env, ibr="IBG") + f"""
 * IBR joins IBG, so VR = VG and each segment shows its width ratio alone

@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
 """Input range bench."""
 
+import sys
+
+from surround import NODES, read_raw
 from surround.bench import PIN_VOLTAGES, highest_pin, report, run_dir
-from surround.static import (check_currents, check_ranges, flatness_pct,
-                             impulse_space_constant, load_points)
+from surround.static import check_ranges, flatness_pct, impulse_space_constant, row_inputs, sweep_points
 
 AMPLITUDES = [1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 300e-9]
 MAIN = 7
-RUNS = 1 + len(AMPLITUDES)
 RANGES = ("narrow", "wide")
+SOURCES = tuple(f"i(@ipd{n}[current])" for n in range(1, NODES + 1))
 
-# Read both sweeps
-points = load_points(run_dir() / "range.raw", len(RANGES) * RUNS, meters=PIN_VOLTAGES)
-check_ranges(points, [False] * RUNS + [True] * RUNS)
-sweeps = {label: points[index * RUNS:(index + 1) * RUNS] for index, label in enumerate(RANGES)}
-for sweep in sweeps.values():
-    check_currents([point.photocurrent for point in sweep], [0.0] + AMPLITUDES)
+# Read both sweeps and pick the planned points
+plots = read_raw(run_dir() / "range.raw")
+if len(plots) != len(RANGES) or any("dc transfer" not in plot.plotname.lower() for plot in plots):
+    sys.exit(f"range.raw holds the plots {[plot.plotname for plot in plots]}, expected one DC sweep per range")
+planned = {amplitude: row_inputs([1], amplitude, background=0.0) for amplitude in [0.0] + AMPLITUDES}
+sweeps = {}
+for label, plot in zip(RANGES, plots):
+    found = sweep_points(plot, SOURCES, planned, PIN_VOLTAGES)
+    sweeps[label] = [found[amplitude] for amplitude in planned]
+    check_ranges(sweeps[label], [label == "wide"] * len(planned))
+points = sweeps["narrow"] + sweeps["wide"]
 
 
 def fit_sweep(label, first, last):

@@ -76,27 +76,19 @@ RRAW RAW_DRV RAW 1k
 .param wide=0
 
 .control
-* narrow range, zero input then the node 1 impulses
-save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)
-op
+* Each range is one DC sweep of the node 1 impulse, so every point starts from
+* the one before. Separate operating points with the extracted pixel lost one
+* point at ss_cold to ngspice's transient fallback.
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16) @IPD1[current] @IPD2[current] @IPD3[current] @IPD4[current] @IPD5[current] @IPD6[current] @IPD7[current] @IPD8[current] @IPD9[current] @IPD10[current] @IPD11[current] @IPD12[current] @IPD13[current] @IPD14[current] @IPD15[current] @IPD16[current]
+dc IPD1 0 300n 1n
 write range.raw
 set appendwrite
-foreach amplitude 1n 2n 5n 10n 20n 50n 100n 300n
-  alter IPD1 dc=$amplitude
-  op
-  write range.raw
-end
 
-* wide range; reset restores IPD1 and forgets the save list
+* wide range; reset forgets the save list
 alterparam wide=1
 reset
-save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16)
-op
+save i(VLOAD1) i(VLOAD2) i(VLOAD3) i(VLOAD4) i(VLOAD5) i(VLOAD6) i(VLOAD7) i(VLOAD8) i(VLOAD9) i(VLOAD10) i(VLOAD11) i(VLOAD12) i(VLOAD13) i(VLOAD14) i(VLOAD15) i(VLOAD16) i(VMPD) v(RANGE) v(VDD) v(IPH1) v(IPH2) v(IPH3) v(IPH4) v(IPH5) v(IPH6) v(IPH7) v(IPH8) v(IPH9) v(IPH10) v(IPH11) v(IPH12) v(IPH13) v(IPH14) v(IPH15) v(IPH16) @IPD1[current] @IPD2[current] @IPD3[current] @IPD4[current] @IPD5[current] @IPD6[current] @IPD7[current] @IPD8[current] @IPD9[current] @IPD10[current] @IPD11[current] @IPD12[current] @IPD13[current] @IPD14[current] @IPD15[current] @IPD16[current]
+dc IPD1 0 300n 1n
 write range.raw
-foreach amplitude 1n 2n 5n 10n 20n 50n 100n 300n
-  alter IPD1 dc=$amplitude
-  op
-  write range.raw
-end
 .endc
 .end

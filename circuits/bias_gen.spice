@@ -119,8 +119,8 @@ XBNP3 BSTB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XBNN1 BSTB RANGE bn1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XBNN2 bn1 BWK bn2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XBNN3 bn2 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBSP BST BSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XBSN BST BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBSP BST BSTB VDD VDD sg13_lv_pmos w=0.3u l=1u           ; long, so BST falls in about a ns, not 50 ps: the faster edge stopped the start-up transient with the pixel extracted
+XBSN BST BSTB VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * boost amplifier, a symmetrical OTA in unity gain from VR to VRW
 * Its output carries four times each input branch, so VRW slews at about 1 V/us.

@@ -4,10 +4,8 @@ import os
 import sys
 
 import klayout.db as db
-import pya
 
 GDS = "build/gds/input_mirror.gds"
-PNG = "doc/input_mirror_layout.png"
 
 # kit layers (layer, datatype)
 ACTIV = (1, 0)
@@ -442,16 +440,3 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 size = top.dbbox()
 print(f"draw_input_mirror: wrote {GDS}, {size.width():.2f} um by {size.height():.2f} um")
-
-# render the whole cell for the documents
-view = pya.LayoutView()
-view.load_layout(GDS, "sg13g2", False)
-view.load_layer_props(db.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-region = size.enlarged(0.5, 0.5)
-width = 1000
-view.save_image_with_options(PNG, width, round(width * region.height() / region.width()),
-                             0, 0, 0, region, False)
-print(f"draw_input_mirror: wrote {PNG}")

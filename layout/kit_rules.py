@@ -69,7 +69,7 @@ def places(layout, found):
             for box in (polygon.bbox() for polygon in found.each())]
 
 
-def check_latchup(layout, top):
+def check_latchup(layout, top, pmos_only=False):
     um = 1 / layout.dbu
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
@@ -84,6 +84,11 @@ def check_latchup(layout, top):
     # The kit takes every Activ without pSD as N+, whether nSD is drawn or not.
     nplus = (activ - psd - region(layout, top, NSD_BLOCK)) & substrate
     ties = (activ & psd & substrate).merged().overlapping(region(layout, top, CONT))
+    if pmos_only:
+        if not nplus.is_empty():
+            fail(f"--pmos-only, but {nplus.count()} N+ active areas lie outside NWell")
+        print("LU.b: not applicable, the cell has no N+ active outside NWell (--pmos-only)")
+        return None
     if nplus.is_empty():
         fail("no N+ active outside NWell, so LU.b has nothing to measure")
     print(f"measuring LU.b on {nplus.count()} N+ active areas and {ties.count()} contacted substrate ties")
@@ -125,13 +130,16 @@ def main():
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules of IHP SG13G2")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
+    parser.add_argument("--pmos-only", action="store_true",
+                        help="the cell has no N+ active outside NWell, so LU.b does not apply; any such area fails")
     arguments = parser.parse_args()
 
     layout, top = load(arguments.gds, arguments.top)
     print(f"kit_rules: {arguments.gds}, top cell {top.name}, flattened, dbu {layout.dbu} um")
 
     # Measure every rule
-    results = [("LU.b", "", check_latchup(layout, top))]
+    latchup = check_latchup(layout, top, arguments.pmos_only)
+    results = [] if latchup is None else [("LU.b", "", latchup)]
     for name, metal, width, run, space in SPACING_RULES:
         print(f"measuring {name}, space {space} um beside {metal} wider than {width} um, run above {run} um")
         results.append((name, " wide spacing", check_spacing(layout, top, metal, width, run, space)))

@@ -133,6 +133,12 @@ def merge_extracted(extracted_text, schematic_text, cell):
             continue
         fingers.append(finger)
 
+    # spell each net as the extraction does, so devices and capacitors share their nets
+    spelled = {}
+    for words in body:
+        for net in (words[1:3] if words[0][0].upper() == "C" else words[1:5]):
+            spelled.setdefault(net.lower(), net)
+
     # give each schematic device its fingers
     lines, used = [], set()
     for device in schematic:
@@ -160,7 +166,8 @@ def merge_extracted(extracted_text, schematic_text, cell):
                 taken = other if flipped else side
                 junction["a" + side] += finger.size("a" + taken, 0.0)
                 junction["p" + side] += finger.size("p" + taken, 0.0)
-        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+        nets = " ".join(spelled[net.lower()] for net in (device.drain, device.gate, device.source, device.bulk))
+        lines.append(f"{device.name} {nets} {device.model} "
                      f"w={width * 1e6:.6g}u l={length * 1e6:.6g}u ng={len(mine)} "
                      + " ".join(f"{key}={value * (1e12 if key[0] == 'a' else 1e6):.6g}"
                                 + ("p" if key[0] == "a" else "u") for key, value in junction.items())

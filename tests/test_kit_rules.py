@@ -99,3 +99,19 @@ def test_bad_inputs(tmp_path):
         assert result.returncode != 0
         assert message in result.stderr
         assert "violations" not in result.stdout
+
+
+def test_pmos_only(tmp_path):
+    # Draw a PMOS in its NWell alone, then add N+ active outside it
+    pmos = [("NWell", 30, -5, 50, 5), ("Activ", 32, 0, 33, 1), ("pSD", 31.8, -0.2, 33.2, 1.2), ("Activ", 45, 0, 46, 1)]
+    alone = draw(tmp_path / "pmos.gds", pmos)
+    mixed = draw(tmp_path / "mixed.gds", BASE)
+
+    # Expect LU.b left out for the PMOS cell and a failure where N+ is found
+    code, counts = run(alone, "--pmos-only")
+    assert code == 0
+    assert sorted(counts) == sorted(rule for rule in RULES if rule != "LU.b")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(mixed), "--pmos-only"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "lie outside NWell" in result.stderr
