@@ -82,11 +82,14 @@ rules: $(GDS_FILES) venv
 
 # Magic's netlist of each drawn cell, one device per finger, merged into one
 # device per schematic device in build/merged, as the row's sign-off simulates it
+# (each signoff extract empties build/extracted first, so each cell is merged at once)
 extract: $(GDS_FILES) venv
 	signoff extract $(ARRAY_CONFIG) diffusor_array
+	$(PYTHON) layout/merge_extracted.py diffusor_array
 	signoff extract signoff/input_mirror.toml input_mirror
+	$(PYTHON) layout/merge_extracted.py input_mirror
 	signoff extract signoff/output_mirror.toml output_mirror
-	@for cell in $(DRAWN); do $(PYTHON) layout/merge_extracted.py $$cell || exit 1; done
+	$(PYTHON) layout/merge_extracted.py output_mirror
 
 corners: deps
 	$(PYTHON) scripts/corners.py
