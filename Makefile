@@ -106,6 +106,8 @@ test: deps
 signoff: deps
 	signoff run $(CONFIG)
 	signoff run $(ARRAY_CONFIG)
+	signoff run signoff/input_mirror.toml
+	signoff run signoff/output_mirror.toml
 
 pending:
 	@cat signoff/pending

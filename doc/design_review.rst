@@ -76,7 +76,7 @@ A second review read the Layout, Model and Run time parts of the plan against th
      - The array could not pass the kit's KLayout LVS: the deck drops all-VSS dummies on the layout side only, so schematic dummies leave one device too many, and a ptap1 PCell tie is extracted as a device the schematic lacks.
      - high
      - The array schematic holds no dummy devices. The ties are drawn as plain layers. scripts/make_netlists.py types out a CDL copy of the schematic for the kit's deck.
-     - ``make layout`` (scripts/kit_lvs.py, the kit's LVS, in CI); lvs in ``signoff run signoff/diffusor_array.toml``
+     - ``make layout`` (layout/kit_lvs.py, the kit's LVS, in CI); lvs in ``signoff run signoff/diffusor_array.toml``
    * - L2
      - A bench on a row without samples gets no mismatch, so model sigmas taken from it would be zero.
      - high
@@ -130,13 +130,13 @@ A third review read the plan for finishing the pixel (margins, overload, output 
    * - P2
      - Drawing the pixel cannot win fixed-pattern margin in simulation, because the kit's mismatch is an independent draw per device, and adding area to diode a and copy c grows the gate line.
      - high
-     - Gate area moved at a fixed W/L from copy b to diode a and copy c (design notes, fixed pattern of the pixel). The merged extracted netlist of the drawn pixel is not built yet.
-     - fpn rows; ``make mismatch SEEDS=20`` before and after (runs/mismatch.txt); the drawn pixel is a later step
+     - Gate area moved at a fixed W/L from copy b to diode a and copy c (design notes, fixed pattern of the pixel). The drawn pixel and the array are simulated from their merged extraction, one device per schematic device, so each sample keeps the schematic's draws (design notes, merged extraction of the drawn cells). The common centroid of the stacks and the interdigitated PMOS pair show in silicon, not in simulation.
+     - fpn rows on the extracted pixel and array; ``make mismatch SEEDS=20`` before (schematic pixel) and after (extracted pixel), runs/mismatch.txt
    * - P3
      - Per-finger extraction of the pixel would about triple every whole-row bench and overrun CI.
      - high
-     - Not built yet. The drawn pixel is to be signed off on a merged extracted netlist, one device per schematic device.
-     - none yet (the drawn pixel is a later step)
+     - The row is signed off on the merged extraction of the pixel and the array (``make extract``, layout/merge_extracted.py). The range bench and the model bench's array runs reach their points by DC sweeps, which the extracted pixel needed to converge. The range bench at ss_cold takes 28 s on the extracted pixel and merged array, against 218 s on the schematic pixel with the array one device per finger.
+     - CI time in the closing record; design notes, merged extraction and operating points with the pixel extracted
    * - P4
      - A narrow PMOS pair for the uniform field at 1 nA takes the vertical out of saturation at 100 nA at ss_cold.
      - medium
@@ -145,8 +145,8 @@ A third review read the plan for finishing the pixel (margins, overload, output 
    * - P5
      - An own row of a drawn output mirror on Dn against a limit taken from the settling row cannot fail.
      - medium
-     - Not built yet. Each drawn block's own row is to hold its schematic figure plus the wire load that extraction replaces.
-     - none yet (the drawn pixel is a later step)
+     - Each drawn pixel cell has a configuration of kind analog with rows at each corner on its own node: the gate line G of the input mirror within its schematic figure plus 40 fF, and Dn of the output mirror within its schematic figure plus the 5 fF that the row's netlist estimated for Dn. The Dn rows miss under Magic, whose rules count the gates' channel area again as poly (a 'tool:' row in signoff/pending); the same figure less that term is met (design notes, Dn of the drawn output mirror).
+     - signoff/input_mirror.toml and signoff/output_mirror.toml
    * - O1
      - No passive clamp fits between the pin at 300 nA (0.93 V at ss_cold) and VDD, and a clamp with gain is a loop on the pin that no row sees.
      - high

@@ -11,7 +11,7 @@ from choices import INPUTS, RANGES, problems as choice_problems
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/surround_row.toml"
 VIEWS = ("schematic", "extracted")
-GDS = ROOT / "build" / "gds" / "diffusor_array.gds"
+MERGED = [ROOT / "build" / "merged" / f"{cell}.spice" for cell in ("diffusor_array", "input_mirror", "output_mirror")]
 
 
 def arguments():
@@ -27,8 +27,9 @@ def arguments():
     problems = choice_problems(args)
     if args.view not in VIEWS:
         problems.append(f"VIEW={args.view} is not one of {', '.join(VIEWS)}")
-    elif args.view == "extracted" and not GDS.is_file():
-        problems.append(f"VIEW=extracted needs the drawn array {GDS.relative_to(ROOT)}: run make layout first")
+    elif args.view == "extracted" and not all(path.is_file() for path in MERGED):
+        missing = ", ".join(str(path.relative_to(ROOT)) for path in MERGED if not path.is_file())
+        problems.append(f"VIEW=extracted needs the merged extractions {missing}: run make layout extract first")
     if problems:
         sys.exit("make bench: " + "; ".join(problems))
     return args
@@ -51,7 +52,7 @@ def main():
     if bench == "explore":
         command += ["--at", f"input={INPUTS[args.input]}"]
 
-    # the array is drawn, so signoff simulates its extraction unless told otherwise
+    # the array and the pixel are drawn, so signoff simulates their extraction unless told otherwise
     if args.view == "schematic":
         command.append("--schematic")
     print("running " + " ".join(command), flush=True)

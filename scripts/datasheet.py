@@ -42,6 +42,8 @@ MODEL_BENCHES = ("model", "model_fpn")
 MISMATCH = "runs/mismatch.txt"
 LAYOUT = "doc/diffusor_array_layout.png"
 GDS = "build/gds/diffusor_array.gds"
+PIXEL_CONFIGS = {"input_mirror": "signoff/input_mirror.toml", "output_mirror": "signoff/output_mirror.toml"}
+PIXEL_LAYOUT = "doc/pixel_layout.png"
 OUT = "doc/datasheet.md"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -148,6 +150,7 @@ class Datasheet:
     corners: list
     row: SignOff
     array: SignOff
+    pixel: list = field(default_factory=list)      # the pixel cells' own sign-offs
     results: list = field(default_factory=list)
     output_extent: tuple = None     # lowest and highest OUTn of the range bench, and its run
 
@@ -865,12 +868,12 @@ def fpn_section(plots, path, limit, signed_off):
     ]
 
 
-def layout_size(path, array):
-    """Width and height in um of the drawn array, refused when it is not the GDS the sign-off judged."""
+def layout_size(path, run):
+    """Width and height in um of a drawn cell, refused when it is not the GDS the sign-off judged."""
     path = required(path, "draw it with make layout")
     digest = hashlib.sha256(path.read_bytes()).hexdigest()
-    if array.inputs.get(GDS) != digest:
-        raise RecordError(f"{path} is not the GDS that the {array.label} judged; run the sign-off again")
+    if run.inputs.get(str(relative(path))) != digest:
+        raise RecordError(f"{path} is not the GDS that the {run.label} judged; run the sign-off again")
     layout = klayout.db.Layout()
     layout.read(str(path))
     box = layout.top_cell().dbbox()
@@ -890,6 +893,24 @@ def layout_section(sheet, markdown_path):
         f"{sheet.array.verdict}.",
         "",
         f"![diffusor array layout, left end]({link.as_posix()})",
+        "",
+    ] + pixel_layout_section(sheet, markdown_path)
+
+
+def pixel_layout_section(sheet, markdown_path):
+    picture = required(ROOT / PIXEL_LAYOUT, "draw it with make gds")
+    link = Path(os.path.relpath(picture, Path(markdown_path).resolve().parent))
+    cells = []
+    for run in sheet.pixel:
+        width, height = layout_size(ROOT / "build" / "gds" / f"{run.name}.gds", run)
+        cells.append(f"{run.name} {number(width)} um by {number(height)} um ({number(width * height)} um2, "
+                     f"{run.label}, {run.verdict})")
+    return [
+        f"The pixel pair sits beside each tile: {joined(cells)}. Each pixel sign-off runs the kit's DRC and LVS on "
+        "its cell and holds its own node capacitance rows. The picture shows the output mirror above the input "
+        "mirror.",
+        "",
+        f"![pixel pair layout]({link.as_posix()})",
         "",
     ]
 
@@ -1057,7 +1078,7 @@ def conditions_section(corners, load, bias, diode, drive):
 
 
 def results_section(sheet, corner_names):
-    row_runs = [sheet.row, sheet.array]
+    row_runs = [sheet.row, sheet.array] + sheet.pixel
     benches = sorted({result.run.rsplit(" ", 1)[-1] for result in sheet.results
                       if result.view.startswith("schematic")})
     plural = len(benches) > 1
@@ -1069,7 +1090,7 @@ def results_section(sheet, corner_names):
         "The figures come from the sign-off runs below, and each names its view: the blocks simulated from their "
         "extraction and those simulated from their schematic. In the row's runs an extracted block is its merged "
         "extraction, one device per schematic device with the junctions and capacitors Magic measured. The "
-        "array's own run simulates Magic's netlist with one device per finger. bias_gen is a schematic with "
+        "drawn cells' own runs simulate Magic's netlist with one device per finger. bias_gen is a schematic with "
         "estimated wire loads on its lines, so signoff labels the row's results met or missed on the "
         "schematic." + schematic_only,
         "",
@@ -1167,11 +1188,15 @@ def build(args):
     sheet = Datasheet(corners=corners,
                       row=sign_off(build_folder, "surround_row", ROW_CONFIG, row_config),
                       array=sign_off(build_folder, "diffusor_array", ARRAY_CONFIG, array_config))
-    for run in (sheet.row, sheet.array):
+    for run in [sheet.row, sheet.array] + sheet.pixel:
         folders = sum(len(names) for names in run.runs.values())
         print(f"datasheet: {run.label}, {len(run.values)} values, {folders} run folders, "
               f"{len(run.printed)} printed logs", flush=True)
+    for name, path in PIXEL_CONFIGS.items():
+        sheet.pixel.append(sign_off(build_folder, name, path, read_config(ROOT / path)))
     sheet.results = results(row_config, sheet.row) + results(array_config, sheet.array)
+    for run in sheet.pixel:
+        sheet.results += results(read_config(ROOT / run.config), run)
     print(f"datasheet: {len(sheet.results)} rows", flush=True)
     by_name = {result.name: result for result in sheet.results}
     limits = {row["name"]: row for row in row_config["spec"]}
@@ -1215,8 +1240,9 @@ def build(args):
     text = [
         "# JiaSurroundRow datasheet",
         "",
-        f"This file is generated by scripts/datasheet.py from the {sheet.row.label} and the "
-        f"{sheet.array.label}, and must not be edited by hand.",
+        f"This file is generated by scripts/datasheet.py from the {sheet.row.label}, the "
+        f"{sheet.array.label} and the pixel cells' sign-offs ({joined([run.label for run in sheet.pixel])}), "
+        "and must not be edited by hand.",
         "",
     ]
     text += design_section()

@@ -2,7 +2,7 @@
 
 JiaSurroundRow is current-mode smoothing and centre-surround IP for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C). It takes one row of 16 photocurrents into a diffusor network and returns, for each pixel, the input minus its local average as a bidirectional current into a load held at 0.6 V. The space constant is set by the ratio of two bias currents, IBR over IBG, through a translinear bias pair, so it does not depend on temperature or threshold voltage. The RANGE pin selects a narrow (1.5 nodes) or a wide (4 nodes) space constant. Two more pins select what the outputs carry: SMOOTH gives the smoothed current, the local average itself, and RAW gives a copy of the photocurrent for calibration.
 
-Every block is sg13_lv transistors. The diffusor array is drawn, passes the kit's DRC and LVS, and is simulated from its extraction in every whole-row bench. The other blocks are schematics.
+Every block is sg13_lv transistors. The diffusor array and the pixel's input and output mirrors are drawn, pass the kit's DRC and LVS, and are simulated from their extraction in every whole-row bench. The bias generator is a schematic.
 
 ## Block diagram
 
@@ -25,11 +25,11 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of about 1 to 2 nA, a steering cascode that takes copy c to VDD in SMOOTH, a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (400 nA at ss_cold to 590 nA at ff_hot) |
-| diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by scripts/draw_array.py |
-| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn, a steering device that takes the copy to VSS in RAW |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of about 1 to 2 nA, a steering cascode that takes copy c to VDD in SMOOTH, a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (400 nA at ss_cold to 590 nA at ff_hot); drawn by layout/draw_input_mirror.py |
+| diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by layout/draw_array.py |
+| output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn, a steering device that takes the copy to VSS in RAW; drawn by layout/draw_output_mirror.py |
 | bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level with a sink for a flooded row, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching, the start-up window PREB, the mode decode with a replica for each mode line, and the range boost that charges VRW from an amplifier before the range switch closes |
-| surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads of the routes outside the array (typed out by scripts/make_netlists.py) |
+| surround_row | circuits/surround_row.spice | the 16 pixels, the array, bias_gen and estimated wire loads of the routes that no drawn cell holds: 20 fF on each pin to its photodiode and on each output, and 500 fF on each bias line (typed out by scripts/make_netlists.py) |
 
 ## Pins
 
@@ -46,11 +46,19 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 ## Layout
 
-The drawn core is the diffusor array, 2094.5 um by 27.3 um (57,180 um2). Each node has one 116 um tile of nine rows of multi-finger devices: the narrow lateral (9 fingers), the wide lateral (5 rows of 11), the vertical's lower device (5) and its upper device (2 rows of 10). Every finger is the 1 um by 10 um unit of the schematic, and the fingers of each group share their diffusions. A dummy tile with every terminal on VSS closes each end, and the last node's lateral places hold dummies. Gate buses run on Metal3, node and drain straps on Metal2, and the substrate ties are plain Activ, pSD and contacts in a row above and below the devices. The left end of the array:
+The drawn core is the diffusor array and one pixel pair, the input and output mirrors that sit beside each 116 um tile of the array. Each cell is drawn by its own short script in layout/ with the kit's PCells, one call at a time, and every port is labelled on metal in the cell.
+
+The array is 2094.5 um by 27.3 um (57,180 um2). Each node has one 116 um tile of nine rows of multi-finger devices: the narrow lateral (9 fingers), the wide lateral (5 rows of 11), the vertical's lower device (5) and its upper device (2 rows of 10). Every finger is the 1 um by 10 um unit of the schematic, and the fingers of each group share their diffusions. A dummy tile with every terminal on VSS closes each end, and the last node's lateral places hold dummies. Gate buses run on Metal3, node and drain straps on Metal2, and the substrate ties are plain Activ, pSD and contacts in a row above and below the devices. The left end of the array:
 
 ![diffusor array layout, left end](doc/diffusor_array_layout.png)
 
-`make layout` draws build/gds/diffusor_array.gds and runs the kit's own KLayout LVS against circuits/diffusor_array.cdl. `make rules` measures rule LU.b and the wide-metal spacing rules with scripts/kit_rules.py, and finds no violation (every N+ area lies within 20 um of a tie). Note that the kit's KLayout deck does not flag a gap between two lines that are both wide (it measures with shielding), which scripts/kit_rules.py does.
+The input mirror is 48.6 um by 66.5 um (3,230 um2). The 36 segments of stacks a, b and c (each 24 um by 0.13 um in four fingers) lie in six rows in the order A B C C B A, with a dummy segment at both ends of every row and a tie column beside it, and each stack runs up the rows on Metal2 and Metal3, so its 12 segments share one centroid. The follower sink is a seventh row of four segments between dummies, and the gate line G runs on Metal1 along each row. The cascodes sit below the stacks, the follower and the floor sink beside them, and the clamp, the current limit, the precharge device and the dark-level pair share one n-well with its tie. The bias lines run along the bottom on Metal2. The output mirror is 80.2 um by 9.2 um (738 um2). Its pair lies in one row in the order dummy, XP, XPC, XPC, XP, dummy, each device in two 1.6 um fingers, in one n-well with its tie 3 um below the pair, and Dn has no metal: poly bridges join the four gates, and each diode's drain strip runs up onto its bridge. XPCC and XPS sit above the copy's drain. Note that the kit's mismatch is an independent draw per device, so the common centroid and the interdigitated pair show in silicon and not in simulation. The pixel pair, output mirror above:
+
+![pixel pair layout](doc/pixel_layout.png)
+
+The pins of the pixel cells sit where their wires are, not yet on the cell edges. They will be placed when the whole row is assembled.
+
+`make layout` draws build/gds/diffusor_array.gds, input_mirror.gds and output_mirror.gds and runs the kit's own KLayout LVS on each against its CDL copy in circuits/. `make rules` measures rule LU.b and the wide-metal spacing rules with layout/kit_rules.py, and finds no violation (every N+ area lies within 20 um of a tie; the output mirror has no N+ area outside its n-well, so LU.b does not apply there). Note that the kit's KLayout deck does not flag a gap between two lines that are both wide (it measures with shielding), which layout/kit_rules.py does. `make extract` writes Magic's netlist of each cell (one device per finger) to build/extracted/ and its merged form (one device per schematic device, with Magic's capacitors and junctions) to build/merged/, which the row's sign-off simulates.
 
 ## Results
 
@@ -144,9 +152,9 @@ make check
 
 On a fresh machine `make bench` and `make test` do their own set-up. Like every target that runs Python, they first make a virtual environment in build/venv with the python3 on your PATH (once, then reused) and install the packages the project imports into it (numpy, scipy, matplotlib, pytest, klayout), as CI does, so a distribution Python that refuses pip installs will do. Every Python step runs from that environment, and make puts build/venv/bin first on PATH for the bench scripts that signoff calls. To run a script or `signoff` by hand, put build/venv/bin first on your own PATH. The targets stop with a message when ngspice, signoff, klayout or $PDK_ROOT is missing, and they run with an empty or unset HOME.
 
-`make layout` draws the array and runs the kit's LVS on it. `make extract` writes Magic's netlist of the array to build/extracted/diffusor_array.spice, and `make rules` measures the kit rules on the GDS.
+`make layout` draws the three cells and runs the kit's LVS on each, `make rules` measures the kit rules on them, and `make extract` writes their extracted and merged netlists, which the row's sign-off needs.
 
-`make bench` runs one operating point or step of the whole row through `signoff sim` into its own folder under runs/. RANGE is narrow or wide, INPUT is impulse, edge, uniform or step, NODE is 1 to 16, CORNER is tt, ss_cold or ff_hot, and VIEW is schematic or extracted (defaults narrow, impulse, 1, tt, schematic). VIEW=extracted needs `make layout` first. Bad parameters stop with a message before anything runs. `make fit RUN=last` fits the newest impulse run, prints lambda and alpha, and writes a PNG of the profile beside it.
+`make bench` runs one operating point or step of the whole row through `signoff sim` into its own folder under runs/. RANGE is narrow or wide, INPUT is impulse, edge, uniform or step, NODE is 1 to 16, CORNER is tt, ss_cold or ff_hot, and VIEW is schematic or extracted (defaults narrow, impulse, 1, tt, schematic). VIEW=extracted needs `make layout extract` first. Bad parameters stop with a message before anything runs. `make fit RUN=last` fits the newest impulse run, prints lambda and alpha, and writes a PNG of the profile beside it.
 
 `make model` runs the model alone from the parameters of the last model block run at CORNER (the sign-off's, or its own under build/model/, whichever is newer), and makes that block run first if there is none. It prints the outputs and the space constant and writes a PNG to build/model/. INPUT is impulse, edge (2 nA on nodes 1 to 8, 10 nA on nodes 9 to 16), uniform (10 nA) or step (NODE from 1 nA to 10 nA over 1 nA, shown as the change of the outputs, because the model is static). NOISE=1 adds one seeded draw of readout noise in a 10 kHz bandwidth from the .noise densities, SEED sets the draw, and MISMATCH=1 draws the pixel gains and segment alphas from the sigmas of the last sign-off's model_fpn run. MODE is surround, smooth or raw (default surround), and NOISE=1 needs MODE=surround, because the .noise densities are those of the centre-surround output. Bad parameters or a garbled parameter file stop with a message.
 
@@ -154,9 +162,9 @@ On a fresh machine `make bench` and `make test` do their own set-up. Like every 
 
 `make corners` runs the impulse, range, edge, stability and start-up benches at every corner and crossing and writes runs/corners.md. `make mismatch SEEDS=20` runs the fixed-pattern bench on 20 fixed-seed samples at tt and writes runs/mismatch.txt. `make dark` writes runs/dark_pixel.txt. Each record names its run and view, and keeps failures.
 
-`make check` is the CI (.ci/run). It makes the Python environment with `make deps`, checks that the netlists match their generator, draws the array and runs the kit's LVS and rule script on it, runs the tests with `make test`, then runs `signoff run` whole on signoff/diffusor_array.toml and signoff/surround_row.toml, runs `make model` and the datasheet script (into build/datasheet/) on those runs, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` means signed off. OPEN means that every failure is listed as pending, and FAIL means that something failed that is not.
+`make check` is the CI (.ci/run). It makes the Python environment with `make deps`, checks that the netlists match their generator, draws the three cells, runs the kit's LVS and rule script on them and extracts them, runs the tests with `make test`, then runs `signoff run` whole on signoff/diffusor_array.toml, signoff/input_mirror.toml, signoff/output_mirror.toml and signoff/surround_row.toml, runs `make model` and the datasheet script (into build/datasheet/) on those runs, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` means signed off. OPEN means that every failure is listed as pending, and FAIL means that something failed that is not.
 
-Other targets: `make leakage` rewrites runs/leakage.csv (VGS = 0 drain current of the mirror candidates at ff_hot), `make netlists` types out the generated netlists, `make signoff` runs both sign-offs alone.
+Other targets: `make leakage` rewrites runs/leakage.csv (VGS = 0 drain current of the mirror candidates at ff_hot), `make netlists` types out the generated netlists and the CDL copies, `make signoff` runs the four sign-offs alone.
 
 ## Documents
 

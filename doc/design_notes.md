@@ -216,3 +216,29 @@ The pin change rows are judged at ss_cold under the edge input. The same bench w
 At tt the bench first stopped on a time step too small where the range boost window ends, with its 0.2 us step, although ss_cold and ff_hot ran through. With a 0.1 us step it runs at every corner, so the bench now uses 0.1 us. The window's end is therefore still a numerical hazard for a user's own transient of a RANGE change: keep the step at 0.1 us or below there.
 
 With a bright region the change to wide takes about twice the 20 us of the row. The clipped pixels' outputs are several hundred nA, and after the boost the residual error of VR takes longer to fall below 1% of the 8 nA edge on them. With SMOOTH or RAW held high, the dark start (pixels 1 to 8 dark) settles in 74 and 67 us at ss_cold and in 59 and 54 us at ff_hot, against 200 us for the startup_dark row in the centre-surround mode.
+
+## Merged extraction of the drawn cells
+
+Magic extracts one device per finger: 1,360 devices and 242 dummies for the array against its 62 schematic devices, and 188 fingers and 56 dummies for one input mirror against 57. The row is therefore signed off on a merged extraction (layout/merge_extracted.py, `make extract`): the fingers of each schematic device become that device, with its name, its summed width, its finger count as ng and the junction areas and perimeters that Magic measured, and Magic's capacitors are kept as they are. Dummies, whose terminals all sit on one net, are dropped. A finger that matches no schematic device, or a device whose fingers do not add up to its width within 1%, stops the merge. With the schematic pixel and the array merged, the range bench at ss_cold took 76 s against 218 s with one device per finger, and its figures moved by less than 1% of themselves (flat_narrow 0.617% against 0.623%, flat_wide 0.192% against 0.196%, signoff sim at 02:53 UTC). Each merged device draws one mismatch sample, as in the schematic, where one device per finger drew one per finger.
+
+## Operating points of the row with the pixel extracted
+
+With the pixel extracted the range bench at ss_cold lost its narrow 5 nA point to the transient fallback: each `op` of the bench started from scratch, every one needed gmin stepping, and that one failed gmin and source stepping. The model bench's runs of the array alone lost 7 of 34 points at ss_cold in the same way, with the merged array and ideal sinks on every node. Both now reach their points by DC sweeps that start from the all-dark point, the range bench in 1 nA steps from 0 to 300 nA and the model bench in 1 nA steps from the dark row to each node's 10 nA step. Every point then converges, and the range bench at ss_cold takes 28 s (signoff sim at 03:18 UTC), against 178 s with its separate points.
+
+## Start-up stopped at the end of the boost window
+
+With the pixel extracted, the start-up transient at tt stopped with a time step too small at 23.4 us, where the range boost window ends, reported at node ENB. A 0.1 us step did not help, nor did removing every extracted capacitor on ENB, while the same deck with the schematic pixel ran through. At the window's end BST fell in about 50 ps, driven by a minimum inverter. The inverter that drives BST is now 1 um long, so the edge takes about a ns, and the start-up bench runs at every corner with its 0.2 us step (61.2 us at tt, 72.7 us at ss_cold, 52.0 us at ff_hot, signoff sim at 03:25 UTC). The boost window's end stays a numerical hazard in transients of a RANGE change (see pin changes tried beyond the rows).
+
+## Dn of the drawn output mirror
+
+The output mirror's own rows hold Dn's capacitance to the schematic figure plus the 5 fF that the row's netlist estimated for Dn's wiring. The first cut missed them by about 7 fF: Magic put 15.7 fF of wiring on Dn. Of that, 7.0 fF is the channel area of the four gate fingers (80 um2), which the kit's Magic extraction rules count again as poly over the n-well at 87.433 aF/um2, because their poly class includes the transistor types, although their own note says that device capacitances to the substrate are left to the models. About 6 fF is the area and fringe of the gate ends, which any split of the pair into fingers has. Attempts, Dn at tt (signoff sim of bench output_mirror_cap):
+
+| Layout | Dn (fF) |
+|---|---|
+| first cut, VDD rail 0.5 um below the pair | 194.52 |
+| VSS tie and rail 3 um higher | 194.40 |
+| n-well grown 3 um below the pair | 194.52 |
+| VDD tie and rail 3 um lower | 193.45 |
+| also the cascode and XPS 1.2 um higher and the gate bridges 0.13 um wide (kept, with the cascode 0.7 um higher) | 193.38 |
+
+The pair with its bridges alone gives 14.25 fF in Magic, so the rest of the cell adds about 0.25 fF. Rows d_cap_tt, d_cap_ss_cold and d_cap_ff_hot read the extraction as it is and miss by about 6 fF; they are listed in signoff/pending with a 'tool:' reason. Rows d_cap_net_tt, d_cap_net_ss_cold and d_cap_net_ff_hot take the channel-area term (87.433 aF/um2 times the gate area on Dn) off an extracted run and are met with 0.9 to 1.1 fF to spare. A pair ordered XPC XP XP XPC would let one inner diffusion serve Dn, for about 0.8 fF less junction, but would run pc from both ends and add pc junction leakage into OUT; it was not tried. The same rule puts about 11 fF of the input mirror's 125 um2 of stack gate on its gate line G, which the input mirror's rows read as extracted and still meet.
