@@ -100,12 +100,13 @@ XRWD VRW RGB rwk VSS sg13_lv_nmos w=4u l=0.13u
 XRWK rwk rwk VSS VSS sg13_lv_nmos w=4u l=0.5u            ; strong well above its level, so VRW leaves VR within about 1 us
 
 * range boost window
-* BSTB is low for 5 to 8 us after RANGE rises, while the boost amplifier
-* drives VRW to VR and the range switch is still open.
+* BSTB is low for 5 to 8 us after RANGE rises with EN high, while the boost
+* amplifier drives VRW to VR and the range switch is still open.
 XBC BW VPB VDD VDD sg13_lv_pmos w=0.5u l=2u              ; a quarter of a reference unit
 XBK BW VSS cap_cmim w=10u l=10u                          ; 0.15 pF
-XBR1 BW RGB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; empties BW while RANGE is low
-XBR2 BW ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; and while EN is low
+XBR1 BW RGB br1 VSS sg13_lv_nmos w=0.3u l=0.13u          ; empties BW while RANGE is low and EN is high
+XBR3 br1 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBR2 BW EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u           ; fills BW while EN is low, so no window opens at start-up: its end stopped start-up transients
 XBIP BWI BW VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XBIN BWI BW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XBH BW BWI VDD VDD sg13_lv_pmos w=0.3u l=1u               ; pulls BW up once BWI falls, so the window ends in one fast edge
@@ -119,8 +120,8 @@ XBNP3 BSTB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XBNN1 BSTB RANGE bn1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XBNN2 bn1 BWK bn2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XBNN3 bn2 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBSP BST BSTB VDD VDD sg13_lv_pmos w=0.3u l=1u           ; long, so BST falls in about a ns, not 50 ps: the faster edge stopped the start-up transient with the pixel extracted
-XBSN BST BSTB VSS VSS sg13_lv_nmos w=0.3u l=1u
+XBSP BST BSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XBSN BST BSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * boost amplifier, a symmetrical OTA in unity gain from VR to VRW
 * Its output carries four times each input branch, so VRW slews at about 1 V/us.
