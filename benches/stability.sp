@@ -123,10 +123,13 @@ foreach row 1 0
 end
 
 * one pixel overdriven in a dark row, so the clamp loop is in
+* Step the clamp levels with alter and no reset, so that each operating point
+* starts from the last: a fresh solve at 3 uA at ss_cold fell back to a
+* transient with the pixel extracted.
+alterparam background = 10p
+reset
 foreach level 1u 3u 10u
-  alterparam current = $level
-  alterparam background = 10p
-  reset
+  alter IPD dc = $level
   alter @VPROBE[acmag] = 1
   ac dec 20 1 1g
   write stability.raw
@@ -134,6 +137,7 @@ foreach level 1u 3u 10u
   alter @IPROBE[acmag] = 1
   ac dec 20 1 1g
   write stability.raw
+  alter @IPROBE[acmag] = 0
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * Input mirror
 
-* Twelve 0.13 um segments in series keep the short-channel threshold over
-* 1.56 um of length, so the leakage at VGS = 0 stays low.
+* Sixteen 0.13 um segments in series keep the short-channel threshold over
+* 2.08 um of length, so the leakage at VGS = 0 stays low.
 .subckt input_stack D G S B
 XM1 D G n1 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM2 n1 G n2 B sg13_lv_nmos w=24u l=0.13u ng=4
@@ -14,16 +14,21 @@ XM8 n7 G n8 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM9 n8 G n9 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM10 n9 G n10 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM11 n10 G n11 B sg13_lv_nmos w=24u l=0.13u ng=4
-XM12 n11 G S B sg13_lv_nmos w=24u l=0.13u ng=4
+XM12 n11 G n12 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM13 n12 G n13 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM14 n13 G n14 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM15 n14 G n15 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM16 n15 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
-* Follower sink: four of the same segments, so three times the current of
-* the twelve-segment stack at the same gate drive, on a third of its area.
+* Follower sink: five of the same segments, so 3.2 times the current of the
+* sixteen-segment stack at the same gate drive.
 .subckt follower_sink D G S B
 XM1 D G n1 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM2 n1 G n2 B sg13_lv_nmos w=24u l=0.13u ng=4
 XM3 n2 G n3 B sg13_lv_nmos w=24u l=0.13u ng=4
-XM4 n3 G S B sg13_lv_nmos w=24u l=0.13u ng=4
+XM4 n3 G n4 B sg13_lv_nmos w=24u l=0.13u ng=4
+XM5 n4 G S B sg13_lv_nmos w=24u l=0.13u ng=4
 .ends
 
 .subckt input_mirror IN FG N OUT VCN VFN VSN VPB VCP ENB PREB VCNC CSTR VDD VSS
@@ -40,7 +45,7 @@ XCL IN FD VSS VDD sg13_lv_pmos w=60u l=0.13u ng=12     ; wide and short, so 10 u
 XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; holds FD at VSS with EN low, when VCP turns the limit off
 
 * gate-line sinks
-XK G G VSN VSS follower_sink                           ; diode sink, k = 3 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback
+XK G G VSN VSS follower_sink                           ; diode sink, k = 3.2 copy of a: lifts the gate-line pole above the loop crossover (stability); a diode adds conductance, no positive feedback
 XFL G VFN VSS VSS sg13_lv_nmos w=3u l=1u               ; floor to VSS, 150 nA: lets G fall below VSN at zero input, and holds the follower well above the 9 nA it leaks at zero VGS at ff_hot
 
 * dark level
@@ -71,7 +76,7 @@ XPR IN PREB VDD VDD sg13_lv_pmos w=0.3u l=10u           ; narrow and long: near 
 
 * mirror devices, sources on the raised level VSN
 XAC IN VCN na VSS sg13_lv_nmos w=8u l=0.5u             ; cascode a, matches the drains of a, b and c; wide, so its VGS stays well below the replica's and the stacks keep their VDS up to the clip
-XA na G VSN VSS input_stack                            ; diode a, 37 um2
+XA na G VSN VSS input_stack                            ; diode a, 50 um2: at 37 um2 (twelve segments) one fixed-pattern sample of ten read 6.4% on the drawn pixel
 XB nb G VSN VSS input_stack                            ; copy b, sinks IPHn from the diffusor node
 XBC N VCN nb VSS sg13_lv_nmos w=8u l=0.5u              ; cascode b
 XC nc G VSN VSS input_stack                            ; copy c, sinks IPHn from OUTn

@@ -41,11 +41,11 @@ ROW_PITCH = 7.25
 STRAP = (-0.50, -0.20)            # outer strap band, below each row's active
 GATE_BAND = (6.18, 6.48)          # poly band above each row's active
 GATE_LINE = (6.20, 6.46)          # its Metal1 line
-TRACKS = {"A": 1.2, "B": 3.0, "C": 4.8, "K": 3.0, "VSN": 1.2}
+TRACKS = {"A": 1.2, "B": 3.0, "C": 4.8, "K": 3.0}
 ORDER = "ABCCBA"                  # positions 1 to 6, the same in every row, which reads the same both ways
-STACK_ROWS = 6
+STACK_ROWS = 8
 K_ROW = STACK_ROWS
-K_POSITIONS = (3, 4, 5, 6)
+K_POSITIONS = (2, 3, 4, 5, 6)
 LEFT_TIE = -1.0
 RIGHT_TIE = 24.3
 G_JOINER = 22.17
@@ -233,10 +233,10 @@ def substrate_tie(x, y1, y2):
         y += 1.0
 
 
-# draw the six stack rows
+# draw the eight stack rows
 # Each stack snakes up the rows. Row 0 takes it from its drain strap on the
 # right half to the left half, row 1 takes it back, and so on, and the straps
-# of one half join a row to the next on Metal3. Row 5 ends on VSN on the right.
+# of one half join a row to the next on Metal3. The last row ends on VSN on the right.
 for row in range(STACK_ROWS):
     for position in range(1, 7):
         segment(position, row)
@@ -263,10 +263,10 @@ draw(METAL2, box(vsn_x - 0.30, vsn_y - 0.15, VSN_DROP + 0.15, vsn_y + 0.15))
 draw(VIA2, square(VSN_DROP, vsn_y, 0.19))
 to_bus(VSN_DROP, vsn_y, "VSN", METAL3)
 
-# draw the follower sink row: K1 is the diode, K4 sits on VSN
+# draw the follower sink row: K1 is the diode, K5 sits on VSN
 for position in K_POSITIONS:
     segment(position, K_ROW)
-dummy(2, K_ROW, LEFT_TIE)
+dummy(1, K_ROW, LEFT_TIE)
 dummy(7, K_ROW, RIGHT_TIE)
 gate_line(K_POSITIONS[0], K_ROW)
 k_y = row_y(K_ROW)
@@ -275,9 +275,9 @@ for j in INNER:
 for first, second in ((K_POSITIONS[0], K_POSITIONS[1]), (K_POSITIONS[2], K_POSITIONS[3])):
     draw(METAL1, box(position_x(first) + 0.07, k_y + STRAP[0], position_x(second) + 2.27, k_y + STRAP[1]))
 inner_track(K_POSITIONS[1], K_POSITIONS[2], K_ROW, TRACKS["K"])
-inner_track(K_POSITIONS[3], K_POSITIONS[3], K_ROW, TRACKS["VSN"])
-metal3_line(vsn_x, vsn_y, k_y + TRACKS["VSN"])
-draw(VIA2, square(vsn_x, k_y + TRACKS["VSN"], 0.19))
+inner_track(K_POSITIONS[3], K_POSITIONS[4], K_ROW, TRACKS["K"])
+_, k_strap_y = strap_stack(K_POSITIONS[4], K_ROW)
+metal3_line(vsn_x, vsn_y, k_strap_y)
 
 # join every row's gate line on the Metal2 joiner above the right dummies
 g_bottom = 3.5
