@@ -18,9 +18,9 @@ DRAIN = 0.6
 
 # name, kind, device lines with nodes d g s b, source level, bound
 CANDIDATES = [
-    ("input_stack 24u x 12 x 0.13u (a, b, c)", "n", "XD d g s 0 input_stack", 0.0, 50e-12),
+    ("input_stack 24u x 16 x 0.13u (a, b, c)", "n", "XD d g s 0 input_stack", 0.0, 50e-12),
     ("input_stack with the source on VSN (0.13 V at ff_hot)", "n", "XD d g s 0 input_stack", 0.13, 50e-12),
-    ("nmos 24u x 1.56u, one segment", "n", "XD d g s 0 sg13_lv_nmos w=24u l=1.56u ng=4", 0.0, 50e-12),
+    ("nmos 24u x 2.08u, one segment", "n", "XD d g s 0 sg13_lv_nmos w=24u l=2.08u ng=4", 0.0, 50e-12),
     ("output_mirror pmos 3.2u x 12.5u (diode, copy)", "p", "XD d g s vdd sg13_lv_pmos w=3.2u l=12.5u", 0.0, 5e-12),
     ("output_mirror pmos 6u x 8u (earlier pair)", "p", "XD d g s vdd sg13_lv_pmos w=6u l=8u", 0.0, 5e-12),
     ("output_mirror pmos 4u x 4u (first schematic)", "p", "XD d g s vdd sg13_lv_pmos w=4u l=4u", 0.0, 5e-12),

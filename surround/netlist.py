@@ -213,3 +213,24 @@ def view_text(views):
     parts = ([f"extracted {', '.join(extracted)}"] if extracted else []) + (
         [f"schematic {', '.join(schematic)}"] if schematic else [])
     return "; ".join(parts) or "no block of the row"
+
+
+CHANNEL_AREA_CAP = 87.433e-6    # F/m2, the poly area capacitance of the kit's Magic rules
+
+
+def counted_channel(cells_text, schematic_text, cell, gate):
+    """The channel area under the gates on one net of a cell, and the capacitance in fF that an extraction adds for it.
+
+    The kit's Magic rules count every channel again as poly area over the well
+    or substrate, on top of the gate capacitance that the transistor model
+    carries. A run that simulated the schematic of the cell adds nothing.
+    Returns the view, the area in m2 and the capacitance in fF.
+    """
+    view = simulated_views(cells_text).get(cell)
+    if view is None:
+        raise NetlistError(f"the run's cells hold no {cell}")
+    devices = flat_devices(read_subcircuits(schematic_text), cell)
+    area = sum(device.size("w") * device.size("l") for device in devices if device.gate.lower() == gate.lower())
+    if area <= 0:
+        raise NetlistError(f"{cell} has no gate on {gate}")
+    return view, area, (0.0 if view == "schematic" else CHANNEL_AREA_CAP * area * 1e15)

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 FREQUENCY = 100e6
 NORMAL = {"v(in)": 0.52, "v(xdut.g)": 0.38, "v(xdut.fd)": 1.18, "v(vsn)": 0.13, "v(vdd)": 1.2}
+SCHEMATIC_CELLS = "* The cells of bench input_mirror_cap\n* input_mirror\n.subckt input_mirror IN VSS\n.ends\n"
+# 53 segments of 24 um by 0.13 um on G (three stacks of 16 and the sink of 5), at 87.433 aF/um2
+CHANNEL_FF = 53 * 24 * 0.13 * 87.433e-3
 
 
 def plot_lines(plotname, vectors):
@@ -41,8 +44,10 @@ def write_case(folder, capacitance=None, conductance=2e-6, levels=NORMAL):
     (folder / "input_mirror_cap.raw").write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder):
+def run_post(folder, cells=SCHEMATIC_CELLS):
     (folder / "run.log").write_text("run ended\n")
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
     result = subprocess.run([sys.executable, "-m", "benches.post_input_mirror_cap"], cwd=ROOT,
                             capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(folder)}, timeout=60)
@@ -56,6 +61,23 @@ def test_known_capacitance(tmp_path, capacitance):
     result, figures = run_post(tmp_path)
     assert result.returncode == 0
     assert figures["c_gate_ff"] == pytest.approx(capacitance * 1e15, rel=1e-5)
+    assert figures["c_gate_net_ff"] == figures["c_gate_ff"]
+
+
+@pytest.mark.parametrize("capacitance", [570e-15, 95e-15])
+def test_extraction_loses_the_channel_area(tmp_path, capacitance):
+    write_case(tmp_path, capacitance)
+    cells = SCHEMATIC_CELLS.replace("* input_mirror\n", "* input_mirror, extracted by the project\n")
+    result, figures = run_post(tmp_path, cells)
+    assert result.returncode == 0
+    assert figures["c_gate_net_ff"] == pytest.approx(capacitance * 1e15 - CHANNEL_FF, abs=1e-3)
+
+
+def test_unknown_view_refused(tmp_path):
+    write_case(tmp_path, 570e-15)
+    result, figures = run_post(tmp_path, cells=None)
+    assert result.returncode != 0
+    assert "c_gate_ff" not in figures
 
 
 def test_missing_raw_fails(tmp_path):

@@ -52,7 +52,7 @@ The array is 2094.5 um by 27.3 um (57,180 um2). Each node has one 116 um tile of
 
 ![diffusor array layout, left end](doc/diffusor_array_layout.png)
 
-The input mirror is 48.6 um by 66.5 um (3,230 um2). The 36 segments of stacks a, b and c (each 24 um by 0.13 um in four fingers) lie in six rows in the order A B C C B A, with a dummy segment at both ends of every row and a tie column beside it, and each stack runs up the rows on Metal2 and Metal3, so its 12 segments share one centroid. The follower sink is a seventh row of four segments between dummies, and the gate line G runs on Metal1 along each row. The cascodes sit below the stacks, the follower and the floor sink beside them, and the clamp, the current limit, the precharge device and the dark-level pair share one n-well with its tie. The bias lines run along the bottom on Metal2. The output mirror is 80.2 um by 9.2 um (738 um2). Its pair lies in one row in the order dummy, XP, XPC, XPC, XP, dummy, each device in two 1.6 um fingers, in one n-well with its tie 3 um below the pair, and Dn has no metal: poly bridges join the four gates, and each diode's drain strip runs up onto its bridge. XPCC and XPS sit above the copy's drain. Note that the kit's mismatch is an independent draw per device, so the common centroid and the interdigitated pair show in silicon and not in simulation. The pixel pair, output mirror above:
+The input mirror is 48.6 um by 81.0 um (3,935 um2). The 48 segments of stacks a, b and c (each 24 um by 0.13 um in four fingers, 16 to a stack) lie in eight rows in the order A B C C B A, with a dummy segment at both ends of every row and a tie column beside it, and each stack runs up the rows on Metal2 and Metal3, so its 16 segments share one centroid. The follower sink is a ninth row of five segments between dummies, and the gate line G runs on Metal1 along each row. The cascodes sit below the stacks, the follower and the floor sink beside them, and the clamp, the current limit, the precharge device and the dark-level pair share one n-well with its tie. The bias lines run along the bottom on Metal2. The output mirror is 80.2 um by 9.2 um (738 um2). Its pair lies in one row in the order dummy, XP, XPC, XPC, XP, dummy, each device in two 1.6 um fingers, in one n-well with its tie 3 um below the pair, and Dn has no metal: poly bridges join the four gates, and each diode's drain strip runs up onto its bridge. XPCC and XPS sit above the copy's drain. Note that the kit's mismatch is an independent draw per device, so the common centroid and the interdigitated pair show in silicon and not in simulation. The pixel pair, output mirror above:
 
 ![pixel pair layout](doc/pixel_layout.png)
 

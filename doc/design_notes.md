@@ -242,3 +242,18 @@ The output mirror's own rows hold Dn's capacitance to the schematic figure plus 
 | also the cascode and XPS 1.2 um higher and the gate bridges 0.13 um wide (kept, with the cascode 0.7 um higher) | 193.38 |
 
 The pair with its bridges alone gives 14.25 fF in Magic, so the rest of the cell adds about 0.25 fF. Rows d_cap_tt, d_cap_ss_cold and d_cap_ff_hot read the extraction as it is and miss by about 6 fF; they are listed in signoff/pending with a 'tool:' reason. Rows d_cap_net_tt, d_cap_net_ss_cold and d_cap_net_ff_hot take the channel-area term (87.433 aF/um2 times the gate area on Dn) off an extracted run and are met with 0.9 to 1.1 fF to spare. A pair ordered XPC XP XP XPC would let one inner diffusion serve Dn, for about 0.8 fF less junction, but would run pc from both ends and add pc junction leakage into OUT; it was not tried. The same rule puts about 11 fF of the input mirror's 125 um2 of stack gate on its gate line G, which the input mirror's rows read as extracted and still meet.
+
+## Fixed pattern on the drawn pixel
+
+With the pixel and the array simulated from their merged extraction, one of the ten fixed-seed samples of the fpn bench read 6.39% (wide) and 5.81% (narrow) against the 6% row, with means of 4.71% and 4.31% (sign-off run of 04:12 UTC). The same ten seeds draw other values in each view, because every view changes the sequence of random draws: with the input mirror as a schematic the worst sample read 5.38%, with the output mirror as a schematic 5.81%, and with the whole row as a schematic 5.14% (signoff sim, 04:31 to 04:47 UTC). The row's figure is the worst of ten, so it has little margin in any view. The model's sigmas (model_fpn bench, ten samples) put most of the spread on the ratio of copy c to diode a (3.0%), while copy b (3.2%) reaches the outputs only through the smoothing. Attempts, each run on the schematic with the ten seeds of the row (worst wide and narrow sample):
+
+| Stacks | Dark level | fpn (%) | smooth and raw gain at 1 nA, ff_hot (%) | Smallest phase margin (degrees) |
+|---|---|---|---|---|
+| 12 segments of 24 um (before) | 1 | 5.14, 5.25 | 2.56, 2.21 | 62.5 |
+| 12 segments of 36 um | 1 | 4.64, 4.76 | 4.55, 4.23 | 51.8 |
+| 12 segments of 36 um | 1.5 | 5.02, 5.15 | 3.37, 3.03 | |
+| 12 segments of 36 um | 2 | 5.40, 5.53 | 2.64, 2.29 | |
+| 16 segments of 24 um, sink of 5 (kept) | 1 | 4.94, 4.67 | 2.26, 1.93 | 55.6 |
+| 16 segments of 30 um, sink of 5 | 1 | 4.73, 4.46 | 3.00, 2.67 | 49.3 |
+
+Wider segments leak more at ff_hot, so the mode gains at 1 nA leave their 3% row; a higher dark level brings them back but adds its own current to every copy, and the fixed pattern, a fraction of the input, grows with it. Longer stacks leak less and lower the fixed pattern by about 4%, at 0.28 uA more supply current (17.36 uA at tt against 18) and a lower phase margin. The stacks now have sixteen segments and the follower sink five (3.2 times a stack, so its share of the supply stays near the former 3).
