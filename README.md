@@ -62,63 +62,67 @@ The pins of the pixel cells sit where their wires are, not yet on the cell edges
 
 ## Results
 
-The sign-off runs `signoff run signoff/diffusor_array.toml` (2026-12-25, started 20:19 UTC) and `signoff run signoff/surround_row.toml` (2026-12-26, started 00:15 UTC) made every figure below and the output range of the pin table. doc/datasheet.md gives the same figures with the view and run of each, and the plots. The diffusor array is simulated from its extraction (Magic, capacitance only, one device per finger). The other blocks are schematics with estimated wire loads. signoff labels such rows "met on the schematic", because not every block is extracted. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given.
+The sign-off runs of 2026-12-26 made every figure below and the output range of the pin table: `signoff run signoff/surround_row.toml` (started 04:55 UTC), `signoff run signoff/diffusor_array.toml` (04:54 UTC), `signoff run signoff/output_mirror.toml` (04:55 UTC) and `signoff run signoff/input_mirror.toml` (05:09 UTC). doc/datasheet.md gives the same figures with the view and run of each, and the plots. In the row's runs the diffusor array and both pixel cells are simulated from their merged extraction (Magic, capacitance only, one device per schematic device with the junctions Magic measured), and bias_gen is a schematic with estimated wire loads on its lines. signoff labels such rows "met on the schematic", because not every block is extracted. The cells' own runs simulate Magic's netlist, one device per finger. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given. The limits of the pixel cells' rows are each corner's schematic figure plus the wire load that the extraction replaces.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | lambda_narrow (nodes) | 1.275 to 1.725 | 1.49 | 1.52 | 1.46 |
-| lambda_wide (nodes) | 3.2 to 4.8 | 3.91 | 3.98 | 3.77 |
-| flat_narrow, 1 to 100 nA (%) | 15 | 0.371 | 0.623 | 1.56 |
-| flat_wide, 1 to 100 nA (%) | 15 | 0.106 | 0.196 | 1.37 |
-| flat_narrow_300n, stretch (%) | 15 | 0.587 | 1.92 | 2.29 |
-| flat_wide_300n, stretch (%) | 15 | 0.106 | 0.470 | 1.93 |
-| superposition_narrow (% of peak) | 3 | 0.00967 | | |
-| superposition_wide (% of peak) | 3 | 0.00541 | | |
-| fpn_narrow, worst of 10 (% of input) | 6 | 4.56 | | |
-| fpn_wide, worst of 10 (% of input) | 6 | 4.88 | | |
-| settling (us) | 20 | | 13.2 | |
-| supply_current (uA) | 18 | 17.1 | | |
-| ratio_tracking (%) | 15 | 2.64 | | |
-| edge_balance_narrow (% of total input) | 3 | 0.141 | 0.267 | 0.390 |
-| edge_balance_wide (% of total input) | 3 | 0.247 | 0.287 | 0.134 |
-| stability (degrees, at least) | 45 | 62.5 | 63.2 | 62.3 |
-| startup (us) | 200 | 61.9 | 73.4 | 53.3 |
-| startup_dark, half the row dark (us) | 200 | 55.2 | 70.9 | 55.1 |
-| uniform_1n (% of input) | 3 | 0.298 | 0.204 | 0.992 |
-| uniform_10n (% of input) | 3 | 0.276 | 0.347 | 0.236 |
-| uniform_100n (% of input) | 3 | 0.941 | 1.04 | 1.13 |
-| uniform_300n, stretch (% of input) | 3 | 2.06 | 2.17 | 2.94 |
-| model_narrow, model against transistors (%) | 5 | 0.00779 | 0.215 | 0.0616 |
-| model_wide, model against transistors (%) | 5 | 0.239 | 0.0314 | 1.56 |
-| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 13.5 | | |
-| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 13.6 | | |
-| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 74.5 | 94.9 | 56.7 |
-| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 1.60 | 1.16 | 2.12 |
-| overload_containment, 10 uA against 3 uA (%) | 10 | 0.00814 | 0.0106 | 0.00918 |
-| overload_recovery (us) | 100 | | 12.6 | |
-| stability_clamp, gain margin at 1, 3 and 10 uA (dB, at least) | 6 | 12.6 | 16.5 | 9.22 |
-| clamp_leakage_300n (pA) | 300 | 0.00441 | 0.461 | < 0.001 |
+| lambda_wide (nodes) | 3.2 to 4.8 | 3.91 | 3.98 | 3.78 |
+| flat_narrow, 1 to 100 nA (%) | 15 | 0.356 | 0.580 | 1.34 |
+| flat_wide, 1 to 100 nA (%) | 15 | 0.0988 | 0.184 | 1.15 |
+| flat_narrow_300n, stretch (%) | 15 | 0.541 | 1.71 | 1.97 |
+| flat_wide_300n, stretch (%) | 15 | 0.0988 | 0.405 | 1.60 |
+| superposition_narrow (% of peak) | 3 | 0.0108 |  |  |
+| superposition_wide (% of peak) | 3 | 0.00441 |  |  |
+| fpn_narrow, worst of 10 (% of input) | 6 | 4.59 |  |  |
+| fpn_wide, worst of 10 (% of input) | 6 | 5.14 |  |  |
+| settling (us) | 20 |  | 12.6 |  |
+| supply_current (uA) | 18 | 17.4 |  |  |
+| ratio_tracking (%) | 15 | 2.67 |  |  |
+| edge_balance_narrow (% of total input) | 3 | 0.103 | 0.247 | 0.469 |
+| edge_balance_wide (% of total input) | 3 | 0.213 | 0.268 | 0.0563 |
+| stability (degrees, at least) | 45 | 62.9 | 63.4 | 62.3 |
+| startup (us) | 200 | 57.9 | 70.5 | 36.8 |
+| startup_dark, half the row dark (us) | 200 | 61.1 | 68.4 | 39.3 |
+| uniform_1n (% of input) | 3 | 0.236 | 0.185 | 1.23 |
+| uniform_10n (% of input) | 3 | 0.242 | 0.326 | 0.171 |
+| uniform_100n (% of input) | 3 | 0.893 | 0.995 | 1.08 |
+| uniform_300n, stretch (% of input) | 3 | 2.01 | 2.07 | 2.90 |
+| model_narrow, model against transistors (%) | 5 | 0.00847 | 0.211 | 0.0667 |
+| model_wide, model against transistors (%) | 5 | 0.244 | 0.0294 | 1.57 |
+| model_fpn_narrow, mean of 10 (% of the row's spread) | -15 to 15 | 6.86 |  |  |
+| model_fpn_wide, mean of 10 (% of the row's spread) | -15 to 15 | 5.11 |  |  |
+| overload_pin, pixel 8 at 1, 3 and 10 uA (% of VDD) | 100 | 75.2 | 95.5 | 57.3 |
+| overload_vsn, pixel 8 at 10 uA (mV) | 20 | 1.56 | 1.13 | 2.07 |
+| overload_containment, 10 uA against 3 uA (%) | 10 | 0.00827 | 0.0102 | 0.00821 |
+| overload_recovery (us) | 100 |  | 12.0 |  |
+| stability_clamp, gain margin at 1, 3 and 10 uA (dB, at least) | 6 | 12.3 | 16.2 | 9.10 |
+| clamp_leakage_300n (pA) | 300 | 0.00789 | 0.881 | < 0.001 |
 | clamp_leakage_1n (pA) | 10 | < 0.001 | < 0.001 | < 0.001 |
-| region_vsn, 4 or 8 pixels or every pixel at 10 uA (mV) | 20 | 7.17 | 5.60 | 9.24 |
-| region_pin, every region and flooded point (% of VDD) | 100 | 75.0 | 95.3 | 57.2 |
-| region_containment, 10 uA against 3 uA (%) | 10 | 0.00796 | 0.0103 | 0.00785 |
-| flood_uniform, every pixel at 1.5, 3 and 10 uA (% of the clip current) | 10 | 3.82 | 3.31 | 6.30 |
+| region_vsn, 4 or 8 pixels or every pixel at 10 uA (mV) | 20 | 7.08 | 5.53 | 9.11 |
+| region_pin, every region and flooded point (% of VDD) | 100 | 75.6 | 95.9 | 57.8 |
+| region_containment, 10 uA against 3 uA (%) | 10 | 0.00838 | 0.0110 | 0.00817 |
+| flood_uniform, every pixel at 1.5, 3 and 10 uA (% of the clip current) | 10 | 3.49 | 2.96 | 5.87 |
 | smooth_lambda_narrow (nodes) | 1.275 to 1.725 | 1.49 | 1.52 | 1.48 |
 | smooth_lambda_wide (nodes) | 3.2 to 4.8 | 3.91 | 3.98 | 3.81 |
-| smooth_gain_1n (% of input) | 3 | 0.228 | 0.218 | 2.56 |
-| smooth_gain_10n (% of input) | 3 | 0.249 | 0.442 | 1.51 |
-| smooth_gain_100n (% of input) | 3 | 1.02 | 1.27 | 1.09 |
-| raw_gain_1n (% of input) | 3 | 0.0697 | 0.0793 | 2.21 |
-| raw_gain_10n (% of input) | 3 | 0.0105 | 0.101 | 1.14 |
-| raw_gain_100n (% of input) | 3 | 0.0807 | 0.226 | 0.0594 |
-| off_copy_leakage (pA) | 50 | 1.23 | 0.173 | 13.4 |
-| both_high_output, SMOOTH and RAW high (pA) | 50 | 0.0140 | 0.0204 | 3.31 |
-| mode_settling, SMOOTH or RAW change (us) | 20 |  | 4.85 |  |
-| range_settling, RANGE change (us) | 20 |  | 19.2 |  |
-| pin_change_clamp, through the pin changes (nA) | 0.3 |  | < 0.001 |  |
-| node_cap, drawn array alone (fF) | 250 | 218.1 | 221.1 | 215.5 |
+| smooth_gain_1n (% of input) | 3 | 0.157 | 0.192 | 1.99 |
+| smooth_gain_10n (% of input) | 3 | 0.223 | 0.405 | 1.19 |
+| smooth_gain_100n (% of input) | 3 | 0.982 | 1.20 | 0.986 |
+| raw_gain_1n (% of input) | 3 | 0.0366 | 0.0687 | 1.69 |
+| raw_gain_10n (% of input) | 3 | 0.00691 | 0.0853 | 0.874 |
+| raw_gain_100n (% of input) | 3 | 0.0904 | 0.201 | 0.108 |
+| off_copy_leakage (pA) | 50 | 0.819 | 0.113 | 10.4 |
+| both_high_output, SMOOTH and RAW high (pA) | 50 | 0.0146 | 0.0188 | 3.00 |
+| mode_settling, SMOOTH or RAW change (us) | 20 |  | 7.00 |  |
+| range_settling, RANGE change (us) | 20 |  | 17.4 |  |
+| pin_change_clamp, through the pin changes (nA) | 0.3 |  | 0.00346 |  |
+| node_cap, drawn array alone (fF) | 250 | 218 | 221 | 215 |
+| gate_cap, input mirror's gate line as Magic extracts it (fF) | schematic + 40 | 570 | 581 | 559 |
+| gate_cap_net, the same less the channel area Magic counts twice (fF) | schematic + 40 | 556 | 567 | 544 |
+| d_cap, output mirror's Dn as Magic extracts it (fF) | schematic + 5 | 193 | 188 | 202 |
+| d_cap_net, the same less the channel area Magic counts twice (fF) | schematic + 5 | 186 | 182 | 195 |
 
-The array's run ends in SIGNOFF PASS. The row's run of 00:15 UTC met all 47 of its rows and caught 5 of its 6 planted faults. The sixth, smooth_inverted (SMOOTH decoded inverted), drove every SMOOTH and RAW gain row to about 100%, but no figure reached signoff, first because the modes bench's post stopped on the smoothed impulse fit and then, in the clean-clone CI run of 00:47 UTC, because one operating point of the faulted row at ss_cold fell back to a transient and the post refused the whole run. The post now reports each figure whose points converged (design notes, planted mode fault without a figure), and the clean-clone CI run of 01:16 UTC, on that post, caught all 6 faults and ended in SIGNOFF PASS. The node_cap row belongs to the array's own configuration, whose DRC (the kit's KLayout deck) finds nothing, whose LVS matches, and whose planted fault (a missing lateral contact) is caught. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn, now that the overload benches give each photodiode its junction to VDD. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.5 uA enabled and 0.018 uA with EN low (tt, supply bench, schematic with the extracted array).
+The row's run and the array's run end in SIGNOFF PASS: the row meets all 47 of its rows and catches all 6 of its planted faults, and the array's DRC (the kit's KLayout deck) finds nothing, its LVS matches and its planted fault (a missing lateral contact) is caught. The pixel cells' runs pass DRC and LVS and end in SIGNOFF OPEN. The kit's Magic rules count every gate's channel area again as poly over the well or substrate (87.433 aF/um2), on top of the gate capacitance that the transistor model carries, so the rows that read a node as Magic extracts it carry that term: d_cap misses at every corner by about 6 fF and gate_cap at ss_cold by 1 fF. These rows stand in signoff/pending with a 'tool:' reason, and the net rows, which take the term off, are met. The output mirror's planted fault (its n-well tie left out) is caught by LVS. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, smooth_inverted (SMOOTH decoded inverted) by smooth_gain_10n, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn. Because the input mirror is drawn, limit_left_out changes its draw script with its schematic, and the fault run rebuilds the extraction. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) and the cells' node rows are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included. The row's own VDD pin draws 14.8 uA enabled and 0.018 uA with EN low (tt, supply bench of the row's run, extracted array and pixel).
 
 The records under runs/ were made on the pixel before the output modes and the range boost (2026-12-25, 19:48 to 20:19 UTC) and were not rerun for them. runs/corners.md repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.56% narrow and 3.81% wide, worst 4.43% and 4.65%, made at 19:48 UTC by `make mismatch SEEDS=20`, schematic pixel with the extracted array), and runs/dark_pixel.txt the settling of one pixel that steps from dark.
 
@@ -134,7 +138,7 @@ surround/model.py is the row in equations. Pixel n sinks b (In + Idark) from its
 
 The model has the row's three output modes. With SMOOTH and RAW low the pin carries the centre-surround output above, plus each pixel's dark output offset Dn. With RAW high it sinks c (In + Idark) alone, and with SMOOTH high it sources the smoothed current, OUTn = -p Iv,n. With both pins high the row carries neither copy on its outputs, which the model does not cover, so it refuses that choice. The dark output offset is the transistors' output with every input at zero less the model's own, and it is added in the centre-surround mode only, because the model knows the transistors' dark row in that mode alone. Note that the transistors' offset shrinks as the input rises, most in the wide range, while the model holds it at every input.
 
-Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 narrow and 15.2 wide at tt, extracted array, in the sign-off run of 08:52 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, the zero-input points of the bench's own impulse run give the dark output offset, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
+Its parameters come from block runs at the same corner, made by the model bench of the sign-off. The array alone with VR = VG gives each segment's width ratio (2.14 to 2.15 narrow and 15.25 to 15.28 wide at tt, merged extraction of the array, in the sign-off run of 04:55 UTC, against 9/4 and 64/4 drawn). One pixel's input and output mirrors give the gains b, c and p and the dark-level current, the zero-input points of the bench's own impulse run give the dark output offset, and a .noise run of the whole row at a uniform 10 nA gives each output's current noise density. The same bench fits the transistors' 10 nA end-node impulse, and the model_narrow and model_wide rows hold the model's space constant within 5% of it. The model_fpn bench runs only in the 10 mismatch samples at tt. In each sample it measures the sigmas of the pixel gains, the verticals and the segments on 32 copies of each pixel block and two arrays, and compares the model's fixed pattern at a uniform 10 nA with the row's. Noise figures of the model are estimates from .noise.
 
 ## Using it
 

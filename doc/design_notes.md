@@ -223,11 +223,11 @@ Magic extracts one device per finger: 1,360 devices and 242 dummies for the arra
 
 ## Operating points of the row with the pixel extracted
 
-With the pixel extracted the range bench at ss_cold lost its narrow 5 nA point to the transient fallback: each `op` of the bench started from scratch, every one needed gmin stepping, and that one failed gmin and source stepping. The model bench's runs of the array alone lost 7 of 34 points at ss_cold in the same way, with the merged array and ideal sinks on every node. Both now reach their points by DC sweeps that start from the all-dark point, the range bench in 1 nA steps from 0 to 300 nA and the model bench in 1 nA steps from the dark row to each node's 10 nA step. Single operating points of the uniform and stability benches and of the model bench's row at ss_cold then still fell back now and then, with the failing point moving whenever a device changed. The row's sign-off now steps gmin by a factor of 2 rather than ngspice's default 10 (option gminfactor), with which those points converged. Every point then converges, and the range bench at ss_cold takes 28 s (signoff sim at 03:18 UTC), against 178 s with its separate points.
+With the pixel extracted the range bench at ss_cold lost its narrow 5 nA point to the transient fallback: each `op` of the bench started from scratch, every one needed gmin stepping, and that one failed gmin and source stepping. The model bench's runs of the array alone lost 7 of 34 points at ss_cold in the same way, with the merged array and ideal sinks on every node. Both now reach their points by DC sweeps that start from the all-dark point, the range bench in 1 nA steps from 0 to 300 nA and the model bench in 1 nA steps from the dark row to each node's 10 nA step. Single operating points of the uniform and stability benches and of the model bench's row at ss_cold then still fell back now and then, with the failing point moving whenever a device changed. The row's sign-off now steps gmin by a factor of 2 rather than ngspice's default 10 (option gminfactor), with which those points converged. The stability bench still lost its 3 uA clamp point at ss_cold now and then. It now steps the clamp levels with alter and no reset, so each point starts from the one before, and a second solve at the same level, which had converged where the first fell back, showed that a good starting point is enough. Every point then converges, and the range bench at ss_cold takes 28 s (signoff sim at 03:18 UTC), against 178 s with its separate points.
 
 ## Start-up stopped at the end of the boost window
 
-With the pixel extracted, the start-up and dark start-up transients stopped with a time step too small where the range boost window ended, 16 to 24 us after EN rose (ngspice named node ENB). In the wide range the window also opened at start-up, because BW was emptied while EN was low. Tried first, each of which moved the failure to another bench or corner without removing it: a 1 um long inverter for BST (a 1 ns edge instead of 50 ps), the same for the range switch's inverter, a 0.1 us step, gear replaced by trapezoidal integration (the outputs then rang by 0.1 nA), and finer gmin stepping, which changes the starting point. The same decks ran through with the schematic pixel, and with either extracted cell alone, so the failure lies in the numerics of the whole row at the window's end. Its root cause was not found. BW is now filled from VDD while EN is low and emptied only while RANGE is low with EN high, so no window opens at start-up and the boost serves a RANGE change alone. The inverters went back to their minimum length. Start-up got faster, because the boost had held VRW at VR for the window: the startup row reads 55.6, 69.3 and 37.9 us (tt, ss_cold, ff_hot) and startup_dark 53.2, 68.1 and 40.4 us, against 61.9, 73.4, 53.3 and 55.2, 70.9, 55.1 us before (signoff sim at 04:10 UTC, with the long inverters). The window's end stays a numerical hazard in a transient of a RANGE change, which the pin change bench runs at a 0.1 us step.
+With the pixel extracted, the start-up and dark start-up transients stopped with a time step too small where the range boost window ended, 16 to 24 us after EN rose (ngspice named node ENB). In the wide range the window also opened at start-up, because BW was emptied while EN was low. Tried first, each of which moved the failure to another bench or corner without removing it: a 1 um long inverter for BST (a 1 ns edge instead of 50 ps), the same for the range switch's inverter, a 0.1 us step, gear replaced by trapezoidal integration (the outputs then rang by 0.1 nA), and finer gmin stepping, which changes the starting point. The same decks ran through with the schematic pixel, and with either extracted cell alone, so the failure lies in the numerics of the whole row at the window's end. Its root cause was not found. BW is now filled from VDD while EN is low and emptied only while RANGE is low with EN high, so no window opens at start-up and the boost serves a RANGE change alone. The inverters went back to their minimum length. Start-up got faster at tt and ff_hot, because the boost had held VRW at VR for the window: in the sign-off run of 04:55 UTC the startup row reads 57.9, 70.5 and 36.8 us (tt, ss_cold, ff_hot) and startup_dark 61.1, 68.4 and 39.3 us, against 61.9, 73.4, 53.3 and 55.2, 70.9, 55.1 us before. The window's end stays a numerical hazard in a transient of a RANGE change, which the pin change bench runs at a 0.1 us step.
 
 ## Dn of the drawn output mirror
 
@@ -256,4 +256,4 @@ With the pixel and the array simulated from their merged extraction, one of the 
 | 16 segments of 24 um, sink of 5 (kept) | 1 | 4.94, 4.67 | 2.26, 1.93 | 55.6 |
 | 16 segments of 30 um, sink of 5 | 1 | 4.73, 4.46 | 3.00, 2.67 | 49.3 |
 
-Wider segments leak more at ff_hot, so the mode gains at 1 nA leave their 3% row; a higher dark level brings them back but adds its own current to every copy, and the fixed pattern, a fraction of the input, grows with it. Longer stacks leak less and lower the fixed pattern by about 4%, at 0.28 uA more supply current (17.36 uA at tt against 18) and a lower phase margin. The stacks now have sixteen segments and the follower sink five (3.2 times a stack, so its share of the supply stays near the former 3).
+Wider segments leak more at ff_hot, so the mode gains at 1 nA leave their 3% row; a higher dark level brings them back but adds its own current to every copy, and the fixed pattern, a fraction of the input, grows with it. Longer stacks leak less and lower the fixed pattern by about 4%, at 0.28 uA more supply current (17.36 uA at tt against 18) and a lower phase margin. The stacks now have sixteen segments and the follower sink five (3.2 times a stack, so its share of the supply stays near the former 3). In the sign-off run of 04:55 UTC, on the merged extraction, the worst samples read 4.59% (narrow) and 5.14% (wide), with means of 3.51% and 3.82%, the supply current 17.36 uA and the smallest phase margin 62.3 degrees. These draws differ again from those of the twelve-segment row, so part of the change from 6.39% is the draw. The margin of the worst sample stays small.
