@@ -2,14 +2,11 @@
 """Input mirror gate line capacitance at 100 MHz."""
 
 import sys
-from pathlib import Path
 
 from surround import read_raw, vector
-from surround.bench import report, run_dir
+from surround.bench import counted_channel_ff, report, run_dir
 from surround.dynamic import capacitance
-from surround.netlist import NetlistError, counted_channel
 
-SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "input_mirror.spice"
 CELL = "input_mirror"
 
 folder = run_dir()
@@ -32,14 +29,7 @@ frequency = vector(probe, "frequency").real
 c_gate = capacitance(frequency, vector(probe, "v(xdut.g)"))[0] * 1e15
 
 # Take the channel area of the gates on G off an extracted cell
-cells = folder / "cells.spice"
-if not cells.is_file():
-    sys.exit(f"{cells} is missing, so the simulated view of {CELL} is unknown")
-try:
-    view, area, channel = counted_channel(cells.read_text(errors="replace"), SCHEMATIC.read_text(), CELL, "G")
-except (OSError, NetlistError) as error:
-    sys.exit(f"cannot read the gates on G: {error}")
-print(f"{CELL} {view}: {area * 1e12:.2f} um2 of channel on G, {channel:.3f} fF taken off")
+channel = counted_channel_ff(folder, CELL, "G")
 
 report("c_gate_ff", c_gate)
 report("c_gate_net_ff", c_gate - channel)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .ladder import NODES
+from .netlist import NetlistError, counted_channel
 from .rawfile import RawFileError, read_raw, vector
 
 
@@ -167,3 +168,17 @@ def bench_body(path):
         if low.startswith(".endc"):
             inside = False
     return "\n".join(body) + "\n"
+
+
+def counted_channel_ff(folder, cell, gate):
+    """The capacitance in fF that the run's extraction of a cell counts twice on one net; stops the post when unknown."""
+    cells = Path(folder) / "cells.spice"
+    schematic = Path(__file__).resolve().parent.parent / "circuits" / f"{cell}.spice"
+    if not cells.is_file():
+        sys.exit(f"{cells} is missing, so the simulated view of {cell} is unknown")
+    try:
+        view, area, channel = counted_channel(cells.read_text(errors="replace"), schematic.read_text(), cell, gate)
+    except (OSError, NetlistError) as error:
+        sys.exit(f"cannot read the gates on {gate}: {error}")
+    print(f"{cell} {view}: {area * 1e12:.2f} um2 of channel on {gate}, {channel:.3f} fF taken off")
+    return channel
