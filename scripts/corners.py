@@ -404,14 +404,22 @@ def notes_table(runs, labels):
 
 
 def netlist_view(folder):
-    """Which netlist of each block the runs under folder simulated."""
+    """Which netlist of each block the runs under folder simulated.
+
+    Benches hold different blocks, so the views are joined block by block; a
+    block simulated from two netlists makes the record mixed.
+    """
     cells = [path.read_text(errors="replace") for path in Path(folder).glob("**/cells.spice")]
     if not cells:
         return "unknown (no run wrote its cells)"
-    views = {view_text(simulated_views(text)) for text in cells}
-    if len(views) == 1:
-        return views.pop()
-    return "mixed: " + " / ".join(sorted(views))
+    seen = {}
+    for text in cells:
+        for block, view in simulated_views(text).items():
+            seen.setdefault(block, set()).add(view)
+    mixed = sorted(block for block, views in seen.items() if len(views) > 1)
+    if mixed:
+        return f"mixed: {', '.join(mixed)} simulated from more than one netlist"
+    return view_text({block: views.pop() for block, views in seen.items()})
 
 
 def write_record(path, runs, rows, command, stamp, seconds):

@@ -220,12 +220,15 @@ def test_dark_sections_refuse_an_unknown_marker(tmp_path):
 def test_netlist_view(tmp_path):
     print("view from the cells each run simulated")
     merged = "* diffusor_array, extracted by the project\n.subckt diffusor_array N1\n* bias_gen\n.subckt bias_gen VDD\n"
+    pixel = "* input_mirror, extracted by the project\n.subckt input_mirror IN\n* bias_gen\n.subckt bias_gen VDD\n"
     schematic = "* Diffusor array\n.subckt diffusor_array N1\n"
     assert netlist_view(tmp_path).startswith("unknown")
     write(tmp_path / "a" / "cells.spice", merged)
     assert netlist_view(tmp_path) == "extracted diffusor_array; schematic bias_gen"
+    write(tmp_path / "p" / "cells.spice", pixel)
+    assert netlist_view(tmp_path) == "extracted diffusor_array, input_mirror; schematic bias_gen"
     write(tmp_path / "b" / "cells.spice", schematic)
-    assert netlist_view(tmp_path).startswith("mixed")
+    assert netlist_view(tmp_path) == "mixed: diffusor_array simulated from more than one netlist"
     assert netlist_view(tmp_path / "b") == "schematic diffusor_array"
 
 
