@@ -1,28 +1,17 @@
 #!/usr/bin/env python3
 """Input range bench."""
 
-import sys
-
-from surround import NODES, read_raw
 from surround.bench import PIN_VOLTAGES, highest_pin, report, run_dir
-from surround.static import check_ranges, flatness_pct, impulse_space_constant, row_inputs, sweep_points
+from surround.static import RANGE_AMPLITUDES, flatness_pct, impulse_space_constant, range_sweeps
 
-AMPLITUDES = [1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 300e-9]
+AMPLITUDES = list(RANGE_AMPLITUDES)
 MAIN = 7
 RANGES = ("narrow", "wide")
-SOURCES = tuple(f"i(@ipd{n}[current])" for n in range(1, NODES + 1))
 
 # Read both sweeps and pick the planned points
-plots = read_raw(run_dir() / "range.raw")
-if len(plots) != len(RANGES) or any("dc transfer" not in plot.plotname.lower() for plot in plots):
-    sys.exit(f"range.raw holds the plots {[plot.plotname for plot in plots]}, expected one DC sweep per range")
-planned = {amplitude: row_inputs([1], amplitude, background=0.0) for amplitude in [0.0] + AMPLITUDES}
-sweeps = {}
-for label, plot in zip(RANGES, plots):
-    found = sweep_points(plot, SOURCES, planned, PIN_VOLTAGES)
-    sweeps[label] = [found[amplitude] for amplitude in planned]
-    check_ranges(sweeps[label], [label == "wide"] * len(planned))
-points = sweeps["narrow"] + sweeps["wide"]
+points = range_sweeps(run_dir() / "range.raw", PIN_VOLTAGES)
+runs = 1 + len(AMPLITUDES)
+sweeps = {label: points[index * runs:(index + 1) * runs] for index, label in enumerate(RANGES)}
 
 
 def fit_sweep(label, first, last):

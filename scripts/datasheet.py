@@ -30,7 +30,7 @@ from surround.ladder import NODES, space_constant  # noqa: E402
 from surround.netlist import simulated_views, view_text  # noqa: E402
 from surround.rawfile import RawFileError, last_plot, read_raw, vector  # noqa: E402
 from surround.static import (NOMINAL_ALPHA, MeasurementError, check_ranges,  # noqa: E402
-                             impulse_space_constant, load_points)
+                             impulse_space_constant, load_points, range_sweeps)
 
 ROW_CONFIG = "signoff/surround_row.toml"
 ARRAY_CONFIG = "signoff/diffusor_array.toml"
@@ -228,6 +228,9 @@ def read_table(path):
             continue
         if len(cells) != len(TABLE_HEADER):
             raise RecordError(f"{path}, line {index}: {len(cells)} cells, expected {len(TABLE_HEADER)}")
+        if cells[0] in rows:
+            raise RecordError(f"{path}, line {index}: two rows share the description {cells[0]!r}, so their "
+                              "statuses cannot be told apart")
         rows[cells[0]] = dict(zip(TABLE_HEADER, cells))
     return rows
 
@@ -590,8 +593,7 @@ def range_section(sheet, plots):
     extent = []
     for colour, corner in zip(COLOURS, sheet.corners):
         folder = sheet.row.folders("range", corner)[0]
-        points = load_points(required(folder / "range.raw", "the range bench wrote no raw file"), 18)
-        check_ranges(points, [False] * 9 + [True] * 9)
+        points = range_sweeps(required(folder / "range.raw", "the range bench wrote no raw file"))
         extent += [point.outputs for point in points]
         for axes, sweep in ((narrow_axes, points[:9]), (wide_axes, points[9:])):
             zero, pulses = sweep[0], sweep[1:]

@@ -214,3 +214,27 @@ def _values(values, what):
     if not np.all(np.isfinite(values)):
         raise MeasurementError(f"{what} contains nan or inf")
     return values
+
+
+RANGE_AMPLITUDES = (1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 300e-9)
+RANGE_SOURCES = tuple(f"i(@ipd{n}[current])" for n in range(1, NODES + 1))
+
+
+def range_sweeps(raw_path, meters=()):
+    """The range bench's points, zero input then each node 1 impulse, narrow range then wide.
+
+    Each range is one DC sweep of node 1's source, from which the planned
+    amplitudes are picked.
+    """
+    plots = read_raw(raw_path)
+    if len(plots) != 2 or any("dc transfer" not in plot.plotname.lower() for plot in plots):
+        raise RawFileError(f"{raw_path} holds the plots {[plot.plotname for plot in plots]}, "
+                           "expected one DC sweep per range")
+    planned = {amplitude: row_inputs([1], amplitude, background=0.0) for amplitude in (0.0,) + RANGE_AMPLITUDES}
+    points = []
+    for wide, plot in enumerate(plots):
+        found = sweep_points(plot, RANGE_SOURCES, planned, meters)
+        sweep = [found[amplitude] for amplitude in planned]
+        check_ranges(sweep, [bool(wide)] * len(sweep))
+        points += sweep
+    return points

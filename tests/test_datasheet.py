@@ -588,3 +588,11 @@ def test_smoothed_impulse_figure_missing_refused(tmp_path):
     sheet = mode_sheet(tmp_path, {"modes/tt/post.log": post_log(figures)})
     with pytest.raises(RecordError, match=r"modes/tt/post\.log holds no number for smooth_lambda_wide"):
         smoothed_impulse_section(sheet)
+
+
+def test_table_rows_sharing_a_description_refused(tmp_path):
+    print("a table with two rows of one description is refused")
+    text = TABLE_HEAD + "\n".join(["| gate line | at most 1 | 0.5 | fF | tt | 0.5 | 0.5 | met |",
+                                   "| gate line | at most 1 | 1.5 | fF | ss_cold | 1.5 | 1.5 | missed |"]) + "\n"
+    with pytest.raises(RecordError, match="share the description"):
+        read_table(write(tmp_path / "table.md", text))

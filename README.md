@@ -62,7 +62,7 @@ The pins of the pixel cells sit where their wires are, not yet on the cell edges
 
 ## Results
 
-The sign-off runs of 2026-12-26 made every figure below and the output range of the pin table: `signoff run signoff/surround_row.toml` (started 04:55 UTC), `signoff run signoff/diffusor_array.toml` (04:54 UTC), `signoff run signoff/output_mirror.toml` (04:55 UTC) and `signoff run signoff/input_mirror.toml` (05:09 UTC). doc/datasheet.md gives the same figures with the view and run of each, and the plots. In the row's runs the diffusor array and both pixel cells are simulated from their merged extraction (Magic, capacitance only, one device per schematic device with the junctions Magic measured), and bias_gen is a schematic with estimated wire loads on its lines. signoff labels such rows "met on the schematic", because not every block is extracted. The cells' own runs simulate Magic's netlist, one device per finger. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given. The limits of the pixel cells' rows are each corner's schematic figure plus the wire load that the extraction replaces.
+The sign-off runs of 2026-12-26 made every figure below and the output range of the pin table: `signoff run signoff/surround_row.toml` (started 04:55 UTC), `signoff run signoff/diffusor_array.toml` (04:54 UTC), `signoff run signoff/output_mirror.toml` and `signoff run signoff/input_mirror.toml` (both 05:19 UTC). doc/datasheet.md gives the same figures with the view and run of each, and the plots. In the row's runs the diffusor array and both pixel cells are simulated from their merged extraction (Magic, capacitance only, one device per schematic device with the junctions Magic measured), and bias_gen is a schematic with estimated wire loads on its lines. signoff labels such rows "met on the schematic", because not every block is extracted. The cells' own runs simulate Magic's netlist, one device per finger. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given. The limits of the pixel cells' rows are each corner's schematic figure plus the wire load that the extraction replaces.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
