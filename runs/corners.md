@@ -1,6 +1,6 @@
 # Corners and crossings
 
-Made on 2026-12-26 at 05:08 UTC by `make corners (python3 scripts/corners.py)`, view mixed: extracted diffusor_array, input_mirror, output_mirror; schematic bias_gen / extracted input_mirror; schematic bias_gen, 25 runs in 7.4 min. Each run is one `signoff sim` of a bench at one corner (tt at 1.2 V and 27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V and 70 C). The crossings are ff_hot at 1.08 V (fast and hot at low supply) and ss_cold at 1.32 V (slow and cold at high supply). The design has no kit passives, so the crossing of passives against transistors does not apply.
+Made on 2026-12-26 at 05:18 UTC by `make corners (python3 scripts/corners.py)`, view extracted diffusor_array, input_mirror, output_mirror; schematic bias_gen, 25 runs in 8.4 min. Each run is one `signoff sim` of a bench at one corner (tt at 1.2 V and 27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V and 70 C). The crossings are ff_hot at 1.08 V (fast and hot at low supply) and ss_cold at 1.32 V (slow and cold at high supply). The design has no kit passives, so the crossing of passives against transistors does not apply.
 
 Runs that crashed or gave no value: 0 of 25.
 
