@@ -27,7 +27,8 @@ from surround import model  # noqa: E402
 from surround.bench import load_runs, pin_waveforms  # noqa: E402
 from surround.fit import FitError, fit_space_constant  # noqa: E402
 from surround.ladder import NODES, space_constant  # noqa: E402
-from surround.netlist import simulated_views, view_text  # noqa: E402
+from surround.netlist import NetlistError, simulated_views, view_text  # noqa: E402
+from surround.netlist import number as number_of  # noqa: E402
 from surround.rawfile import RawFileError, last_plot, read_raw, vector  # noqa: E402
 from surround.static import (NOMINAL_ALPHA, MeasurementError, check_ranges,  # noqa: E402
                              impulse_space_constant, load_points, range_sweeps)
@@ -51,8 +52,6 @@ NOT_MEASURED = "not measured"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 SUPPLY_FIGURES = ("ip_on_ua", "ip_off_ua")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-SPICE_NUMBER = re.compile(rf"^({NUMBER})(meg|[fpnumkg])?[a-z]*$", re.I)
 PORTS = (["VDD", "VSS"] + [f"IPH{n}" for n in range(1, NODES + 1)]
          + [f"OUT{n}" for n in range(1, NODES + 1)] + ["IBG", "IBR", "RANGE", "EN", "SMOOTH", "RAW"])
 RANGES = ("narrow", "wide")
@@ -175,10 +174,10 @@ def number(value, signed=False):
 
 def spice_number(text):
     """A SPICE number with an optional scale suffix, for example 0.5u or 200f."""
-    match = SPICE_NUMBER.match(text.strip())
-    if not match:
-        raise RecordError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return number_of(text)
+    except NetlistError:
+        raise RecordError(f"{text!r} is not a SPICE number") from None
 
 
 def required(path, what):

@@ -30,9 +30,12 @@ class Device:
         return number(self.params[key])
 
 
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
+
+
 def number(text):
     """A SPICE number with its scale suffix (1.5u, 0.19p, 2.18958n, 3meg)."""
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    found = SPICE_NUMBER.fullmatch(text.strip().lower())
     if not found:
         raise NetlistError(f"not a number: {text!r}")
     return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
