@@ -4,24 +4,15 @@ import os
 import sys
 
 import klayout.db as db
-import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit_layout import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, PSD, VIA1, VIA2, box, label_pins,
+                        new_cell, render, square)  # noqa: E402
 
 GDS = "build/gds/diffusor_array.gds"
 PNG = "doc/diffusor_array_layout.png"
 NODES = 16
 
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
 
 # nmos PCell at w=1u l=10u: fingers repeat every 10.38 um along x, each
 # source and drain strip is 0.16 um of Metal1 centred 0.15 um into its gap
@@ -57,13 +48,6 @@ DRAIN_STRAP = 108.5
 JOINERS = {"VG": -3.0, "VR": -3.8, "VRW": -4.6}
 
 
-def box(x1, y1, x2, y2):
-    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def square(x, y, size):
-    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
 
 def rail_y(rail):
     return rail * ROW_PITCH
@@ -84,23 +68,9 @@ def contact_band(row, low, high):
     return bottom - high, bottom - low
 
 
-# stop early when the kit is missing
-library = db.Library.library_by_name("SG13_dev")
-if library is None or not db.Technology.has_technology("sg13g2"):
-    sys.exit("draw_array: the IHP SG13G2 PCell library SG13_dev is not loaded; "
-             "run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+# start the cell, stopping early when the kit is missing
+layout, top, draw = new_cell("diffusor_array", "draw_array")
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("diffusor_array")
-layers = {}
-
-
-def draw(layer, shape):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(shape)
 
 
 # make one nmos variant per finger count, one PCell call at a time
@@ -254,9 +224,7 @@ for net, x in JOINERS.items():
 
 # label the pins in the top cell
 pins.append(("VSS", METAL1, box(left, bottom_tie - 0.13, left + 2.0, bottom_tie + 0.13)))
-for name, metal, shape in pins:
-    draw(PIN[metal], shape)
-    draw(TEXT[metal], db.DText(name, db.DTrans(shape.center().x, shape.center().y)))
+label_pins(draw, pins)
 
 # write the GDS
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
@@ -265,13 +233,6 @@ size = top.dbbox()
 print(f"draw_array: wrote {GDS}, {size.width():.2f} um by {size.height():.2f} um")
 
 # render the left end (joiners, dummy tile, node 1) for the documents
-view = pya.LayoutView()
-view.load_layout(GDS, "sg13g2", False)
-view.load_layer_props(db.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
 region = db.DBox(left - 0.5, edge_low - 0.5, 2 * PITCH + 8.0, edge_high + 0.5)
-view.save_image_with_options(PNG, 2000, round(2000 * region.height() / region.width()),
-                             0, 0, 0, region, False)
+render(GDS, PNG, region, 2000)
 print(f"draw_array: wrote {PNG}")

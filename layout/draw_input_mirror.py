@@ -5,21 +5,12 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit_layout import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, box, label_pins,
+                        new_cell, square)  # noqa: E402
+
 GDS = "build/gds/input_mirror.gds"
 
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
 
 # A PCell's source and drain strips are 0.16 um of Metal1, the first centred
 # 0.15 um into the active and the next one a gate length plus 0.38 um on.
@@ -70,13 +61,6 @@ BUS_LEFT = -1.6
 BUS_RIGHT = 47.0
 
 
-def box(x1, y1, x2, y2):
-    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def square(x, y, size):
-    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
 
 def bus_y(net):
     return BUS_TOP - BUS_PITCH * BUS.index(net)
@@ -90,24 +74,10 @@ def position_x(position):
     return position * SEGMENT_PITCH
 
 
-# stop early when the kit is missing
-library = db.Library.library_by_name("SG13_dev")
-if library is None or not db.Technology.has_technology("sg13g2"):
-    sys.exit("draw_input_mirror: the IHP SG13G2 PCell library SG13_dev is not loaded; "
-             "run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
-
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("input_mirror")
-layers = {}
+# start the cell, stopping early when the kit is missing
+layout, top, draw = new_cell("input_mirror", "draw_input_mirror")
 pins = []
 
-
-def draw(layer, shape):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(shape)
 
 
 # make each device variant once, one PCell call at a time
@@ -431,9 +401,7 @@ for net in BUS:
     pins.append((net, METAL2, box(BUS_LEFT, y - 0.15, BUS_LEFT + 0.6, y + 0.15)))
 
 # label the pins in the top cell
-for name, metal, shape in pins:
-    draw(PIN[metal], shape)
-    draw(TEXT[metal], db.DText(name, db.DTrans(shape.center().x, shape.center().y)))
+label_pins(draw, pins)
 
 # write the GDS
 os.makedirs(os.path.dirname(GDS), exist_ok=True)

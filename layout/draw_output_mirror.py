@@ -5,17 +5,11 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit_layout import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, box, label_pins, new_cell, square  # noqa: E402
+
 GDS = "build/gds/output_mirror.gds"
 
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-PIN = (8, 2)
-TEXT = (8, 25)
 
 # pmos PCell at w=1.6u l=12.5u: strips repeat every 12.88 um along x, each
 # 0.16 um of Metal1 centred 0.15 um into its end of the active
@@ -38,31 +32,10 @@ CASCODE_X = 1.5            # cascode active's right end, past the pair's middle 
 STEER_GAP = 0.5            # steering active to cascode active
 
 
-def box(x1, y1, x2, y2):
-    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
+# start the cell, stopping early when the kit is missing
+layout, top, draw = new_cell("output_mirror", "draw_output_mirror")
 
-def square(x, y, size):
-    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-# stop early when the kit is missing
-library = db.Library.library_by_name("SG13_dev")
-if library is None or not db.Technology.has_technology("sg13g2"):
-    sys.exit("draw_output_mirror: the IHP SG13G2 PCell library SG13_dev is not loaded; "
-             "run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
-
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("output_mirror")
-layers = {}
-
-
-def draw(layer, shape):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(shape)
 
 
 def make(name, **params):
@@ -205,9 +178,7 @@ pins = [
     ("VDD", box(left, rail_y - RAIL / 2, left + 2.0, rail_y + RAIL / 2)),
     ("VSS", box(left, vss_y - RAIL / 2, left + 2.0, vss_y + RAIL / 2)),
 ]
-for name, shape in pins:
-    draw(PIN, shape)
-    draw(TEXT, db.DText(name, db.DTrans(shape.center().x, shape.center().y)))
+label_pins(draw, [(name, METAL1, shape) for name, shape in pins])
 
 # write the GDS
 os.makedirs(os.path.dirname(GDS), exist_ok=True)

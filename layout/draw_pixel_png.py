@@ -4,7 +4,9 @@ import os
 import sys
 
 import klayout.db as db
-import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit_layout import render  # noqa: E402
 
 CELLS = ("output_mirror", "input_mirror")
 PAIR_GDS = "build/gds/pixel_pair.gds"
@@ -31,12 +33,6 @@ pair.insert(db.DCellInstArray(upper.cell_index(),
 layout.write(PAIR_GDS)
 
 # render the pair for the documents
-view = pya.LayoutView()
-view.load_layout(PAIR_GDS, "sg13g2", False)
-view.load_layer_props(db.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
 region = pair.dbbox().enlarged(0.5, 0.5)
-view.save_image_with_options(PNG, WIDTH, round(WIDTH * region.height() / region.width()), 0, 0, 0, region, False)
+render(PAIR_GDS, PNG, region, WIDTH)
 print(f"draw_pixel_png: wrote {PNG}, {region.width():.1f} um by {region.height():.1f} um")
