@@ -40,7 +40,7 @@ XMF FD FG G VSS sg13_lv_nmos w=16u l=0.75u              ; gate FG joins IN at th
 * The limit starves the follower at the clip. Its drain FD then falls
 * from VDD toward the gate line, and the clamp, which sits with its gate above
 * the pin until then, drains the excess photocurrent.
-XLM FD VCP VDD VDD sg13_lv_pmos w=0.9u l=2u            ; 1.6 uA (ss_cold) to 2.3 uA (ff_hot) of follower, so the input clips at 400 to 590 nA, where the copies keep their headroom
+XLM FD VCP VDD VDD sg13_lv_pmos w=0.9u l=2u            ; 1.6 uA (ss_cold) to 2.3 uA (ff_hot) of follower, so the input clips at about 390 to 570 nA, where the copies keep their headroom
 XCL IN FD VSS VDD sg13_lv_pmos w=60u l=0.13u ng=12     ; wide and short, so 10 uA keeps the pin 55 mV below VDD at ss_cold; the pin on the inner diffusions for less input capacitance; to VSS, so VSN never carries the excess
 XFDO FD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; holds FD at VSS with EN low, when VCP turns the limit off
 

@@ -25,7 +25,7 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 
 | Block | File | Contents |
 |---|---|---|
-| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of three times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source of about 1 to 2 nA, a steering cascode that takes copy c to VDD in SMOOTH, a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (400 nA at ss_cold to 590 nA at ff_hot); drawn by layout/draw_input_mirror.py |
+| input_mirror | circuits/input_mirror.spice | active NMOS diode (follower on the gate line, diode sink of 3.2 times the input plus a 150 nA floor), cascoded copy b to Nn, cascoded copy c to OUTn, a dark-level source (1.14, 1.80 and 3.26 nA at ss_cold, tt and ff_hot, model bench of the row's sign-off run of 04:55 UTC, extracted pixel), a steering cascode that takes copy c to VDD in SMOOTH, a power-down sink on the pin, a precharge of the pin while PREB is low after EN rises, and a current limit on the follower with a clamp from the pin to VSS that takes the photocurrent above the clip (386 nA at ss_cold to 566 nA at ff_hot, overload bench of the row's sign-off run of 04:55 UTC, extracted pixel); drawn by layout/draw_input_mirror.py |
 | diffusor_array | circuits/diffusor_array.spice | 16 verticals (5 unit fingers under a 20-finger cascode), 15 laterals in a narrow group on VR and a wide group on VRW (typed out by scripts/make_netlists.py, with a CDL copy for the kit's LVS); drawn by layout/draw_array.py |
 | output_mirror | circuits/output_mirror.spice | diode-connected PMOS on Dn (3.2 um by 12.5 um), cascoded PMOS copy to OUTn, a steering device that takes the copy to VSS in RAW; drawn by layout/draw_output_mirror.py |
 | bias_gen | circuits/bias_gen.spice | bias pair on level VS, VSN level with a sink for a flooded row, PMOS reference line VPB, cascode biases, follower floors, RANGE and EN switching, the start-up window PREB, the mode decode with a replica for each mode line, and the range boost that charges VRW from an amplifier before the range switch closes |
@@ -36,17 +36,17 @@ The vertical device of node n carries Iv,n, and the lateral current from node n 
 | Pin | Range | Function |
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V | supply, substrate at VSS |
-| IPH1 to IPH16 | 0 to 300 nA, up to 10 uA on any number of pixels | photocurrent sourced into the pin; above the clip (400 to 590 nA over the corners) the pixel clips and its clamp sinks the rest to VSS |
-| OUT1 to OUT16 | -73 to +234 nA over the range bench (node 1 impulses up to 300 nA, every corner) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load; in SMOOTH -Iv,n, in RAW IPHn plus the dark level |
+| IPH1 to IPH16 | 0 to 300 nA, up to 10 uA on any number of pixels | photocurrent sourced into the pin; above the clip (386 to 566 nA over the corners) the pixel clips and its clamp sinks the rest to VSS |
+| OUT1 to OUT16 | -74.4 to +233 nA over the range bench (node 1 impulses up to 300 nA, every corner, row's sign-off run of 04:55 UTC, extracted pixel and array) | IPHn - Iv,n, positive when the pin sinks current from the 0.6 V load; in SMOOTH -Iv,n, in RAW IPHn plus the dark level |
 | IBG, IBR | 0.5 uA each | bias currents sourced into the pins |
-| RANGE | VSS or VDD | 0 narrow, 1 wide; a change settles in about 20 us at ss_cold |
+| RANGE | VSS or VDD | 0 narrow, 1 wide; a change settles in 17.4 us at ss_cold (pin change bench of the row's sign-off run of 04:55 UTC, extracted pixel and array) |
 | SMOOTH | VSS or VDD | 1 makes each output source the smoothed current Iv,n |
 | RAW | VSS or VDD | 1 makes each output sink its photocurrent copy; with SMOOTH also 1, neither copy is on the output and the pins carry only leakage |
-| EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS; after EN rises every pin is precharged for 25 to 45 us |
+| EN | VSS or VDD | 1 runs, 0 powers down and sinks each photocurrent to VSS; after EN rises every pin is precharged while the start-up window (PREB) is low |
 
 ## Layout
 
-The drawn core is the diffusor array and one pixel pair, the input and output mirrors that sit beside each 116 um tile of the array. Each cell is drawn by its own short script in layout/ with the kit's PCells, one call at a time, and every port is labelled on metal in the cell.
+The drawn core is the diffusor array and one pixel pair, the input and output mirrors that sit beside each 116 um tile of the array. Each cell is drawn by its own short script in layout/ with the kit's PCells, one call at a time, and every port is labelled on metal in the cell. layout/kit_layout.py holds the kit's layer table and the steps the scripts share.
 
 The array is 2094.5 um by 27.3 um (57,180 um2). Each node has one 116 um tile of nine rows of multi-finger devices: the narrow lateral (9 fingers), the wide lateral (5 rows of 11), the vertical's lower device (5) and its upper device (2 rows of 10). Every finger is the 1 um by 10 um unit of the schematic, and the fingers of each group share their diffusions. A dummy tile with every terminal on VSS closes each end, and the last node's lateral places hold dummies. Gate buses run on Metal3, node and drain straps on Metal2, and the substrate ties are plain Activ, pSD and contacts in a row above and below the devices. The left end of the array:
 

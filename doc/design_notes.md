@@ -204,18 +204,18 @@ In the clean-clone CI run of 00:47 UTC the fault was still not counted, for anot
 
 ## Pin changes tried beyond the rows
 
-The pin change rows are judged at ss_cold under the edge input. The same bench was also run at tt and ff_hot, with pixels 5 to 12 at 10 uA, and the dark start with SMOOTH or RAW held high (signoff sim in a copy of the project, 01:47 to 01:55 UTC, schematic pixel with the extracted array).
+The pin change rows are judged at ss_cold under the edge input. The same bench was also run at tt and ff_hot, with pixels 5 to 12 at 10 uA, and the dark start with SMOOTH or RAW held high. The figures below are from the drawn pixel (signoff sim in a copy of the project, 05:49 to 05:52 UTC, extracted pixel and array, bias_gen schematic); the scratch decks are not committed.
 
 | Case | Corner | Narrow to wide (us) | Wide to narrow (us) | Slowest mode change (us) |
 |---|---|---|---|---|
-| edge input | ff_hot | 17.0 | 13.0 | 4.3 |
-| edge input | tt | 18.3 | 15.7 | 3.9 |
-| pixels 5 to 12 at 10 uA | ss_cold | 36.4 | 17.4 | 7.1 |
-| pixels 5 to 12 at 10 uA | ff_hot | 40.5 | 15.4 | 4.0 |
+| edge input | tt | 16.5 | 15.3 | 5.4 |
+| edge input | ff_hot | 15.8 | 13.1 | 3.9 |
+| pixels 5 to 12 at 10 uA | ss_cold | 34.6 | 16.3 | 7.9 |
+| pixels 5 to 12 at 10 uA | ff_hot | 39.4 | 14.6 | 10.0 |
 
-At tt the bench first stopped on a time step too small where the range boost window ends, with its 0.2 us step, although ss_cold and ff_hot ran through. With a 0.1 us step it runs at every corner, so the bench now uses 0.1 us. The window's end is therefore still a numerical hazard for a user's own transient of a RANGE change: keep the step at 0.1 us or below there.
+Before the pixel was drawn, the same cases gave 18.3 and 17.0 us narrow to wide with the edge input and 36.4 and 40.5 us with the bright region (schematic pixel, 01:47 to 01:55 UTC). At tt the bench first stopped on a time step too small where the range boost window ends, with its 0.2 us step, although ss_cold and ff_hot ran through. With a 0.1 us step it runs at every corner, so the bench uses 0.1 us. The window's end is therefore still a numerical hazard for a user's own transient of a RANGE change: keep the step at 0.1 us or below there.
 
-With a bright region the change to wide takes about twice the 20 us of the row. The clipped pixels' outputs are several hundred nA, and after the boost the residual error of VR takes longer to fall below 1% of the 8 nA edge on them. With SMOOTH or RAW held high, the dark start (pixels 1 to 8 dark) settles in 74 and 67 us at ss_cold and in 59 and 54 us at ff_hot, against 200 us for the startup_dark row in the centre-surround mode.
+With a bright region the change to wide takes about twice the 20 us of the row. The clipped pixels' outputs are several hundred nA, and after the boost the residual error of VR takes longer to fall below 1% of the 8 nA edge on them. The clamps carry the region's excess statically (up to 9.9 uA each). With SMOOTH or RAW held high, the dark start (pixels 1 to 8 dark) settles in 66.1 and 69.5 us at ss_cold and in 38.5 and 39.6 us at ff_hot, against 200 us for the startup_dark row in the centre-surround mode.
 
 ## Merged extraction of the drawn cells
 
