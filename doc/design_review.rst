@@ -207,6 +207,11 @@ A fourth review read the landed pixel (input mirror with its limit and clamp, ou
      - medium
      - The make targets create and use a virtual environment in build/venv, and CI puts it first on PATH.
      - ``make bench`` and ``make test`` from a clean clone with an empty HOME and the distribution's python3 (3.13) first on PATH
+   * - B7
+     - RANGE change time and supply figures omitted their input and mode: a plain edge settles slower after a change to wide; SMOOTH adds about 1.6 uA.
+     - low
+     - Both documents name the pin-change input and centre-surround mode.
+     - documents only
 
 Earlier open items
 ------------------

@@ -975,17 +975,18 @@ def mode_section(sheet):
 def pin_change_section(sheet):
     return ["### Pin changes", ""] + bench_table(
         sheet, "pin_change", PIN_CHANGES, "The settling times after a change of SMOOTH, RAW or RANGE are",
-        "The table gives the time the outputs take to settle after each change of SMOOTH, RAW and RANGE, and the "
-        "peak clamp current over the changes")
+        "With the pin-change input (the edge, pixels 1 to 4 dark, pixel 12 at 300 nA), the table gives the time "
+        "the outputs take to settle after each change of SMOOTH, RAW and RANGE, and the peak clamp current over "
+        "the changes", after="A plain edge settles more slowly after a change to wide.")
 
 
-def bench_table(sheet, bench, rows, missing, intro):
+def bench_table(sheet, bench, rows, missing, intro, after=""):
     """One bench's figures by corner under an introduction that names the run, or why they are absent."""
     printed = bench_figures(sheet.row, bench, sheet.corners, [key for key, _ in rows])
     if not printed:
         return [absent(sheet.row, bench, missing), ""]
     source = sheet.row.source(bench, list(printed))
-    return [f"{intro} ({source}).", ""] + figure_table(rows, printed) + [""]
+    return [f"{intro} ({source}).{' ' + after if after else ''}", ""] + figure_table(rows, printed) + [""]
 
 
 def smoothed_impulse_section(sheet):
@@ -1138,9 +1139,11 @@ def supply_section(sheet):
     lines = [
         "## Supply current",
         "",
-        "Every input carries 100 nA, in the wide range, at tt. The supply_current row counts the whole VDD "
-        "source of the testbench, which also feeds the 16 photodiodes (1.6 uA) and the bias currents IBG and IBR "
-        "(1.0 uA). The other two figures are the row's own VDD pin. With EN low the photocurrents flow to VSS "
+        "Every input carries 100 nA, in the wide range and the centre-surround mode (SMOOTH and RAW low), at tt. "
+        "The supply_current row counts the whole VDD source of the testbench, which also feeds the 16 photodiodes "
+        "(1.6 uA) and the bias currents IBG and IBR (1.0 uA). The other two figures are the row's own VDD pin. "
+        "With SMOOTH high, copy c is drawn from VDD instead of from the loads, which adds about the summed "
+        "photocurrent (1.6 uA here) to both figures with EN high. With EN low the photocurrents flow to VSS "
         "through the power-down sinks, and the bias currents through the bias generator's power-down switches, so "
         "neither reaches the VDD pin.",
         "",

@@ -539,6 +539,8 @@ def test_pin_changes_known_answer(tmp_path):
     assert row_of(lines, "RANGE falls, wide to narrow (us)") == ["56.8", "114"]
     assert row_of(lines, "peak clamp current over the changes (nA)") == ["0.123", "0.247"]
     assert len(lines) == 4 + 2 + len(PIN_CHANGES) + 1
+    assert lines[2].startswith("With the pin-change input (the edge, pixels 1 to 4 dark, pixel 12 at 300 nA)")
+    assert lines[2].endswith("). A plain edge settles more slowly after a change to wide.")
 
 
 def test_pin_changes_at_one_corner(tmp_path):
