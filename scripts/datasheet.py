@@ -309,6 +309,37 @@ def deck_value(lines, name, path):
     return spice_number(found[0][-1])
 
 
+def photocurrents(lines, path):
+    """The photodiode currents IPD1 to IPD16 of a deck."""
+    return tuple(deck_value(lines, f"IPD{n}", path) for n in range(1, NODES + 1))
+
+
+def check_input(deck, expected, named):
+    """Stop unless the deck as run feeds the photocurrents that the datasheet's words name."""
+    found = photocurrents(deck_lines(deck), deck)
+    if not np.allclose(found, expected, rtol=1e-6, atol=1e-15):
+        raise RecordError(f"{deck}: the photocurrents are not {named}, the input that the datasheet names")
+
+
+def held_low(lines, name, deck):
+    """Whether the deck's source `name` is a plain 0 V; a PWL, a parameter or a missing line is not."""
+    try:
+        return deck_value(lines, name, deck) == 0
+    except RecordError:
+        return False
+
+
+def check_supply_deck(deck):
+    """Stop unless the supply deck as run holds the conditions that the Supply current section names."""
+    lines = deck_lines(deck)
+    check_input(deck, SUPPLY_INPUT, "100 nA on every pixel")
+    if not (held_low(lines, "VSMOOTH", deck) and held_low(lines, "VRAW", deck)):
+        raise RecordError(f"{deck}: SMOOTH or RAW is not held low, but the datasheet names the centre-surround mode")
+    tie = [words for words in lines if words[0].upper() == "RRANGE"]
+    if len(tie) != 1 or "VDD" not in (node.upper() for node in tie[0][1:3]):
+        raise RecordError(f"{deck}: RANGE is not tied to VDD, but the datasheet names the wide range")
+
+
 def step_time(lines, name, path):
     """Time of the last PWL point of `name` that still holds its first value."""
     found = [" ".join(words) for words in lines if words[0].upper() == name.upper()]
@@ -939,6 +970,10 @@ MODE_FIGURES = (
     ("both_high_pa", "largest output with SMOOTH and RAW both high, every input at 10 nA (pA)"),
 )
 
+# Pixels 1 to 16 as the Pin changes and Supply current paragraphs name them
+PIN_CHANGE_INPUT = (0.0,) * 4 + (2e-9,) * 4 + (10e-9,) * 3 + (300e-9,) + (10e-9,) * 4
+SUPPLY_INPUT = (100e-9,) * NODES
+
 PIN_CHANGES = (
     ("smooth_on_us", "SMOOTH rises (us)"),
     ("smooth_off_us", "SMOOTH falls (us)"),
@@ -973,6 +1008,8 @@ def mode_section(sheet):
 
 
 def pin_change_section(sheet):
+    for folder in sheet.row.runs.get("pin_change", {}).values():
+        check_input(folder / "run.sp", PIN_CHANGE_INPUT, "the edge with pixels 1 to 4 dark and pixel 12 at 300 nA")
     return ["### Pin changes", ""] + bench_table(
         sheet, "pin_change", PIN_CHANGES, "The settling times after a change of SMOOTH, RAW or RANGE are",
         "With the pin-change input (the edge, pixels 1 to 4 dark, pixel 12 at 300 nA), the table gives the time "
@@ -1134,6 +1171,7 @@ def supply_section(sheet):
     if not enabled or "tt" not in enabled[0].cells:
         raise RecordError("the results hold no supply_current row at tt")
     view, run = enabled[0].view, enabled[0].run
+    check_supply_deck(sheet.row.folders("supply", "tt")[0] / "run.sp")
     figures = sheet.row.figures("supply", "tt", SUPPLY_FIGURES)
 
     lines = [

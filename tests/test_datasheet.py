@@ -9,8 +9,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 from datasheet import (PIN_CHANGES, PORTS, SUPPLY_FIGURES,  # noqa: E402
-                       Datasheet, RecordError, Result, SignOff, mode_section, number, overload_figures,
-                       overload_section, pin_change_section, pin_section, read_figures, read_mismatch,
+                       Datasheet, RecordError, Result, SignOff, check_supply_deck, mode_section, number,
+                       overload_figures, overload_section, pin_change_section, pin_section, read_figures, read_mismatch,
                        read_models, read_records, read_table, results, smoothed_impulse_section, spice_number,
                        step_time, worst)
 
@@ -470,6 +470,25 @@ PIN_CHANGE = {"smooth_on_us": 12.34, "smooth_off_us": 23.45, "raw_on_us": 3.456,
               "wide_us": 45.67, "narrow_us": 56.78, "clamp_peak_na": 0.1234}
 
 
+def deck(currents, extra=""):
+    """A run.sp whose photodiodes IPD1 to IPD16 carry the given currents."""
+    return ("* a deck as run\n" + "".join(f"IPD{n} VDD IPH{n} {value}\n" for n, value in enumerate(currents, 1))
+            + extra)
+
+
+PIN_CHANGE_DECK = deck(["0"] * 4 + ["2n"] * 4 + ["10n"] * 3 + ["300n"] + ["10n"] * 4)
+SUPPLY_MODE = "RRANGE VDD RANGE 1k\nVSMOOTH SMOOTH_DRV 0 0\nVRAW RAW_DRV 0 0\n"
+
+
+def pin_change_runs(figures_by_corner):
+    """post.log and run.sp of bench pin_change at each corner."""
+    logs = {}
+    for corner, figures in figures_by_corner.items():
+        logs[f"pin_change/{corner}/post.log"] = post_log(figures)
+        logs[f"pin_change/{corner}/run.sp"] = PIN_CHANGE_DECK
+    return logs
+
+
 def mode_sheet(tmp_path, logs):
     run = make_run(tmp_path, logs={**LOGS, **logs})
     lambdas = {"narrow": {"tt": 1.49, "ss_cold": 1.46}, "wide": {"tt": 3.91, "ss_cold": 3.98}}
@@ -531,8 +550,7 @@ def test_mode_bench_missing_post_log_refused(tmp_path):
 
 def test_pin_changes_known_answer(tmp_path):
     print("pin-change settling by corner from bench pin_change")
-    sheet = mode_sheet(tmp_path, {"pin_change/tt/post.log": post_log(PIN_CHANGE),
-                                  "pin_change/ss_cold/post.log": post_log(scaled(PIN_CHANGE, 2.0))})
+    sheet = mode_sheet(tmp_path, pin_change_runs({"tt": PIN_CHANGE, "ss_cold": scaled(PIN_CHANGE, 2.0)}))
     lines = pin_change_section(sheet)
     assert row_of(lines, "SMOOTH rises (us)") == ["12.3", "24.7"]
     assert row_of(lines, "RAW falls (us)") == ["4.57", "9.13"]
@@ -545,7 +563,7 @@ def test_pin_changes_known_answer(tmp_path):
 
 def test_pin_changes_at_one_corner(tmp_path):
     print("a bench run at one corner gives that corner alone")
-    lines = pin_change_section(mode_sheet(tmp_path, {"pin_change/ss_cold/post.log": post_log(PIN_CHANGE)}))
+    lines = pin_change_section(mode_sheet(tmp_path, pin_change_runs({"ss_cold": PIN_CHANGE})))
     assert "| Figure | ss_cold |" in lines
 
 
@@ -560,9 +578,37 @@ def test_pin_change_figure_missing_refused(tmp_path):
     print("a pin_change post.log without clamp_peak_na is refused")
     figures = dict(PIN_CHANGE)
     del figures["clamp_peak_na"]
-    sheet = mode_sheet(tmp_path, {"pin_change/tt/post.log": post_log(figures)})
+    sheet = mode_sheet(tmp_path, pin_change_runs({"tt": figures}))
     with pytest.raises(RecordError, match=r"pin_change/tt/post\.log holds no number for clamp_peak_na"):
         pin_change_section(sheet)
+
+
+def test_pin_change_other_input_refused(tmp_path):
+    print("a pin_change deck with the plain edge is refused, since the paragraph names another input")
+    logs = pin_change_runs({"ss_cold": PIN_CHANGE})
+    logs["pin_change/ss_cold/run.sp"] = deck(["2n"] * 8 + ["10n"] * 8)
+    with pytest.raises(RecordError, match=r"pin_change/ss_cold/run\.sp: the photocurrents are not the edge"):
+        pin_change_section(mode_sheet(tmp_path, logs))
+
+
+def test_supply_deck_accepted(tmp_path):
+    print("the supply deck of the sign-off: 100 nA on every pixel, wide range, SMOOTH and RAW low")
+    write(tmp_path / "run.sp", deck(["100n"] * 16, SUPPLY_MODE))
+    check_supply_deck(tmp_path / "run.sp")
+
+
+@pytest.mark.parametrize("currents, mode, refusal", [
+    (["100n"] * 16, SUPPLY_MODE.replace("VSMOOTH SMOOTH_DRV 0 0", "VSMOOTH SMOOTH_DRV 0 1.2"), "SMOOTH or RAW"),
+    (["100n"] * 16, SUPPLY_MODE.replace("VSMOOTH SMOOTH_DRV 0 0", "VSMOOTH SMOOTH_DRV 0 {vdd}"), "SMOOTH or RAW"),
+    (["100n"] * 16, SUPPLY_MODE.replace("VRAW RAW_DRV 0 0", "VRAW RAW_DRV 0 1.2"), "SMOOTH or RAW"),
+    (["100n"] * 16, SUPPLY_MODE.replace("RRANGE VDD RANGE", "RRANGE 0 RANGE"), "wide range"),
+    (["100n"] * 15 + ["10n"], SUPPLY_MODE, "100 nA on every pixel"),
+])
+def test_supply_deck_refused(tmp_path, currents, mode, refusal):
+    print(f"a supply deck that the Supply current section does not describe is refused ({refusal})")
+    write(tmp_path / "run.sp", deck(currents, mode))
+    with pytest.raises(RecordError, match=refusal):
+        check_supply_deck(tmp_path / "run.sp")
 
 
 def test_smoothed_impulse_known_answer(tmp_path):
