@@ -1166,13 +1166,15 @@ def results_section(sheet, corner_names):
     return lines + [""]
 
 
-def supply_section(sheet):
+def supply_section(sheet, limit):
     enabled = [result for result in sheet.results if result.name == "supply_current"]
     if not enabled or "tt" not in enabled[0].cells:
         raise RecordError("the results hold no supply_current row at tt")
     view, run = enabled[0].view, enabled[0].run
     check_supply_deck(sheet.row.folders("supply", "tt")[0] / "run.sp")
     figures = sheet.row.figures("supply", "tt", SUPPLY_FIGURES)
+    smoothed = enabled[0].values["tt"] + sum(SUPPLY_INPUT) * 1e6
+    against = "above" if smoothed > limit else "within"
 
     lines = [
         "## Supply current",
@@ -1181,7 +1183,10 @@ def supply_section(sheet):
         "The supply_current row counts the whole VDD source of the testbench, which also feeds the 16 photodiodes "
         "(1.6 uA) and the bias currents IBG and IBR (1.0 uA). The other two figures are the row's own VDD pin. "
         "With SMOOTH high, copy c is drawn from VDD instead of from the loads, which adds about the summed "
-        "photocurrent (1.6 uA here) to both figures with EN high. With EN low the photocurrents flow to VSS "
+        f"photocurrent ({sum(SUPPLY_INPUT) * 1e6:g} uA here) to both figures with EN high. The testbench source "
+        f"then comes to about {number(smoothed)} uA (an estimate: the first figure below plus the summed "
+        f"photocurrent), {against} the {limit:g} uA of the supply_current row, which is judged in the "
+        "centre-surround mode. With EN low the photocurrents flow to VSS "
         "through the power-down sinks, and the bias currents through the bias generator's power-down switches, so "
         "neither reaches the VDD pin.",
         "",
@@ -1292,7 +1297,7 @@ def build(args):
     text += mode_section(sheet) + pin_change_section(sheet)
     text += conditions_section(row_config["corner"], load, bias, diode, drive)
     text += results_section(sheet, corners)
-    text += supply_section(sheet)
+    text += supply_section(sheet, limits["supply_current"]["max"])
     text += dark_offset_section(sheet, offsets, impulse_source)
     text += ["## Figures", ""] + figures
     out.write_text("\n".join(text).rstrip() + "\n")

@@ -12,7 +12,7 @@ from datasheet import (PIN_CHANGES, PORTS, SUPPLY_FIGURES,  # noqa: E402
                        Datasheet, RecordError, Result, SignOff, check_supply_deck, mode_section, number,
                        overload_figures, overload_section, pin_change_section, pin_section, read_figures, read_mismatch,
                        read_models, read_records, read_table, results, smoothed_impulse_section, spice_number,
-                       step_time, worst)
+                       step_time, supply_section, worst)
 
 from surround.model import Parameters, save_parameters  # noqa: E402
 
@@ -644,3 +644,17 @@ def test_table_rows_sharing_a_description_refused(tmp_path):
                                    "| gate line | at most 1 | 1.5 | fF | ss_cold | 1.5 | 1.5 | missed |"]) + "\n"
     with pytest.raises(RecordError, match="share the description"):
         read_table(write(tmp_path / "table.md", text))
+
+
+@pytest.mark.parametrize("limit, verdict", [(18, "above the 18 uA"), (20, "within the 20 uA")])
+def test_supply_section_smoothed_estimate(tmp_path, limit, verdict):
+    print(f"the smoothed-mode estimate is the sign-off figure plus the summed photocurrent ({verdict})")
+    log = "idd_ua = 1.7360000000e+01\nip_on_ua = 1.4800000000e+01\nip_off_ua = 1.8400000000e-02\n"
+    run = make_run(tmp_path, logs={**LOGS, "supply/tt/run.log": log,
+                                   "supply/tt/run.sp": deck(["100n"] * 16, SUPPLY_MODE),
+                                   "supply/tt/post.log": "operating points of tt came from DC solutions\n"})
+    found = [Result(name="supply_current", unit="uA", limit="at most 18", cells={"tt": "17.4"}, values={"tt": 17.36},
+                    status="met", view="extracted", run="a run")]
+    lines = supply_section(Datasheet(corners=["tt"], row=run, array=None, results=found), limit)
+    assert "about 19.0 uA (an estimate: the first figure below plus the summed photocurrent), " + verdict in lines[2]
+    assert "| EN high, VDD pin of the row | 14.8 uA | tt | extracted | a run |" in lines

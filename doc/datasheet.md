@@ -176,7 +176,7 @@ The output_mirror sign-off of 2026-12-26 14:24 UTC ended OPEN, which is not a si
 
 ## Supply current
 
-Every input carries 100 nA, in the wide range and the centre-surround mode (SMOOTH and RAW low), at tt. The supply_current row counts the whole VDD source of the testbench, which also feeds the 16 photodiodes (1.6 uA) and the bias currents IBG and IBR (1.0 uA). The other two figures are the row's own VDD pin. With SMOOTH high, copy c is drawn from VDD instead of from the loads, which adds about the summed photocurrent (1.6 uA here) to both figures with EN high. With EN low the photocurrents flow to VSS through the power-down sinks, and the bias currents through the bias generator's power-down switches, so neither reaches the VDD pin.
+Every input carries 100 nA, in the wide range and the centre-surround mode (SMOOTH and RAW low), at tt. The supply_current row counts the whole VDD source of the testbench, which also feeds the 16 photodiodes (1.6 uA) and the bias currents IBG and IBR (1.0 uA). The other two figures are the row's own VDD pin. With SMOOTH high, copy c is drawn from VDD instead of from the loads, which adds about the summed photocurrent (1.6 uA here) to both figures with EN high. The testbench source then comes to about 19.0 uA (an estimate: the first figure below plus the summed photocurrent), above the 18 uA of the supply_current row, which is judged in the centre-surround mode. With EN low the photocurrents flow to VSS through the power-down sinks, and the bias currents through the bias generator's power-down switches, so neither reaches the VDD pin.
 
 | Condition | Current | Corner | View | Run |
 |---|---|---|---|---|
