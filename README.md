@@ -62,7 +62,7 @@ The pins of the pixel cells sit where their wires are, not yet on the cell edges
 
 ## Results
 
-The sign-off runs of 2026-12-26 made every figure below and the output range of the pin table: `signoff run signoff/surround_row.toml` (started 04:55 UTC), `signoff run signoff/diffusor_array.toml` (04:54 UTC), `signoff run signoff/output_mirror.toml` and `signoff run signoff/input_mirror.toml` (both 05:19 UTC). doc/datasheet.md gives the same figures with the view and run of each, and the plots. In the row's runs the diffusor array and both pixel cells are simulated from their merged extraction (Magic, capacitance only, one device per schematic device with the junctions Magic measured), and bias_gen is a schematic with estimated wire loads on its lines. signoff labels such rows "met on the schematic", because not every block is extracted. The cells' own runs simulate Magic's netlist, one device per finger. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given. The limits of the pixel cells' rows are each corner's schematic figure plus the wire load that the extraction replaces.
+The sign-off runs of 2026-12-26 made every figure below and the output range of the pin table: `signoff run signoff/surround_row.toml` (started 04:55 UTC), `signoff run signoff/diffusor_array.toml` (04:54 UTC), `signoff run signoff/output_mirror.toml` and `signoff run signoff/input_mirror.toml` (both 05:19 UTC). doc/datasheet.md gives the same figures with the view and run of each, and the plots; it is written from a rerun of the four configurations (started 14:24 and 14:25 UTC) that gave every figure of these runs again. In the row's runs the diffusor array and both pixel cells are simulated from their merged extraction (Magic, capacitance only, one device per schematic device with the junctions Magic measured), and bias_gen is a schematic with estimated wire loads on its lines. signoff labels such rows "met on the schematic", because not every block is extracted. The cells' own runs simulate Magic's netlist, one device per finger. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). The mismatch rows use 10 fixed-seed samples at tt, and the worst sample is given. The limits of the pixel cells' rows are each corner's schematic figure plus the wire load that the extraction replaces.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The sign-off runs of 2026-12-26 made every figure below and the output range of 
 | d_cap, output mirror's Dn as Magic extracts it (fF) | schematic + 5 | 193 | 188 | 202 |
 | d_cap_net, the same less the channel area Magic counts twice (fF) | schematic + 5 | 186 | 182 | 195 |
 
-The row's run and the array's run end in SIGNOFF PASS: the row meets all 47 of its rows and catches all 6 of its planted faults, and the array's DRC (the kit's KLayout deck) finds nothing, its LVS matches and its planted fault (a missing lateral contact) is caught. The pixel cells' runs pass DRC and LVS and end in SIGNOFF OPEN. The kit's Magic rules count every gate's channel area again as poly over the well or substrate (87.433 aF/um2), on top of the gate capacitance that the transistor model carries, so the rows that read a node as Magic extracts it carry that term: d_cap misses at every corner by about 6 fF and gate_cap at ss_cold by 1 fF. These rows stand in signoff/pending with a 'tool:' reason, and the net rows, which take the term off, are met. The output mirror's planted fault (its n-well tie left out) is caught by LVS. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, smooth_inverted (SMOOTH decoded inverted) by smooth_gain_10n, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn. Because the input mirror is drawn, limit_left_out changes its draw script with its schematic, and the fault run rebuilds the extraction. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) and the cells' node rows are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included, in the centre-surround mode (SMOOTH and RAW low). In that mode the row's own VDD pin draws 14.8 uA enabled and 0.018 uA with EN low (tt, supply bench of the row's run, extracted array and pixel). With SMOOTH high, copy c is drawn from VDD instead of from the loads, which adds about the summed photocurrent (1.6 uA at 100 nA an input) to both enabled figures. The testbench source then comes to about 19.0 uA (an estimate: 17.4 uA plus the summed photocurrent), above the 18 uA of the supply_current row, which is judged in the centre-surround mode.
+The row's run and the array's run end in SIGNOFF PASS: the row meets all 47 of its rows and catches all 6 of its planted faults, and the array's DRC (the kit's KLayout deck) finds nothing, its LVS matches and its planted fault (a missing lateral contact) is caught. The pixel cells' runs pass DRC and LVS and end in SIGNOFF OPEN. The kit's Magic rules count every gate's channel area again as poly over the well or substrate (87.433 aF/um2), on top of the gate capacitance that the transistor model carries, so the rows that read a node as Magic extracts it carry that term: d_cap misses at every corner by about 6 fF and gate_cap at ss_cold by 1 fF. These rows stand in signoff/pending with a 'tool:' reason, and the net rows, which take the term off, are met. The output mirror's planted fault (its n-well tie left out) is caught by LVS. Of the row's planted faults, range_inverted (RANGE decoded inverted) is caught by lambda_narrow, the bias pair's IBR diode at 65 fingers by model_wide and model_narrow, vsn_sink_former (the VSN sink back at its former 2 um by 2 um) by region_vsn, smooth_inverted (SMOOTH decoded inverted) by smooth_gain_10n, and limit_left_out (the follower's drain on VDD, so the current limit and the clamp never act) by overload_vsn. Because the input mirror is drawn, limit_left_out changes its draw script with its schematic, and the fault run rebuilds the extraction. The uniform, model_fpn, overload, region, flood, stability_clamp, clamp_leakage, startup_dark and mode rows (smooth_lambda, smooth_gain, raw_gain, off_copy_leakage, both_high_output, mode_settling, range_settling, pin_change_clamp) and the cells' node rows are the project's own. With all 16 inputs equal every output must stay within 3% of the input, and the model's fixed pattern must stay within 15% of the row's. With one pixel overdriven to 10 uA over a 10 nA row its pin must stay below VDD, VSN within 20 mV and every other output within 10% of its value at 3 uA, while the clamp may take at most 0.3 nA at 300 nA and 10 pA at 1 nA. With pixels 7 to 10 or 5 to 12 at 3 and 10 uA, or every pixel at 1.5, 3 and 10 uA, every pin must stay below VDD, VSN within 20 mV, the outputs outside a region within 10% (or 1 nA) of their values at 3 uA, and a flooded row must read as a uniform field, every output within 10% of the clip current. With pixels 1 to 8 dark and 9 to 16 at 10 nA every output must settle within 80 pA by 200 us after EN rises. In SMOOTH and RAW the smoothed space constant must stay within the lambda rows' limits and each output, less the all-dark row, within 3% of the input at 1, 10 and 100 nA, while the copy steered off an output may carry at most 50 pA into it. After any change of RANGE, SMOOTH or RAW at ss_cold, with the edge input, pixels 1 to 4 dark and pixel 12 at 300 nA, every output must settle within 1% of the edge height by 20 us, and no clamp may carry more than 0.3 nA. The supply_current row counts the testbench's whole VDD source, photocurrents and bias currents included, in the centre-surround mode (SMOOTH and RAW low). In that mode the row's own VDD pin draws 14.8 uA enabled and 0.018 uA with EN low (tt, supply bench of the row's run, extracted array and pixel). With SMOOTH high, copy c is drawn from VDD instead of from the loads, which adds about the summed photocurrent (1.6 uA at 100 nA an input) to both enabled figures. The testbench source then comes to about 19.0 uA (an estimate: the row's 17.4 uA above, extracted pixel and array, plus the summed photocurrent), above the 18 uA of the supply_current row, which is judged in the centre-surround mode.
 
 The records under runs/ were rerun on the extracted pixel and array, with bias_gen as a schematic (2026-12-26). runs/corners.md (`make corners`, 05:18 UTC) repeats the space constant, range, edge, stability and start-up benches at each corner and at the two crossings (ff_hot at 1.08 V, ss_cold at 1.32 V), with the highest photodiode pin voltage and the count of transient fallbacks of each run; all 25 runs gave their figures, and every row is met. runs/mismatch.txt holds the fixed pattern over 20 samples (mean 3.75% narrow and 3.95% wide, worst 5.24% and 5.20%, made at 05:16 UTC by `make mismatch SEEDS=20`), against a mean of 3.56% and 3.81% and a worst of 4.43% and 4.65% on the schematic pixel with the array one device per finger (2026-12-25, 19:48 UTC). runs/dark_pixel.txt (`make dark`, 05:27 UTC) gives the settling of one pixel that steps from dark, 24.8 us to 1 nA and 16.2 us to 10 nA at ss_cold. runs/leakage.csv (`make leakage`) gives the leakage of the mirror devices at VGS = 0 at ff_hot.
 
